@@ -1,0 +1,180 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from clearswing import template
+from clearswing.rules import RuleError
+
+METALS = ("Metal1", "Metal2", "Metal3")
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
+CUT_SIZES = {"Via1": "V1_a", "Via2": "Vn_a"}
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    @property
+    def x(self):
+        return (self.left + self.right) / 2
+
+    @property
+    def y(self):
+        return (self.bottom + self.top) / 2
+
+    def moved(self, dx, dy):
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
+
+@dataclass
+class Placed:
+    name: str
+    pins: dict
+    box: Box
+    x: float
+    y: float
+
+
+class Devices:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        index = self.folder / "devices.json"
+        if not index.exists():
+            raise LayoutError(f"{index} is missing; run 'make devices' first")
+        try:
+            self.index = json.loads(index.read_text())
+        except json.JSONDecodeError as error:
+            raise LayoutError(f"{index} is not JSON: {error}") from None
+        self.cells = {}
+
+    def entry(self, name):
+        if name not in self.index:
+            raise LayoutError(f"{self.folder / 'devices.json'} has no device {name}")
+        return self.index[name]
+
+    def cell(self, name):
+        if name not in self.cells:
+            path = self.folder / f"{name}.gds"
+            if not path.exists():
+                raise LayoutError(f"{path} is missing; run 'make devices' first")
+            library = gdstk.read_gds(str(path))
+            tops = [cell for cell in library.top_level() if cell.name == name]
+            if not tops:
+                raise LayoutError(f"{path} has no top cell {name}")
+            self.cells[name] = tops[0]
+        return self.cells[name]
+
+    def drawn(self, name, layer):
+        """Bounding boxes of the body's drawn shapes on one (number, datatype) layer, left to right and bottom to top."""
+        boxes = []
+        for polygon in self.cell(name).get_polygons(layer=layer[0], datatype=layer[1]):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            boxes.append(Box(*(round(v, 6) for v in (left, bottom, right, top))))
+        return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+    def length(self, name):
+        return float(self.entry(name)["parameters"]["l"].rstrip("u"))
+
+
+class Canvas:
+    def __init__(self, name, width, rules, devices):
+        self.name, self.width, self.height = name, width, template.SITE_HEIGHT
+        self.rules, self.devices = rules, devices
+        self.grid = rules.grid
+        self.cell = gdstk.Cell(name)
+        self.subcells = {}
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+    # SHAPES
+
+    def rect(self, layer, left, bottom, right, top, purpose="drawing"):
+        number, datatype = self.rules.layer(layer, purpose)
+        left, bottom, right, top = (self.snap(v) for v in (left, bottom, right, top))
+        if right <= left or top <= bottom:
+            raise LayoutError(f"{self.name}: empty {layer} rectangle ({left}, {bottom}, {right}, {top})")
+        self.cell.add(gdstk.rectangle((left, bottom), (right, top), layer=number, datatype=datatype))
+        return Box(left, bottom, right, top)
+
+    def wire(self, layer, points, width):
+        """A Manhattan path of rectangles, each leg widened by half the width past its corners."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"{self.name}: {layer} leg from ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
+            self.rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def via(self, cut, x, y, lower_cap="x", upper_cap="x"):
+        """A cut with its enclosures. Each metal gets the end-cap enclosure on the two sides of the axis named."""
+        lower, upper = CUTS[cut]
+        half = self.rules.value(CUT_SIZES[cut]) / 2
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        enclosures = self.rules.cut(cut)
+        pads = {}
+        for metal, (side, cap), axis in ((lower, enclosures.enclosure_below, lower_cap), (upper, enclosures.enclosure_above, upper_cap)):
+            dx, dy = (half + cap, half + side) if axis == "x" else (half + side, half + cap)
+            pads[metal] = self.rect(metal, x - dx, y - dy, x + dx, y + dy)
+        return pads
+
+    def label(self, layer, text, x, y):
+        number, datatype = self.rules.layer(layer, "label")
+        self.cell.add(gdstk.Label(text, (self.snap(x), self.snap(y)), layer=number, texttype=datatype))
+
+    def pin(self, layer, net, left, bottom, right, top):
+        box = self.rect(layer, left, bottom, right, top)
+        self.rect(layer, left, bottom, right, top, "pin")
+        self.label(layer, net, box.x, box.y)
+        return box
+
+    # DEVICES
+
+    def place(self, device, x, y, rotation=0):
+        """Place a device body with its origin at (x, y); rotation is a multiple of 90 degrees."""
+        body = self.devices.cell(device)
+        self.subcells[device] = body
+        x, y = self.snap(x), self.snap(y)
+        turns = round(rotation / 90) % 4
+        self.cell.add(gdstk.Reference(body, (x, y), rotation=turns * 3.141592653589793 / 2))
+        entry = self.devices.entry(device)
+
+        def moved(box):
+            corners = [(box[0], box[1]), (box[2], box[3])]
+            for _ in range(turns):
+                corners = [(-cy, cx) for cx, cy in corners]
+            xs, ys = [cx + x for cx, _ in corners], [cy + y for _, cy in corners]
+            return Box(*(round(v, 6) for v in (min(xs), min(ys), max(xs), max(ys))))
+
+        pins = {}
+        for pin in entry["pins"]:
+            pins.setdefault(tuple(pin["layer"]), []).append(moved(pin["box"]))
+        return Placed(device, pins, moved(entry["box"]), x, y)
+
+    # OUTPUT
+
+    def boundary(self):
+        number, datatype = self.rules.layer("prBoundary")
+        self.cell.add(gdstk.rectangle((0, 0), (self.width, self.height), layer=number, datatype=datatype))
+
+    def write(self, path):
+        library = gdstk.Library(unit=1e-6, precision=self.grid * 1e-6 / 5)
+        library.add(self.cell, *self.subcells.values())
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(path))
+        return Path(path)
+
+
+def check_site(rules):
+    """The site width is the Metal2 pitch by the architecture; a kit whose pitch differs breaks every pin track."""
+    pitch = rules.routing("Metal2").pitch
+    if abs(pitch - template.SITE_WIDTH) > rules.grid / 2:
+        raise RuleError(f"{rules.sources['lef']}: Metal2 PITCH {pitch} differs from the site width {template.SITE_WIDTH}")

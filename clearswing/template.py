@@ -1,0 +1,61 @@
+from dataclasses import dataclass
+
+# SITE AND RAILS
+SITE_NAME = "CswSite"
+SITE_WIDTH = 0.48
+SITE_HEIGHT = 30.24
+RAIL_WIDTH = 2.00
+
+# VBN TRACK
+VBN_WIDTH = 0.30
+VBN_Y = 15.12
+
+# DEVICE TIERS
+TIERS = ("tail", "level1", "level2", "level3")
+TIER_PITCH = 6.30
+NPN_PITCH = 5.60
+
+# SIGNAL PINS
+PIN_TRACK_OFFSET = 0.24
+PIN_TRACK_PITCH = 0.48
+PIN_WIDTH = 0.20
+PIN_MIN_LENGTH = 1.26
+
+# SUPPLY AND SWING
+VCC = 3.3
+VCC_RANGE = (3.135, 3.465)
+SWING = 0.250
+RE_DROP = 0.100
+
+
+@dataclass(frozen=True)
+class Option:
+    tail_ua: int
+    load_ohm: float
+    tail_nx: int
+
+    @property
+    def tail_a(self):
+        return self.tail_ua * 1e-6
+
+    @property
+    def emitter_ohm(self):
+        return RE_DROP / self.tail_a
+
+
+OPTIONS = {
+    50: Option(50, 5000.0, 1),
+    100: Option(100, 2500.0, 2),
+    200: Option(200, 1250.0, 4),
+}
+
+
+def pin_track_x(k):
+    return round(PIN_TRACK_OFFSET + PIN_TRACK_PITCH * k, 4)
+
+
+def tier_index(name):
+    return TIERS.index(name)
+
+# LOAD AND EMITTER RESISTORS
+RPPD_WIDTH = 0.50

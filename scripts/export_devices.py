@@ -1,0 +1,69 @@
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+root = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(root))
+from clearswing.template import OPTIONS, RPPD_WIDTH, SITE_WIDTH  # noqa: E402
+
+from sg13g2_pycell_lib.ihp import utility_functions  # noqa: E402
+
+out = Path(globals().get("out", "build/devices"))
+out.mkdir(parents=True, exist_ok=True)
+
+library = db.Library.library_by_name("SG13_dev")
+if library is None:
+    raise SystemExit("the kit's SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+# DEVICE LIST
+resistors = {}
+for option in OPTIONS.values():
+    resistors[f"rppd_load_{option.tail_ua}"] = option.load_ohm
+    resistors[f"rppd_emitter_{option.tail_ua}"] = option.emitter_ohm
+
+devices = {f"npn13G2_nx{nx}": ("npn13G2", {"Nx": nx}) for nx in sorted({o.tail_nx for o in OPTIONS.values()} | {1})}
+# One tie a site, so that ties of abutting cells continue the same strip.
+devices["ptap1"] = ("ptap1", {"l": f"{SITE_WIDTH:g}u"})
+for name, ohms in resistors.items():
+    # The kit's own calculator gives the body length for a target resistance.
+    length = utility_functions.CbResCalc("l", ohms, 0, RPPD_WIDTH * 1e-6, 0, 0.18e-6, "rppd") * 1e6
+    length = round(length / 0.005) * 0.005
+    devices[name] = ("rppd", {"w": f"{RPPD_WIDTH:g}u", "l": f"{length:.3f}u", "b": "0"})
+
+# EXPORT
+summary = {}
+for name, (pcell, parameters) in devices.items():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    variant = layout.add_pcell_variant(library, library.layout().pcell_id(pcell), parameters)
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(variant, db.Trans()))
+    top.flatten(True)
+    top.name = name
+
+    pins = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 2:
+            continue
+        for shape in db.Region(top.begin_shapes_rec(index)).merged().each():
+            box = shape.bbox().to_dtype(layout.dbu)
+            pins.append({"layer": [info.layer, info.datatype], "box": [box.left, box.bottom, box.right, box.top]})
+    texts = []
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = shape.text_dpos
+                texts.append({"layer": [layout.get_info(index).layer, layout.get_info(index).datatype],
+                              "text": shape.text_string, "at": [point.x, point.y]})
+    box = top.dbbox()
+    values = {key: value for key, value in top.pcell_parameters_by_name().items() if key in ("Nx", "w", "l", "b", "R")} if top.is_pcell_variant() else {}
+    summary[name] = {"pcell": pcell, "parameters": {k: str(v) for k, v in parameters.items()},
+                     "box": [box.left, box.bottom, box.right, box.top], "pins": pins, "texts": texts, "values": values}
+    layout.write(str(out / f"{name}.gds"))
+
+(out / "devices.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+print(f"wrote {len(summary)} device bodies to {out}")
