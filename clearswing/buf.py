@@ -3,8 +3,9 @@ import math
 from clearswing import template
 from clearswing.layout import Canvas, LayoutError, check_site
 
-METAL1, METAL2, METAL3 = 8, 10, 30
+METAL1, METAL2 = 8, 10
 PIN = 2
+FUNCTIONS = {"X": "A", "X_N": "A_N"}
 
 
 def npn_terminals(placed):

@@ -1,0 +1,66 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KIT := $(PDK_ROOT)/ihp-sg13g2
+CONFIG := signoff/clearswing.toml
+CELLS := csw_buf_50 csw_buf_100 csw_buf_200
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/csw_site.lef
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all venv devices gds lef verilog views extract signoff test clean
+
+all: views
+
+views: lef verilog
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+# DEVICE BODIES FROM THE KIT'S PCELLS
+devices: build/devices/devices.json
+
+build/devices/devices.json: scripts/export_devices.py clearswing/template.py
+	@test -d "$(KIT)" || { echo "error: no kit at $(KIT); set PDK_ROOT" >&2; exit 1; }
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r scripts/export_devices.py -rd out=build/devices
+
+# LAYOUT
+gds: $(GDS)
+
+build/gds/%.gds: build/devices/devices.json clearswing/*.py $(VENV)/.installed
+	$(PY) -m clearswing.build gds $*
+
+# ABSTRACTS
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%.cdl clearswing/lef.py $(VENV)/.installed
+	$(PY) -m clearswing.build lef $*
+
+build/lef/csw_site.lef: clearswing/template.py clearswing/lef.py $(VENV)/.installed
+	$(PY) -m clearswing.build site
+
+# LOGIC MODELS
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/%.cdl clearswing/verilog.py $(VENV)/.installed
+	$(PY) -m clearswing.build verilog $*
+
+# EXTRACTION AND SIGN-OFF
+extract: views
+	signoff extract $(CONFIG)
+
+signoff: views
+	signoff run $(CONFIG)
+
+test: views
+	$(PY) -m pytest -q
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
