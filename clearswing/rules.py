@@ -1,15 +1,7 @@
-"""Rule table: every width, space, enclosure and layer number read from the kit.
-
-Sources (relative to $PDK_ROOT/<kit>):
-  drc  libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
-  lef  libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-  map  libs.tech/klayout/tech/sg13g2.map
-Nothing is cached; each load_rules() call reads the files afresh.
-"""
 import json
 import math
-import re
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 

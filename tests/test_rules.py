@@ -1,4 +1,3 @@
-"""clearswing.rules: good reads from the kit, and every way a kit file can be bad."""
 import json
 import os
 import re
@@ -10,12 +9,11 @@ import pytest
 from clearswing.rules import SOURCES, RuleError, load_rules
 
 KIT = "ihp-sg13g2"
-REAL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-pytestmark = pytest.mark.skipif(not (REAL / KIT).is_dir(), reason=f"no kit at {REAL / KIT}")
+REAL = Path(os.environ.get("PDK_ROOT", ""))
 
 
 def copy_kit(dest):
-    """A copy of just the three kit files, same relative paths, under dest/ihp-sg13g2."""
+    assert (REAL / KIT).is_dir(), f"no {KIT} kit under PDK_ROOT={REAL}"
     for rel in SOURCES.values():
         (dest / KIT / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(REAL / KIT / rel, dest / KIT / rel)
@@ -52,7 +50,7 @@ def lef_field(block, key):
     return float(re.search(rf"^\s*{key}\s+([-\d.]+)\s*;", block, re.M)[1])
 
 
-# ---- good reads, compared with the kit text read here -------------------------------------
+# GOOD READS, COMPARED WITH THE KIT TEXT READ HERE
 
 def test_drc_values_and_grid(root):
     drc = json.loads(src(root, "drc").read_text())["drc_rules"]
@@ -88,7 +86,7 @@ def test_map_layers(root):
     assert r.layer("prBoundary") == (189, 0)
     m2 = re.search(r"^NAME\s+Metal2/PIN\s+(\d+)\s+(\d+)", src(root, "map").read_text(), re.M)
     assert r.layer("Metal2", "label") == (int(m2[1]), int(m2[2]))
-    assert r.sources == {k: src(root, k) for k in ("drc", "lef", "map")}
+    assert r.sources == {k: src(root, k) for k in SOURCES}
 
 
 def test_default_is_pdk_root(root, monkeypatch):
@@ -105,7 +103,7 @@ def test_no_cache_across_roots(tmp_path):
     assert [load_rules(pdk_root=r).value("M1_a") for r in roots] == [0.16, 0.17]
 
 
-# ---- missing kit / environment / files ----------------------------------------------------
+# MISSING KIT / ENVIRONMENT / FILES
 
 def test_missing_kit(root):
     msg = raises("nokit", load_rules, pdk_root=root, kit="nokit")
@@ -117,13 +115,13 @@ def test_pdk_root_unset(monkeypatch):
     raises("PDK_ROOT", load_rules)
 
 
-@pytest.mark.parametrize("key", ["drc", "lef", "map"])
+@pytest.mark.parametrize("key", sorted(SOURCES))
 def test_missing_file(root, key):
     src(root, key).unlink()
     raises(re.escape(Path(SOURCES[key]).name), load_rules, pdk_root=root)
 
 
-# ---- garbled files ------------------------------------------------------------------------
+# GARBLED FILES
 
 @pytest.mark.parametrize("old,new,match", [
     ('"grid": 0.005,', '"grid": 0.005', "not valid JSON"),
@@ -197,7 +195,7 @@ def test_map_ambiguous_entry(root):
     raises("ambiguous drawing entry for layer 'Metal1'", load_rules(pdk_root=root).layer, "Metal1")
 
 
-# ---- missing rule / layer ------------------------------------------------------------------
+# MISSING RULE / LAYER
 
 def test_missing_rule(root):
     msg = raises("M9_z", load_rules(pdk_root=root).value, "M9_z")
@@ -222,3 +220,25 @@ def test_missing_lef_layer(root):
 def test_missing_lef_field(root):
     edit(root, "lef", "PITCH\t\t0.48 ;", "")
     raises("'Metal2' has no plain PITCH", load_rules(pdk_root=root).routing, "Metal2")
+
+
+# DECK LAYER DEFINITIONS
+
+def test_layer_from_deck_definitions(root):
+    text = src(root, "layers").read_text()
+    found = re.search(r"^trans_drw\s*=\s*get_polygons\((\d+),\s*(\d+)\)", text, re.M)
+    assert load_rules(pdk_root=root).layer("TRANS") == (int(found[1]), int(found[2]))
+
+
+def test_map_wins_over_deck_definitions(root):
+    edit(root, "layers", "metal1_drw = get_polygons(8, 0)", "metal1_drw = get_polygons(8, 9)")
+    assert load_rules(pdk_root=root).layer("Metal1") == (8, 0)
+
+
+def test_deck_definitions_without_any_layer(root):
+    src(root, "layers").write_text("# nothing here\n")
+    raises("no drawing layer definition", load_rules, pdk_root=root)
+
+
+def test_layer_in_neither_source(root):
+    raises("no layer 'Unobtainium'", load_rules(pdk_root=root).layer, "Unobtainium")
