@@ -36,7 +36,8 @@ def draw(option_ua, rules, devices):
     space2 = rules.value("Mn_e")
     width2 = rules.value("Mn_a")
     extension_space = rules.value("EXTB_b")
-    half_space = max(rules.value("M1_b"), rules.value("Mn_b")) / 2
+    side = rules.cut("Via1").enclosure_above[0]
+    overlap = template.OVERLAP
 
     # FLOORPLAN
     switch, tail_body = "npn13G2_nx1", f"npn13G2_nx{option.tail_nx}"
@@ -63,9 +64,9 @@ def draw(option_ua, rules, devices):
     fill2 = canvas.place(switch, column0, tiers[2])
     fill1 = canvas.place(switch, column0, tiers[1])
     tail = canvas.place(tail_body, column0, tiers[0])
-    a_base, a_collector, a_emitter = npn_terminals(pair_a)
-    an_base, an_collector, an_emitter = npn_terminals(pair_an)
-    tail_base, tail_collector, tail_emitter = npn_terminals(tail)
+    a_base, a_collector, _ = npn_terminals(pair_a)
+    an_base, an_collector, _ = npn_terminals(pair_an)
+    tail_base, tail_collector, _ = npn_terminals(tail)
 
     # Drawn emitter Metal2 is wider than its pin shape, and spacing is measured to the drawn edge.
     emitter = devices.drawn(switch, (METAL2, 0))[0]
@@ -79,27 +80,28 @@ def draw(option_ua, rules, devices):
         canvas.rect("Metal1", left, base.bottom, left + pad, collector.top)
 
     # EMITTER NODES
-    canvas.rect("Metal2", pair_a.x + emitter_reach - 0.01, tiers[3] + emitter_low, pair_an.x - emitter_reach + 0.01, tiers[3] + emitter_high)
+    canvas.rect("Metal2", pair_a.x + emitter_reach - overlap, tiers[3] + emitter_low, pair_an.x - emitter_reach + overlap, tiers[3] + emitter_high)
     for upper, lower in ((pair_a, fill2), (fill2, fill1), (fill1, tail)):
         _, collector, _ = npn_terminals(lower)
         pads = canvas.via("Via1", lower.x, collector.y)
-        canvas.rect("Metal2", pads["Metal2"].left, pads["Metal2"].bottom, pads["Metal2"].right, upper.y + emitter_low + 0.01)
+        canvas.rect("Metal2", pads["Metal2"].left, pads["Metal2"].bottom, pads["Metal2"].right, upper.y + emitter_low + overlap)
 
     # VBN TAP
     vbn_x = template.pin_track_x(3)
-    canvas.rect("Metal1", vbn_x - pad / 2, tail_base.bottom, tail_base.left + 0.05, tail_base.top)
+    canvas.rect("Metal1", vbn_x - pad / 2, tail_base.bottom, tail_base.left + overlap, tail_base.top)
     low = canvas.via("Via1", vbn_x, tail_base.y)
     high = canvas.via("Via2", vbn_x, template.VBN_Y)
     canvas.rect("Metal2", low["Metal2"].left, low["Metal2"].bottom, low["Metal2"].right, high["Metal2"].top)
 
     # EMITTER RESISTOR
     resistor_body = devices.entry(emitter_resistor)["box"]
-    resistor_x = column0 + body[2] + extension_space - resistor_body[0] + 0.5
+    resistor_x = column0 + body[2] + extension_space - resistor_body[0] + template.CLEARANCE
     resistor_y = tiers[0] + devices.entry(tail_body)["box"][3] + extension_space - resistor_body[1]
     emitter_r = canvas.place(emitter_resistor, resistor_x, resistor_y)
     to_emitter, to_rail = sorted(resistor_heads(emitter_r), key=lambda box: box.y)
     pads = canvas.via("Via1", to_emitter.x, to_emitter.y)
-    if tail_emitter.right + 0.18 < to_emitter.x:
+    tail_emitter_right = tail.x + max(box.right for box in devices.drawn(tail_body, (METAL2, 0)))
+    if tail_emitter_right < to_emitter.x + pad / 2:
         canvas.rect("Metal2", tail.x, tail.y + emitter_low, to_emitter.x + pad / 2, tail.y + emitter_high)
     canvas.rect("Metal2", to_emitter.x - pad / 2, tail.y, to_emitter.x + pad / 2, pads["Metal2"].top)
     tail_metal_right = max(tail_base.right, tail_collector.right)
@@ -111,11 +113,11 @@ def draw(option_ua, rules, devices):
     middle = (a_base.right + an_base.left) / 2
     track = round((middle - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH - 0.5)
     a_x, an_x = template.pin_track_x(track), template.pin_track_x(track + 1)
-    canvas.rect("Metal1", a_base.right - 0.05, a_base.bottom, a_x + pad / 2, a_base.top)
+    canvas.rect("Metal1", a_base.right - overlap, a_base.bottom, a_x + pad / 2, a_base.top)
     a_pads = canvas.via("Via1", a_x, base_y)
     canvas.pin("Metal2", "A", a_x - width2 / 2, a_pads["Metal2"].top - template.PIN_MIN_LENGTH, a_x + width2 / 2, a_pads["Metal2"].top)
-    an_y = base_y - 0.6
-    canvas.rect("Metal1", an_x - pad / 2, an_base.bottom, an_base.left + 0.05, an_base.top)
+    an_y = base_y - template.INPUT_DROP
+    canvas.rect("Metal1", an_x - pad / 2, an_base.bottom, an_base.left + overlap, an_base.top)
     canvas.rect("Metal1", an_x - pad / 2, an_y - cut / 2 - cap, an_x + pad / 2, an_base.top)
     an_pads = canvas.via("Via1", an_x, an_y)
     canvas.pin("Metal2", "A_N", an_x - width2 / 2, an_pads["Metal2"].top - template.PIN_MIN_LENGTH, an_x + width2 / 2, an_pads["Metal2"].top)
@@ -124,9 +126,10 @@ def draw(option_ua, rules, devices):
     load_length = devices.length(load)
     head = -min((pin["box"][1] + pin["box"][3]) / 2 for pin in devices.entry(load)["pins"])
     pair_top = tiers[3] + body[3]
-    x_load_head = max(an_collector.right, column1 + body[2] - 0.6) - head
-    lower_y = pair_top + extension_space + 0.7
-    upper_y = lower_y + 0.9 + extension_space + 0.3
+    across = devices.entry(load)["box"][2] - devices.entry(load)["box"][0]
+    x_load_head = max(an_collector.right, column1 + body[2] - template.RESISTOR_INSET) - head
+    lower_y = pair_top + extension_space + devices.entry(load)["box"][2]
+    upper_y = lower_y + across + extension_space + template.CLEARANCE
     out_x, out_n_x = template.pin_track_x(0), template.pin_track_x(1)
     lower = canvas.place(load, x_load_head - head - load_length, lower_y, rotation=270)
     upper = canvas.place(load, out_n_x + head, upper_y, rotation=270)
@@ -136,22 +139,22 @@ def draw(option_ua, rules, devices):
         raise LayoutError(f"{name}: the load resistor does not fit beside the X_N riser")
 
     # OUTPUTS
-    canvas.rect("Metal1", out_n_x - pad / 2, a_collector.bottom, a_collector.left + 0.05, a_collector.top)
+    canvas.rect("Metal1", out_n_x - pad / 2, a_collector.bottom, a_collector.left + overlap, a_collector.top)
     canvas.rect("Metal1", out_n_x - pad / 2, a_collector.bottom, out_n_x + pad / 2, upper_xn.top)
-    canvas.rect("Metal1", an_collector.right - 0.05, an_collector.bottom, lower_x.x + pad / 2, an_collector.top)
+    canvas.rect("Metal1", an_collector.right - overlap, an_collector.bottom, lower_x.x + pad / 2, an_collector.top)
     canvas.rect("Metal1", lower_x.x - pad / 2, an_collector.bottom, lower_x.x + pad / 2, lower_x.top)
-    x_line = a_collector.top + 0.5
+    x_line = a_collector.top + template.OUTPUT_RISE
     canvas.via("Via1", lower_x.x, x_line)
     canvas.rect("Metal2", out_x - width2 / 2, x_line - width2 / 2, lower_x.x, x_line + width2 / 2)
     canvas.pin("Metal2", "X", out_x - width2 / 2, x_line + width2 / 2 - template.PIN_MIN_LENGTH, out_x + width2 / 2, x_line + width2 / 2)
     n_top = x_line + width2 / 2 + space2 + template.PIN_MIN_LENGTH
-    n_pads = canvas.via("Via1", out_n_x, n_top - cut / 2 - 0.005)
+    n_pads = canvas.via("Via1", out_n_x, n_top - cut / 2 - side)
     canvas.pin("Metal2", "X_N", out_n_x - width2 / 2, n_top - template.PIN_MIN_LENGTH, out_n_x + width2 / 2, n_pads["Metal2"].top)
 
     # SUPPLY TIES OF THE LOADS
-    canvas.rect("Metal1", upper_vcc.left, upper_vcc.bottom, upper_vcc.right, height - rail + 0.05)
+    canvas.rect("Metal1", upper_vcc.left, upper_vcc.bottom, upper_vcc.right, height - rail + overlap)
     jumper_low = canvas.via("Via1", lower_vcc.x, lower_vcc.y)
-    jumper_high = canvas.via("Via1", lower_vcc.x, height - rail + 0.3)
+    jumper_high = canvas.via("Via1", lower_vcc.x, height - rail + template.CLEARANCE)
     canvas.rect("Metal2", jumper_low["Metal2"].left, jumper_low["Metal2"].bottom, jumper_low["Metal2"].right, jumper_high["Metal2"].top)
 
     # SUBSTRATE TIES

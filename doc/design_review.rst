@@ -36,13 +36,13 @@ The table below lists every fault that the design review of the architecture fou
      - At placement density 0.65, a cell with empty sites on both sides had a VBN track that reached nothing unless a strap happened to cross it. The kit's fill cells are 3.78 um tall and cannot fill our 30.24 um row.
      - The power grid draws a Metal3 VBN stripe at mid-height along every row, as it does the rails. The library gains csw_fill_1, 2, 4 and 8 with rails, VBN track and substrate ties.
      - LVS of the routed block with the VBN of every instance on one net, and the fill cells in the abutment check.
-     - not built yet
+     - The VBN track crosses every csw_buf at mid-height and passes the abutment check. The grid stripe, the fill cells and the routed block are not built yet
    * - R5
      - high
      - Some 10,700 ngspice runs of 0.6 s each came to 54 minutes on 2 cores before DRC, place and route, benches and faults. The kit DRC at 132 s a cell would have added 62 minutes more.
      - CI logs the wall time of every stage and also runs pinned to 2 cores. The whole grid of an arc runs in one ngspice process and is sized from the 2-core timing. The kit deck runs only through signoff, 17 s on a two-npn cell.
      - A full CI run under taskset -c 0,1, with the stage time table under 60 minutes.
-     - in progress: stage time table in doc/stage_times.rst
+     - CI logs every stage, and the stage time note gives the 8-core and the 2-core run. No characterisation runs yet
    * - R6
      - medium
      - The three multiplexers of a bit all selected on A and B, so the result bit never saw the carry. 0001 + 0001 and 0000 + 0000 gave the same bit 1 result.
@@ -54,7 +54,7 @@ The table below lists every fault that the design review of the architecture fou
      - A single window asking for a 1 at or above VCC - 0.03 V failed csw_ls, whose X2 is high at 2.51 V at typ. Level 2 and level 1 inputs driven rail to rail lifted a level 1 pair's emitters above level 2 and saturated it. Vbe moves about 0.1 V from typ to slow, which leaves 40 to 70 mV of window on X1.
      - Levels are given for every pin of every cell by level, with the csw_ls windows spelled out. A window that ``levels`` cannot hold at both corners stays open with a 'tool:' reason, and our own level bench takes its place.
      - ``signoff run --only logic`` on csw_ls, csw_mux4 and csw_div2 at both corners.
-     - not built yet
+     - The csw_buf pins have their level 3 windows, and logic passes on them at both corners in the CI run of signoff run signoff/clearswing.toml. csw_ls, csw_mux4 and csw_div2 are not built yet
    * - R8
      - medium
      - A schematic csw_div2_50 sat at its balanced point and took its phase from rounding error, so it needed 2 ns to reach full swing. The logic check would pass or fail on parasitic imbalance, and a Verilog model without an initial value stays X.
@@ -72,7 +72,7 @@ The table below lists every fault that the design review of the architecture fou
      - A 1.00 um Metal1 rail at the rated 1 mA/um carries 1 mA, and a rail shared by two rows of csw_ls_200 at 75.6 um from a strap carried 1.16 mA. The power figures also left out that csw_ls and csw_div2 draw twice their option current.
      - Rails are 2.00 um wide, the strap pitch keeps every segment at or under 0.8 mA, and the datasheet gives each cell's supply current.
      - Rail current summed between straps from the routed layout, with a case just past 0.8 mA.
-     - not built yet
+     - The csw_buf rails are drawn 2.00 um wide. The straps, the rail-current sum and the datasheet are not built yet
 
 Second review of the plan
 -------------------------
