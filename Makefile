@@ -23,10 +23,13 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
-# DEVICE BODIES FROM THE KIT'S PCELLS
+# DEVICE BODIES FROM THE KIT'S PCELLS, RESISTORS SIZED ON ITS MODEL
 devices: build/devices/devices.json
 
-build/devices/devices.json: scripts/export_devices.py clearswing/template.py
+build/devices/resistors.json: clearswing/sizing.py clearswing/template.py $(VENV)/.installed
+	$(PY) -m clearswing.sizing
+
+build/devices/devices.json: build/devices/resistors.json scripts/export_devices.py clearswing/template.py
 	@test -d "$(KIT)" || { echo "error: no kit at $(KIT); set PDK_ROOT" >&2; exit 1; }
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r scripts/export_devices.py -rd out=build/devices
 

@@ -5,7 +5,7 @@ XQAN X A_N E3 VEE npn13G2 Nx=1
 XQF2 E3 E3 F2 VEE npn13G2 Nx=1
 XQF1 F2 F2 F1 VEE npn13G2 Nx=1
 XQT F1 VBN ET VEE npn13G2 Nx=4
-XRX VCC X VEE rppd w=0.5u l=2.16u
-XRXN VCC X_N VEE rppd w=0.5u l=2.16u
-XRE ET VEE VEE rppd w=0.5u l=0.7u
+XRX VCC X VEE rppd w=0.5u l=2.185u
+XRXN VCC X_N VEE rppd w=0.5u l=2.185u
+XRE ET VEE VEE rppd w=0.5u l=0.71u
 .ENDS

@@ -5,7 +5,7 @@ XQAN X A_N E3 VEE npn13G2 Nx=1
 XQF2 E3 E3 F2 VEE npn13G2 Nx=1
 XQF1 F2 F2 F1 VEE npn13G2 Nx=1
 XQT F1 VBN ET VEE npn13G2 Nx=1
-XRX VCC X VEE rppd w=0.5u l=9.46u
-XRXN VCC X_N VEE rppd w=0.5u l=9.46u
-XRE ET VEE VEE rppd w=0.5u l=3.62u
+XRX VCC X VEE rppd w=0.5u l=9.57u
+XRXN VCC X_N VEE rppd w=0.5u l=9.57u
+XRE ET VEE VEE rppd w=0.5u l=3.66u
 .ENDS

@@ -52,7 +52,7 @@ class Devices:
             raise LayoutError(f"{index} is missing; run 'make devices' first")
         try:
             self.index = json.loads(index.read_text())
-        except json.JSONDecodeError as error:
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
             raise LayoutError(f"{index} is not JSON: {error}") from None
         self.cells = {}
 

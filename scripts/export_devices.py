@@ -6,31 +6,24 @@ import klayout.db as db
 
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root))
-from clearswing.template import OPTIONS, RPPD_WIDTH, SITE_WIDTH  # noqa: E402
-
-from sg13g2_pycell_lib.ihp import utility_functions  # noqa: E402
+from clearswing.template import OPTIONS, SITE_WIDTH  # noqa: E402
 
 out = Path(globals().get("out", "build/devices"))
-out.mkdir(parents=True, exist_ok=True)
+sizes = out / "resistors.json"
+if not sizes.is_file():
+    raise SystemExit(f"{sizes} is missing; run 'python -m clearswing.sizing' first")
+resistors = json.loads(sizes.read_text())
 
 library = db.Library.library_by_name("SG13_dev")
 if library is None:
     raise SystemExit("the kit's SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
 # DEVICE LIST
-resistors = {}
-for option in OPTIONS.values():
-    resistors[f"rppd_load_{option.tail_ua}"] = option.load_ohm
-    resistors[f"rppd_emitter_{option.tail_ua}"] = option.emitter_ohm
-
 devices = {f"npn13G2_nx{nx}": ("npn13G2", {"Nx": nx}) for nx in sorted({o.tail_nx for o in OPTIONS.values()} | {1})}
 # One tie a site, so that ties of abutting cells continue the same strip.
 devices["ptap1"] = ("ptap1", {"l": f"{SITE_WIDTH:g}u"})
-for name, ohms in resistors.items():
-    # The kit's own calculator gives the body length for a target resistance.
-    length = utility_functions.CbResCalc("l", ohms, 0, RPPD_WIDTH * 1e-6, 0, 0.18e-6, "rppd") * 1e6
-    length = round(length / 0.005) * 0.005
-    devices[name] = ("rppd", {"w": f"{RPPD_WIDTH:g}u", "l": f"{length:.3f}u", "b": "0"})
+for name, size in resistors.items():
+    devices[name] = ("rppd", {"w": f"{size['w']:g}u", "l": f"{size['l']:.3f}u", "b": "0"})
 
 # EXPORT
 summary = {}

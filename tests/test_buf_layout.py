@@ -1,0 +1,269 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from clearswing import buf, template
+from clearswing.layout import Devices, LayoutError
+from clearswing.rules import SOURCES, load_rules
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build" / "devices"
+KIT = "ihp-sg13g2"
+OPTIONS = sorted(template.OPTIONS)
+SIGNALS = ("A", "A_N", "X", "X_N")
+TOLERANCE = 0.0005
+STEP = 0.005
+VBN_LOW = template.VBN_Y - template.VBN_WIDTH / 2
+VBN_HIGH = template.VBN_Y + template.VBN_WIDTH / 2
+
+
+# KIT AND DEVICE BODIES
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    assert root, f"PDK_ROOT is not set; these tests read the kit under $PDK_ROOT/{KIT}"
+    assert (Path(root) / KIT).is_dir(), f"no kit {KIT} under {root}"
+    return Path(root)
+
+
+def copy_kit(destination):
+    for relative in SOURCES.values():
+        target = destination / KIT / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit_root() / KIT / relative, target)
+    return destination
+
+
+def edited_rules(tmp_path, rule, change):
+    path = copy_kit(tmp_path) / KIT / SOURCES["drc"]
+    data = json.loads(path.read_text())
+    data["drc_rules"][rule] = round(data["drc_rules"][rule] + change, 4)
+    path.write_text(json.dumps(data, indent=1))
+    return load_rules(pdk_root=tmp_path)
+
+
+def copy_devices(destination):
+    assert (DEVICES / "devices.json").is_file(), f"{DEVICES} has no devices.json; run make first"
+    shutil.copytree(DEVICES, destination)
+    return destination
+
+
+@pytest.fixture(scope="module")
+def rules():
+    kit_root()
+    return load_rules()
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return Devices(DEVICES)
+
+
+# SHAPE LOOKUP
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == tuple(layer):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            found.append(tuple(round(value, 4) for value in (left, bottom, right, top)))
+    return found
+
+
+def labelled_pin(canvas, rules, metal, net):
+    label_layer = rules.layer(metal, "label")
+    origins = [label.origin for label in canvas.cell.labels if label.text == net and (label.layer, label.texttype) == label_layer]
+    assert len(origins) == 1, f"{canvas.name}: {len(origins)} labels {net} on {metal}"
+    x, y = origins[0]
+    hits = [box for box in boxes(canvas.cell, rules.layer(metal, "pin")) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+    assert len(hits) == 1, f"{canvas.name}: {len(hits)} {metal} pin shapes under the label {net}"
+    return hits[0]
+
+
+def tie_bar_lefts(canvas, rules):
+    references = [ref for ref in canvas.cell.references if ref.cell.name.startswith("npn13G2")]
+    tiers = sorted({round(ref.origin[1], 4) for ref in references})
+    column = min(ref.origin[0] for ref in references)
+    lefts = []
+    for level in ("level1", "level2"):
+        y = tiers[template.tier_index(level)]
+        bars = [box for box in boxes(canvas.cell, rules.layer("Metal1")) if box[1] < y < box[3] and column < box[0] < column + 1]
+        assert len(bars) == 1, f"{canvas.name}: {len(bars)} Metal1 tie bars beside the {level} diode"
+        lefts.append(bars[0][0])
+    return lefts
+
+
+def track(x):
+    return (x - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH
+
+
+# CHECKS
+
+def template_faults(canvas, rules):
+    faults = []
+    width, height = canvas.width, template.SITE_HEIGHT
+    sites = width / template.SITE_WIDTH
+    if abs(sites - round(sites)) > 1e-6:
+        faults.append(f"width {width} is not a whole number of sites")
+    outline = (0, 0, width, height)
+    if boxes(canvas.cell, rules.layer("prBoundary")) != [outline]:
+        faults.append(f"prBoundary {boxes(canvas.cell, rules.layer('prBoundary'))} is not {outline}")
+
+    rail = template.RAIL_WIDTH / 2
+    supplies = {("Metal1", "VEE"): (0, -rail, width, rail),
+                ("Metal1", "VCC"): (0, height - rail, width, height + rail),
+                ("Metal3", "VBN"): (0, VBN_LOW, width, VBN_HIGH)}
+    for (metal, net), expected in supplies.items():
+        expected = tuple(round(value, 4) for value in expected)
+        if labelled_pin(canvas, rules, metal, net) != expected or expected not in boxes(canvas.cell, rules.layer(metal)):
+            faults.append(f"{net} is not the {metal} track {expected}")
+
+    for box in boxes(canvas.cell, rules.layer("Metal2", "pin")):
+        left, bottom, right, top = box
+        if abs(track((left + right) / 2) - round(track((left + right) / 2))) > 1e-6:
+            faults.append(f"Metal2 pin {box} is off the pin tracks")
+        if abs(right - left - template.PIN_WIDTH) > TOLERANCE:
+            faults.append(f"Metal2 pin {box} is not {template.PIN_WIDTH} wide")
+        if top - bottom < template.PIN_MIN_LENGTH - TOLERANCE:
+            faults.append(f"Metal2 pin {box} is shorter than {template.PIN_MIN_LENGTH}")
+        if bottom < VBN_HIGH - TOLERANCE and top > VBN_LOW + TOLERANCE:
+            faults.append(f"Metal2 pin {box} reaches into the VBN track")
+
+    tracks = {net: round(track(sum(labelled_pin(canvas, rules, "Metal2", net)[0::2]) / 2)) for net in SIGNALS}
+    for first, second in (("A", "A_N"), ("X", "X_N")):
+        if tracks[second] != tracks[first] + 1:
+            faults.append(f"{second} is on track {tracks[second]}, not next to {first} on track {tracks[first]}")
+    return faults
+
+
+def edge_intruders(canvas, rules):
+    """Metal1 and Metal2 shapes nearer a side edge than half the kit's spacing, outside the rails."""
+    flat = canvas.cell.copy(canvas.name + "_flat").flatten()
+    rail = template.RAIL_WIDTH / 2
+    intruders = []
+    for metal, rule in (("Metal1", "M1_b"), ("Metal2", "Mn_b")):
+        margin = rules.value(rule) / 2
+        for box in boxes(flat, rules.layer(metal)):
+            in_rail = any(box[1] >= edge - rail - TOLERANCE and box[3] <= edge + rail + TOLERANCE for edge in (0, canvas.height))
+            if not in_rail and (box[0] < margin - TOLERANCE or box[2] > canvas.width - margin + TOLERANCE):
+                intruders.append((metal, box))
+    return intruders
+
+
+# RULE EDITS MOVE THE SHAPES
+
+def test_fill_tie_bars_follow_metal1_spacing(tmp_path, rules, devices):
+    before = tie_bar_lefts(buf.draw(50, rules, devices), rules)
+    edited = edited_rules(tmp_path, "M1_e", 0.05)
+    after = tie_bar_lefts(buf.draw(50, edited, devices), edited)
+    for old, new in zip(before, after):
+        assert abs(new - old - 0.05) < 0.001, f"tie bar moved from {old} to {new}"
+
+
+def test_signal_pins_follow_metal2_width(tmp_path, rules, devices):
+    canvas = buf.draw(50, rules, devices)
+    edited = edited_rules(tmp_path, "Mn_a", 0.05)
+    changed = buf.draw(50, edited, devices)
+    for net in SIGNALS:
+        old, new = labelled_pin(canvas, rules, "Metal2", net), labelled_pin(changed, edited, "Metal2", net)
+        growth = (new[2] - new[0]) - (old[2] - old[0])
+        assert abs(growth - 0.05) < 0.001, f"{net} pin went from {old} to {new}"
+
+
+# ROW TEMPLATE
+
+@pytest.mark.parametrize("option", OPTIONS)
+def test_cell_follows_row_template(option, rules, devices):
+    assert template_faults(buf.draw(option, rules, devices), rules) == []
+
+
+def add_pin(canvas, rules, x, width, length, bottom):
+    number, datatype = rules.layer("Metal2", "pin")
+    canvas.cell.add(gdstk.rectangle((x - width / 2, bottom), (x + width / 2, bottom + length), layer=number, datatype=datatype))
+
+
+@pytest.mark.parametrize("shift, width, length, bottom", [
+    (STEP, template.PIN_WIDTH, template.PIN_MIN_LENGTH, 2.0),
+    (0, template.PIN_WIDTH - 2 * STEP, template.PIN_MIN_LENGTH, 2.0),
+    (0, template.PIN_WIDTH + 2 * STEP, template.PIN_MIN_LENGTH, 2.0),
+    (0, template.PIN_WIDTH, template.PIN_MIN_LENGTH - STEP, 2.0),
+    (0, template.PIN_WIDTH, template.PIN_MIN_LENGTH, VBN_LOW - template.PIN_MIN_LENGTH + STEP),
+    (0, template.PIN_WIDTH, template.PIN_MIN_LENGTH, VBN_HIGH - STEP),
+], ids=["off track", "narrow", "wide", "short", "into VBN from below", "into VBN from above"])
+def test_template_check_flags_a_pin_one_step_out(shift, width, length, bottom, rules, devices):
+    canvas = buf.draw(50, rules, devices)
+    add_pin(canvas, rules, template.pin_track_x(4) + shift, width, length, bottom)
+    faults = template_faults(canvas, rules)
+    assert len(faults) == 1, faults
+
+
+@pytest.mark.parametrize("bottom", [VBN_LOW - template.PIN_MIN_LENGTH, VBN_HIGH], ids=["below VBN", "above VBN"])
+def test_template_check_accepts_a_pin_at_its_limits(bottom, rules, devices):
+    canvas = buf.draw(50, rules, devices)
+    add_pin(canvas, rules, template.pin_track_x(4), template.PIN_WIDTH, template.PIN_MIN_LENGTH, bottom)
+    assert template_faults(canvas, rules) == []
+
+
+# CELL EDGES
+
+@pytest.mark.parametrize("option", OPTIONS)
+def test_metal_clear_of_side_edges(option, rules, devices):
+    assert edge_intruders(buf.draw(option, rules, devices), rules) == []
+
+
+@pytest.mark.parametrize("metal, rule", [("Metal1", "M1_b"), ("Metal2", "Mn_b")])
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("step, flagged", [(STEP, True), (0, False)])
+def test_edge_check_at_half_spacing(metal, rule, side, step, flagged, rules, devices):
+    canvas = buf.draw(50, rules, devices)
+    margin = rules.value(rule) / 2 - step
+    left, right = (margin, margin + 1) if side == "left" else (canvas.width - margin - 1, canvas.width - margin)
+    number, datatype = rules.layer(metal)
+    canvas.cell.add(gdstk.rectangle((left, 5), (right, 6), layer=number, datatype=datatype))
+    assert bool(edge_intruders(canvas, rules)) == flagged
+
+
+# BAD DEVICE BODIES
+
+@pytest.mark.parametrize("folder", ["absent", "empty"])
+def test_missing_device_index(folder, tmp_path):
+    path = tmp_path / folder
+    if folder == "empty":
+        path.mkdir()
+    with pytest.raises(LayoutError, match="devices.json is missing") as error:
+        Devices(path)
+    assert str(path / "devices.json") in str(error.value)
+
+
+def test_missing_device_body(tmp_path, rules):
+    folder = copy_devices(tmp_path / "devices")
+    (folder / "rppd_load_50.gds").unlink()
+    with pytest.raises(LayoutError, match="rppd_load_50.gds is missing"):
+        buf.draw(50, rules, Devices(folder))
+
+
+@pytest.mark.parametrize("damage", ["truncated", "binary"])
+def test_garbled_device_index(damage, tmp_path):
+    folder = copy_devices(tmp_path / "devices")
+    index = folder / "devices.json"
+    if damage == "truncated":
+        index.write_text(index.read_text()[:200])
+    else:
+        index.write_bytes((folder / "ptap1.gds").read_bytes())
+    with pytest.raises(LayoutError, match="devices.json"):
+        Devices(folder)
+
+
+@pytest.mark.parametrize("device", ["npn13G2_nx1", "ptap1", "rppd_load_50", "rppd_emitter_50"])
+def test_device_missing_from_index(device, tmp_path, rules):
+    folder = copy_devices(tmp_path / "devices")
+    index = folder / "devices.json"
+    entries = json.loads(index.read_text())
+    del entries[device]
+    index.write_text(json.dumps(entries))
+    with pytest.raises(LayoutError, match=f"has no device {device}"):
+        buf.draw(50, rules, Devices(folder))

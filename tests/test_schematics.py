@@ -1,0 +1,121 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from clearswing import buf, template
+from clearswing.layout import Devices
+from clearswing.rules import load_rules
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build" / "devices"
+OPTIONS = sorted(template.OPTIONS)
+BODIES = {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rppd_emitter_{}"}
+TOLERANCE = 0.0001
+
+
+# NETLIST VALUES
+
+def microns(text):
+    """A SPICE length as um: 9.46u, 9460n or 9.46e-6."""
+    scale = {"u": 1.0, "n": 1e-3}
+    if text[-1:].lower() in scale:
+        return float(text[:-1]) * scale[text[-1].lower()]
+    return float(text) * 1e6
+
+
+def instances(cdl):
+    found = {}
+    for line in cdl.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X"):
+            found[words[0].upper()] = dict(word.split("=", 1) for word in words if "=" in word)
+    return found
+
+
+def schematic_mismatches(cdl, option, index):
+    netlist = instances(cdl)
+    mismatches = []
+    for instance, pattern in BODIES.items():
+        body = pattern.format(option)
+        if instance not in netlist:
+            mismatches.append(f"{cdl.name} has no {instance}")
+            continue
+        if body not in index:
+            mismatches.append(f"devices.json has no {body}")
+            continue
+        for key in ("w", "l"):
+            if key not in netlist[instance]:
+                mismatches.append(f"{instance} has no {key}")
+                continue
+            drawn, written = microns(index[body]["parameters"][key]), microns(netlist[instance][key])
+            if abs(drawn - written) > TOLERANCE:
+                mismatches.append(f"{instance} {key}={written:g}u, {body} {key}={drawn:g}u")
+    tail = netlist.get("XQT", {}).get("Nx")
+    if tail != str(template.OPTIONS[option].tail_nx):
+        mismatches.append(f"XQT Nx={tail}, the option's tail Nx={template.OPTIONS[option].tail_nx}")
+    return mismatches
+
+
+@pytest.fixture(scope="module")
+def index():
+    path = DEVICES / "devices.json"
+    assert path.is_file(), f"{path} is missing; run make first"
+    return json.loads(path.read_text())
+
+
+def doctored(tmp_path, option, instance, change):
+    """A copy of the schematic with one instance line changed by change(line), or dropped where it gives None."""
+    lines = (ROOT / "cells" / f"csw_buf_{option}.cdl").read_text().splitlines()
+    hits = [n for n, line in enumerate(lines) if line.split()[:1] == [instance]]
+    assert len(hits) == 1, f"{instance} is not once in csw_buf_{option}.cdl"
+    changed = change(lines[hits[0]])
+    lines[hits[0]:hits[0] + 1] = [] if changed is None else [changed]
+    path = tmp_path / f"csw_buf_{option}.cdl"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def stretched(step):
+    return lambda line: re.sub(r"\bl=(\S+)u", lambda found: f"l={float(found[1]) + step:.3f}u", line)
+
+
+# SCHEMATICS AGAINST BODIES
+
+@pytest.mark.parametrize("option", OPTIONS)
+def test_schematic_matches_bodies(option, index):
+    assert schematic_mismatches(ROOT / "cells" / f"csw_buf_{option}.cdl", option, index) == []
+
+
+@pytest.mark.parametrize("option", OPTIONS)
+def test_generator_places_the_schematic_bodies(option):
+    canvas = buf.draw(option, load_rules(), Devices(DEVICES))
+    placed = [reference.cell.name for reference in canvas.cell.references]
+    assert placed.count(f"rppd_load_{option}") == 2
+    assert placed.count(f"rppd_emitter_{option}") == 1
+    assert placed.count(f"npn13G2_nx{template.OPTIONS[option].tail_nx}") >= 1
+
+
+# DOCTORED SCHEMATICS
+
+GRID = 0.005
+
+
+@pytest.mark.parametrize("instance, change", [
+    ("XRX", stretched(GRID)),
+    ("XRXN", stretched(-GRID)),
+    ("XRE", stretched(GRID)),
+    ("XRE", stretched(-GRID)),
+    ("XRE", lambda line: line.replace("w=0.5u", "w=0.505u")),
+    ("XRE", lambda line: re.sub(r"\bl=(\S+)u", r"l=\1", line)),
+    ("XRE", lambda line: None),
+    ("XQT", lambda line: line.replace("Nx=1", "Nx=2")),
+], ids=["load long", "load short", "emitter long", "emitter short", "emitter wide", "no unit", "no emitter", "tail"])
+def test_doctored_schematic_is_caught(instance, change, tmp_path, index):
+    assert len(schematic_mismatches(doctored(tmp_path, 50, instance, change), 50, index)) == 1
+
+
+def test_length_without_value_is_caught(tmp_path, index):
+    cdl = doctored(tmp_path, 50, "XRE", lambda line: re.sub(r" l=\S+", "", line))
+    assert schematic_mismatches(cdl, 50, index) == ["XRE has no l"]
