@@ -11,13 +11,15 @@ SOURCES = {
     "map": "libs.tech/klayout/tech/sg13g2.map",
     "layers": "libs.tech/klayout/tech/drc/rule_decks/layers_def.drc",
 }
-# Our names for map entries whose EDI name differs (a name, not a value).
 ALIASES = {"prBoundary": "COMP"}
-# Purpose -> EDI purposes that select the map row, in order of preference.
+
+# Map purposes that select a row, in order of preference
 PURPOSES = {"drawing": ("NET", "VIA", "ALL"), "pin": ("PIN",), "fill": ("FILL",), "obs": ("LEFOBS",)}
-NAMED_BLOCKS = ("LAYER", "VIA", "VIARULE", "SITE", "NONDEFAULTRULE", "MACRO")  # end with "END <name>"
-LEF_BLOCKS = NAMED_BLOCKS + ("UNITS", "PROPERTYDEFINITIONS", "SPACING")  # these with "END <keyword>"
-LEF_NUMBERS = ("WIDTH", "PITCH", "OFFSET", "SPACING")  # checked in every LAYER at load
+
+# LEF blocks
+NAMED_BLOCKS = ("LAYER", "VIA", "VIARULE", "SITE", "NONDEFAULTRULE", "MACRO")
+LEF_BLOCKS = NAMED_BLOCKS + ("UNITS", "PROPERTYDEFINITIONS", "SPACING")
+LEF_NUMBERS = ("WIDTH", "PITCH", "OFFSET", "SPACING")
 
 
 class RuleError(Exception):
@@ -31,26 +33,26 @@ class Routing:
     pitch: float
     offset: float
     width: float
-    spacing: float  # LEF SPACING, else the SPACINGTABLE's narrowest, shortest-run entry
+    spacing: float
 
 
 @dataclass(frozen=True)
 class Cut:
     name: str
-    width: float | None  # None where the LEF states no WIDTH (Via1..Via4 in sg13g2)
+    width: float | None
     spacing: float | None
-    enclosure_below: tuple | None  # (a, b) from ENCLOSURE [BELOW]
-    enclosure_above: tuple | None  # (a, b) from ENCLOSURE [ABOVE]
+    enclosure_below: tuple | None
+    enclosure_above: tuple | None
 
 
-def _num(text, path, what):
+def _number(text, path, what):
     try:
-        v = float(text)
+        value = float(text)
     except ValueError:
         raise RuleError(f"{path}: {what} is not a number: {text!r}") from None
-    if not math.isfinite(v) or v < 0:
+    if not math.isfinite(value) or value < 0:
         raise RuleError(f"{path}: {what} must be a finite number >= 0, got {text!r}")
-    return v
+    return value
 
 
 def _read(path):
@@ -66,69 +68,70 @@ def _parse_drc(path):
         return dict(items)
     try:
         data = json.loads(_read(path), object_pairs_hook=pairs)
-    except json.JSONDecodeError as e:
-        raise RuleError(f"{path}: not valid JSON ({e})") from None
+    except json.JSONDecodeError as error:
+        raise RuleError(f"{path}: not valid JSON ({error})") from None
     if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
         raise RuleError(f"{path}: no 'drc_rules' table")
     return data["drc_rules"]
 
 
 def _parse_lef(path):
-    """Top-level LEF statements and blocks. Returns (grid, {layer: [statements]})."""
-    lines = [ln.split("#", 1)[0].replace(";", " ; ").split() for ln in _read(path).splitlines()]
-    grid, layers, i = None, {}, 0
-    while i < len(lines):
-        toks, i = lines[i], i + 1
-        if not toks:
+    """The manufacturing grid and {layer: [statement words]} of a technology LEF."""
+    lines = [line.split("#", 1)[0].replace(";", " ; ").split() for line in _read(path).splitlines()]
+    grid, layers, at = None, {}, 0
+    while at < len(lines):
+        words, at = lines[at], at + 1
+        if not words:
             continue
-        key = toks[0].upper()
+        key = words[0].upper()
         if key == "END":
-            if toks[1:] != ["LIBRARY"]:
-                raise RuleError(f"{path}: line {i}: stray {' '.join(toks)!r}")
+            if words[1:] != ["LIBRARY"]:
+                raise RuleError(f"{path}: line {at}: stray {' '.join(words)!r}")
             if grid is None:
                 raise RuleError(f"{path}: no MANUFACTURINGGRID before END LIBRARY")
             return grid, layers
-        if key in LEF_BLOCKS and toks[-1] != ";":
-            name = toks[1] if key in NAMED_BLOCKS and len(toks) > 1 else toks[0]
+        if key in LEF_BLOCKS and words[-1] != ";":
+            name = words[1] if key in NAMED_BLOCKS and len(words) > 1 else words[0]
             body = []
-            while i < len(lines) and lines[i][:2] != ["END", name]:
-                body += lines[i]
-                i += 1
-            if i == len(lines):
+            while at < len(lines) and lines[at][:2] != ["END", name]:
+                body += lines[at]
+                at += 1
+            if at == len(lines):
                 raise RuleError(f"{path}: {key} {name} has no 'END {name}'")
-            i += 1
+            at += 1
             if key == "LAYER":
                 if name in layers:
                     raise RuleError(f"{path}: LAYER {name} defined twice")
-                stmts = [s.split() for s in " ".join(body).split(";") if s.strip()]
-                for s in stmts:
-                    if s[0] in LEF_NUMBERS and len(s) == 2:
-                        _num(s[1], path, f"LAYER {name!r} {s[0]}")
-                layers[name] = stmts
+                statements = [text.split() for text in " ".join(body).split(";") if text.strip()]
+                for statement in statements:
+                    if statement[0] in LEF_NUMBERS and len(statement) == 2:
+                        _number(statement[1], path, f"LAYER {name!r} {statement[0]}")
+                layers[name] = statements
             continue
-        stmt = list(toks)
-        while stmt[-1] != ";":  # a top-level statement may run over lines
-            if i == len(lines):
-                raise RuleError(f"{path}: statement {' '.join(toks)!r} has no ';'")
-            stmt, i = stmt + lines[i], i + 1
+        statement = list(words)
+        while statement[-1] != ";":
+            if at == len(lines):
+                raise RuleError(f"{path}: statement {' '.join(words)!r} has no ';'")
+            statement, at = statement + lines[at], at + 1
         if key == "MANUFACTURINGGRID":
-            grid = _num(stmt[1], path, "MANUFACTURINGGRID")
+            grid = _number(statement[1], path, "MANUFACTURINGGRID")
     raise RuleError(f"{path}: no 'END LIBRARY' (file cut off?)")
 
 
 def _parse_map(path):
     rows, labels = {}, {}
-    for n, line in enumerate(_read(path).splitlines(), 1):
-        cols = line.split()
-        if not cols or cols[0].startswith("#"):
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        columns = line.split()
+        if not columns or columns[0].startswith("#"):
             continue
-        if len(cols) != 4:
-            raise RuleError(f"{path}:{n}: expected 4 columns, got {len(cols)}: {line.strip()!r}")
-        name, purposes, num, dt = cols
-        if not (num.isdecimal() and dt.isdecimal()):  # refuses signs and decimal points too
-            raise RuleError(f"{path}:{n}: GDS layer/datatype not integers: {line.strip()!r}")
-        gds = (int(num), int(dt))
-        if name == "NAME":  # "NAME Metal1/PIN 8 25": the label layer of Metal1
+        if len(columns) != 4:
+            raise RuleError(f"{path}:{number}: expected 4 columns, got {len(columns)}: {line.strip()!r}")
+        name, purposes, layer, datatype = columns
+        if not (layer.isdecimal() and datatype.isdecimal()):
+            raise RuleError(f"{path}:{number}: GDS layer/datatype not integers: {line.strip()!r}")
+        gds = (int(layer), int(datatype))
+        # A NAME row such as "NAME Metal1/PIN 8 25" gives the label layer of Metal1.
+        if name == "NAME":
             labels.setdefault(purposes.split("/")[0], set()).add(gds)
         else:
             rows.setdefault(name, []).append((set(purposes.split(",")), gds))
@@ -147,7 +150,7 @@ def _parse_layer_defs(path):
 
 class Rules:
     def __init__(self, root):
-        self.sources = {k: root / rel for k, rel in SOURCES.items()}
+        self.sources = {key: root / relative for key, relative in SOURCES.items()}
         self._drc = _parse_drc(self.sources["drc"])
         self._lef_grid, self._lef = _parse_lef(self.sources["lef"])
         self._map, self._labels = _parse_map(self.sources["map"])
@@ -164,10 +167,10 @@ class Rules:
         path = self.sources["drc"]
         if rule not in self._drc:
             raise RuleError(f"{path}: no rule {rule!r}")
-        v = self._drc[rule]
-        if isinstance(v, bool) or not isinstance(v, (int, float)):
-            raise RuleError(f"{path}: rule {rule!r} is not a number: {v!r}")
-        return _num(v, path, f"rule {rule!r}")
+        value = self._drc[rule]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"{path}: rule {rule!r} is not a number: {value!r}")
+        return _number(value, path, f"rule {rule!r}")
 
     def layer(self, name, purpose="drawing"):
         """(GDS layer, datatype) for an EDI layer name and purpose."""
@@ -180,11 +183,12 @@ class Rules:
             found = self._labels.get(edi, set())
         elif purpose in PURPOSES:
             rows, found = self._map.get(edi, []), set()
-            for p in PURPOSES[purpose]:
-                hits = [(ps, g) for ps, g in rows if p in ps]
-                if purpose == "pin":  # prefer a row that is a pin only, not also the drawing (NET) row
-                    hits = [h for h in hits if "NET" not in h[0]] or hits
-                found = {g for _, g in hits}
+            for wanted in PURPOSES[purpose]:
+                hits = [(purposes, gds) for purposes, gds in rows if wanted in purposes]
+                # The drawing row lists PIN too, so a pin-only row wins.
+                if purpose == "pin":
+                    hits = [hit for hit in hits if "NET" not in hit[0]] or hits
+                found = {gds for _, gds in hits}
                 if found:
                     break
         else:
@@ -196,44 +200,46 @@ class Rules:
         return next(iter(found))
 
     def _lef_layer(self, name, kind):
-        """(path, statements, number-of-plain-KEY getter) for a LEF layer of TYPE kind."""
-        path, stmts = self.sources["lef"], self._lef.get(name)
-        if stmts is None:
+        """The path, the statements and a reader of plain KEY value statements of a LEF layer."""
+        path, statements = self.sources["lef"], self._lef.get(name)
+        if statements is None:
             raise RuleError(f"{path}: no LAYER {name!r}")
-        types = [s[1] for s in stmts if s[0] == "TYPE" and len(s) == 2]
+        types = [statement[1] for statement in statements if statement[0] == "TYPE" and len(statement) == 2]
         if types != [kind]:
             raise RuleError(f"{path}: LAYER {name!r} is TYPE {types}, not {kind}")
 
         def field(key, required=True):
-            hits = [s for s in stmts if s[0] == key and len(s) == 2]  # plain "KEY value" only
+            hits = [statement for statement in statements if statement[0] == key and len(statement) == 2]
             if not hits and required:
                 raise RuleError(f"{path}: LAYER {name!r} has no plain {key}")
-            return _num(hits[0][1], path, f"LAYER {name!r} {key}") if hits else None
-        return path, stmts, field
+            return _number(hits[0][1], path, f"LAYER {name!r} {key}") if hits else None
+        return path, statements, field
 
     def routing(self, name):
-        path, stmts, field = self._lef_layer(name, "ROUTING")
-        dirs = [s[1] for s in stmts if s[0] == "DIRECTION" and len(s) == 2]
-        if dirs not in (["HORIZONTAL"], ["VERTICAL"]):
+        path, statements, field = self._lef_layer(name, "ROUTING")
+        directions = [statement[1] for statement in statements if statement[0] == "DIRECTION" and len(statement) == 2]
+        if directions not in (["HORIZONTAL"], ["VERTICAL"]):
             raise RuleError(f"{path}: LAYER {name!r} has no single DIRECTION HORIZONTAL/VERTICAL")
         spacing = field("SPACING", False)
-        if spacing is None:  # the SPACINGTABLE's first entry: narrowest width, shortest parallel run
-            t = next((s for s in stmts if s[0] == "SPACINGTABLE"), [])
-            if "WIDTH" not in t or len(t) < t.index("WIDTH") + 3:
+        # Without a plain SPACING, the table's first entry is the narrowest wire at the shortest run.
+        if spacing is None:
+            table = next((statement for statement in statements if statement[0] == "SPACINGTABLE"), [])
+            if "WIDTH" not in table or len(table) < table.index("WIDTH") + 3:
                 raise RuleError(f"{path}: LAYER {name!r} has neither SPACING nor a SPACINGTABLE")
-            spacing = _num(t[t.index("WIDTH") + 2], path, f"LAYER {name!r} SPACINGTABLE entry")
-        return Routing(name, dirs[0], field("PITCH"), field("OFFSET"), field("WIDTH"), spacing)
+            spacing = _number(table[table.index("WIDTH") + 2], path, f"LAYER {name!r} SPACINGTABLE entry")
+        return Routing(name, directions[0], field("PITCH"), field("OFFSET"), field("WIDTH"), spacing)
 
     def cut(self, name):
-        path, stmts, field = self._lef_layer(name, "CUT")
-        enc = {"BELOW": None, "ABOVE": None}  # a plain ENCLOSURE applies to both
-        for s in (s for s in stmts if s[0] == "ENCLOSURE"):
-            sides, vals = ([s[1]], s[2:]) if s[1] in enc else (list(enc), s[1:])
-            if len(vals) != 2:
-                raise RuleError(f"{path}: LAYER {name!r} ENCLOSURE needs two values: {' '.join(s)}")
+        path, statements, field = self._lef_layer(name, "CUT")
+        enclosures = {"BELOW": None, "ABOVE": None}
+        for statement in (statement for statement in statements if statement[0] == "ENCLOSURE"):
+            # A plain ENCLOSURE holds for the metals on both sides.
+            sides, values = ([statement[1]], statement[2:]) if statement[1] in enclosures else (list(enclosures), statement[1:])
+            if len(values) != 2:
+                raise RuleError(f"{path}: LAYER {name!r} ENCLOSURE needs two values: {' '.join(statement)}")
             for side in sides:
-                enc[side] = tuple(_num(v, path, f"LAYER {name!r} ENCLOSURE") for v in vals)
-        return Cut(name, field("WIDTH", False), field("SPACING", False), enc["BELOW"], enc["ABOVE"])
+                enclosures[side] = tuple(_number(value, path, f"LAYER {name!r} ENCLOSURE") for value in values)
+        return Cut(name, field("WIDTH", False), field("SPACING", False), enclosures["BELOW"], enclosures["ABOVE"])
 
 
 def load_rules(pdk_root=None, kit="ihp-sg13g2"):

@@ -28,7 +28,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 
 | target | what it does |
 |---|---|
-| `devices` | exports npn13G2, rppd and ptap1 bodies with `klayout -zz` into build/devices |
+| `devices` | sizes the rppd bodies on the kit's ngspice model, then exports npn13G2, rppd and ptap1 bodies with `klayout -zz` into build/devices |
 | `gds` | draws each cell into build/gds |
 | `lef` | writes each abstract from its layout into build/lef |
 | `verilog` | writes each logic model into build/verilog |
