@@ -3,21 +3,20 @@ import math
 from clearswing import template
 from clearswing.layout import Canvas, LayoutError, check_site
 
-METAL1, METAL2 = 8, 10
-PIN = 2
 FUNCTIONS = {"X": "A", "X_N": "A_N"}
 
 
-def npn_terminals(placed):
+def npn_terminals(placed, rules):
     """Base, collector and emitter pin boxes of a placed npn13G2 body."""
-    strips = sorted(placed.pins[(METAL1, PIN)], key=lambda box: box.y)
-    if len(strips) != 2 or len(placed.pins.get((METAL2, PIN), [])) != 1:
+    strips = sorted(placed.pins.get(rules.layer("Metal1", "pin"), []), key=lambda box: box.y)
+    emitters = placed.pins.get(rules.layer("Metal2", "pin"), [])
+    if len(strips) != 2 or len(emitters) != 1:
         raise LayoutError(f"{placed.name} does not have the npn13G2 pins B, C on Metal1 and E on Metal2")
-    return strips[0], strips[1], placed.pins[(METAL2, PIN)][0]
+    return strips[0], strips[1], emitters[0]
 
 
-def resistor_heads(placed):
-    heads = placed.pins.get((METAL1, PIN), [])
+def resistor_heads(placed, rules):
+    heads = placed.pins.get(rules.layer("Metal1", "pin"), [])
     if len(heads) != 2:
         raise LayoutError(f"{placed.name} does not have two Metal1 heads")
     return sorted(heads, key=lambda box: (box.x, box.y))
@@ -64,25 +63,25 @@ def draw(option_ua, rules, devices):
     fill2 = canvas.place(switch, column0, tiers[2])
     fill1 = canvas.place(switch, column0, tiers[1])
     tail = canvas.place(tail_body, column0, tiers[0])
-    a_base, a_collector, _ = npn_terminals(pair_a)
-    an_base, an_collector, _ = npn_terminals(pair_an)
-    tail_base, tail_collector, _ = npn_terminals(tail)
+    a_base, a_collector, _ = npn_terminals(pair_a, rules)
+    an_base, an_collector, _ = npn_terminals(pair_an, rules)
+    tail_base, tail_collector, _ = npn_terminals(tail, rules)
 
     # Drawn emitter Metal2 is wider than its pin shape, and spacing is measured to the drawn edge.
-    emitter = devices.drawn(switch, (METAL2, 0))[0]
+    emitter = devices.drawn(switch, rules.layer("Metal2"))[0]
     emitter_reach, emitter_low, emitter_high = emitter.right, emitter.bottom, emitter.top
-    emitter_strip = next(box for box in devices.drawn(switch, (METAL1, 0)) if box.bottom < 0 < box.top)
+    emitter_strip = next(box for box in devices.drawn(switch, rules.layer("Metal1")) if box.bottom < 0 < box.top)
 
     # LEVEL-FILL DIODES
     for diode in (fill2, fill1):
-        base, collector, _ = npn_terminals(diode)
+        base, collector, _ = npn_terminals(diode, rules)
         left = diode.x + emitter_strip.right + space1
         canvas.rect("Metal1", left, base.bottom, left + pad, collector.top)
 
     # EMITTER NODES
     canvas.rect("Metal2", pair_a.x + emitter_reach - overlap, tiers[3] + emitter_low, pair_an.x - emitter_reach + overlap, tiers[3] + emitter_high)
     for upper, lower in ((pair_a, fill2), (fill2, fill1), (fill1, tail)):
-        _, collector, _ = npn_terminals(lower)
+        _, collector, _ = npn_terminals(lower, rules)
         pads = canvas.via("Via1", lower.x, collector.y)
         canvas.rect("Metal2", pads["Metal2"].left, pads["Metal2"].bottom, pads["Metal2"].right, upper.y + emitter_low + overlap)
 
@@ -98,9 +97,9 @@ def draw(option_ua, rules, devices):
     resistor_x = column0 + body[2] + extension_space - resistor_body[0] + template.CLEARANCE
     resistor_y = tiers[0] + devices.entry(tail_body)["box"][3] + extension_space - resistor_body[1]
     emitter_r = canvas.place(emitter_resistor, resistor_x, resistor_y)
-    to_emitter, to_rail = sorted(resistor_heads(emitter_r), key=lambda box: box.y)
+    to_emitter, to_rail = sorted(resistor_heads(emitter_r, rules), key=lambda box: box.y)
     pads = canvas.via("Via1", to_emitter.x, to_emitter.y)
-    tail_emitter_right = tail.x + max(box.right for box in devices.drawn(tail_body, (METAL2, 0)))
+    tail_emitter_right = tail.x + max(box.right for box in devices.drawn(tail_body, rules.layer("Metal2")))
     if tail_emitter_right < to_emitter.x + pad / 2:
         canvas.rect("Metal2", tail.x, tail.y + emitter_low, to_emitter.x + pad / 2, tail.y + emitter_high)
     canvas.rect("Metal2", to_emitter.x - pad / 2, tail.y, to_emitter.x + pad / 2, pads["Metal2"].top)
@@ -133,8 +132,8 @@ def draw(option_ua, rules, devices):
     out_x, out_n_x = template.pin_track_x(0), template.pin_track_x(1)
     lower = canvas.place(load, x_load_head - head - load_length, lower_y, rotation=270)
     upper = canvas.place(load, out_n_x + head, upper_y, rotation=270)
-    lower_vcc, lower_x = resistor_heads(lower)
-    upper_xn, upper_vcc = resistor_heads(upper)
+    lower_vcc, lower_x = resistor_heads(lower, rules)
+    upper_xn, upper_vcc = resistor_heads(upper, rules)
     if lower_vcc.left - space1 < out_n_x + pad / 2:
         raise LayoutError(f"{name}: the load resistor does not fit beside the X_N riser")
 

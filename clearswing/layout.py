@@ -7,7 +7,6 @@ import gdstk
 from clearswing import template
 from clearswing.rules import RuleError
 
-METALS = ("Metal1", "Metal2", "Metal3")
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 CUT_SIZES = {"Via1": "V1_a", "Via2": "Vn_a"}
 

@@ -92,7 +92,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        grid = load_rules().grid
+        rules = load_rules()
+        if template.RPPD_WIDTH < rules.value("Rppd_a"):
+            raise SizingError(f"the rppd width {template.RPPD_WIDTH} um is under the kit's minimum {rules.value('Rppd_a')} um")
+        grid = rules.grid
         wanted = targets()
         found = lengths(wanted, template.RPPD_WIDTH, grid, lambda width, length: measure(out.parent / "sizing" / f"l{length:g}", width, length))
     except (RuleError, SizingError) as error:
