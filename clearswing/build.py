@@ -2,11 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from clearswing import buf, lef, verilog
+from clearswing import buf, lef, template, verilog
 from clearswing.layout import Devices, LayoutError
 from clearswing.rules import RuleError, load_rules
 
-FAMILIES = {f"csw_buf_{option}": (buf, option) for option in (50, 100, 200)}
+FAMILIES = {f"csw_buf_{option}": (buf, option) for option in template.OPTIONS}
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,9 +30,6 @@ class Box:
     @property
     def y(self):
         return (self.bottom + self.top) / 2
-
-    def moved(self, dx, dy):
-        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
 
 
 @dataclass
@@ -113,16 +111,15 @@ class Canvas:
                 raise LayoutError(f"{self.name}: {layer} leg from ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
             self.rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
-    def via(self, cut, x, y, lower_cap="x", upper_cap="x"):
-        """A cut with its enclosures. Each metal gets the end-cap enclosure on the two sides of the axis named."""
+    def via(self, cut, x, y):
+        """A cut with a pad on each metal, which takes the end-cap enclosure left and right and the side enclosure above and below."""
         lower, upper = CUTS[cut]
         half = self.rules.value(CUT_SIZES[cut]) / 2
         self.rect(cut, x - half, y - half, x + half, y + half)
         enclosures = self.rules.cut(cut)
         pads = {}
-        for metal, (side, cap), axis in ((lower, enclosures.enclosure_below, lower_cap), (upper, enclosures.enclosure_above, upper_cap)):
-            dx, dy = (half + cap, half + side) if axis == "x" else (half + side, half + cap)
-            pads[metal] = self.rect(metal, x - dx, y - dy, x + dx, y + dy)
+        for metal, (side, cap) in ((lower, enclosures.enclosure_below), (upper, enclosures.enclosure_above)):
+            pads[metal] = self.rect(metal, x - half - cap, y - half - side, x + half + cap, y + half + side)
         return pads
 
     def label(self, layer, text, x, y):
@@ -143,7 +140,7 @@ class Canvas:
         self.subcells[device] = body
         x, y = self.snap(x), self.snap(y)
         turns = round(rotation / 90) % 4
-        self.cell.add(gdstk.Reference(body, (x, y), rotation=turns * 3.141592653589793 / 2))
+        self.cell.add(gdstk.Reference(body, (x, y), rotation=turns * math.pi / 2))
         entry = self.devices.entry(device)
 
         def moved(box):

@@ -6,7 +6,10 @@ import klayout.db as db
 
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root))
+from clearswing.rules import load_rules  # noqa: E402
 from clearswing.template import OPTIONS, SITE_WIDTH  # noqa: E402
+
+pin_layers = {load_rules().layer(metal, "pin") for metal in ("Metal1", "Metal2", "Metal3")}
 
 out = Path(globals().get("out", "build/devices"))
 sizes = out / "resistors.json"
@@ -19,7 +22,7 @@ if library is None:
     raise SystemExit("the kit's SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
 # DEVICE LIST
-devices = {f"npn13G2_nx{nx}": ("npn13G2", {"Nx": nx}) for nx in sorted({o.tail_nx for o in OPTIONS.values()} | {1})}
+devices = {f"npn13G2_nx{nx}": ("npn13G2", {"Nx": nx}) for nx in sorted({option.tail_nx for option in OPTIONS.values()} | {1})}
 # One tie a site, so that ties of abutting cells continue the same strip.
 devices["ptap1"] = ("ptap1", {"l": f"{SITE_WIDTH:g}u"})
 for name, size in resistors.items():
@@ -40,22 +43,14 @@ for name, (pcell, parameters) in devices.items():
     pins = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.datatype != 2:
+        if (info.layer, info.datatype) not in pin_layers:
             continue
         for shape in db.Region(top.begin_shapes_rec(index)).merged().each():
             box = shape.bbox().to_dtype(layout.dbu)
             pins.append({"layer": [info.layer, info.datatype], "box": [box.left, box.bottom, box.right, box.top]})
-    texts = []
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                point = shape.text_dpos
-                texts.append({"layer": [layout.get_info(index).layer, layout.get_info(index).datatype],
-                              "text": shape.text_string, "at": [point.x, point.y]})
     box = top.dbbox()
-    values = {key: value for key, value in top.pcell_parameters_by_name().items() if key in ("Nx", "w", "l", "b", "R")} if top.is_pcell_variant() else {}
-    summary[name] = {"pcell": pcell, "parameters": {k: str(v) for k, v in parameters.items()},
-                     "box": [box.left, box.bottom, box.right, box.top], "pins": pins, "texts": texts, "values": values}
+    summary[name] = {"pcell": pcell, "parameters": {key: str(value) for key, value in parameters.items()},
+                     "box": [box.left, box.bottom, box.right, box.top], "pins": pins}
     layout.write(str(out / f"{name}.gds"))
 
 (out / "devices.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
