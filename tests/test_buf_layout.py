@@ -7,8 +7,8 @@ import gdstk
 import pytest
 
 from clearswing import buf, template
-from clearswing.layout import Devices, LayoutError
-from clearswing.rules import SOURCES, load_rules
+from clearswing.layout import Devices, LayoutError, check_site
+from clearswing.rules import SOURCES, RuleError, load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
@@ -267,3 +267,24 @@ def test_device_missing_from_index(device, tmp_path, rules):
     index.write_text(json.dumps(entries))
     with pytest.raises(LayoutError, match=f"has no device {device}"):
         buf.draw(50, rules, Devices(folder))
+
+
+# SITE AGAINST THE METAL2 PITCH
+
+def pitch_rules(tmp_path, pitch):
+    path = copy_kit(tmp_path) / KIT / SOURCES["lef"]
+    text = path.read_text()
+    block = text.index("LAYER Metal2")
+    start = text.index("PITCH", block)
+    end = text.index(";", start)
+    path.write_text(text[:start] + f"PITCH\t\t{pitch} " + text[end:])
+    return load_rules(pdk_root=tmp_path)
+
+
+def test_site_matches_metal2_pitch(tmp_path):
+    check_site(pitch_rules(tmp_path, template.SITE_WIDTH))
+
+
+def test_site_refuses_a_pitch_one_step_off(tmp_path):
+    with pytest.raises(RuleError, match="Metal2 PITCH"):
+        check_site(pitch_rules(tmp_path, round(template.SITE_WIDTH + STEP, 3)))
