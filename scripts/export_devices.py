@@ -33,7 +33,7 @@ summary = {}
 for name, (pcell, parameters) in devices.items():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout.dbu = db.Technology.technology_by_name("sg13g2").dbu
     variant = layout.add_pcell_variant(library, library.layout().pcell_id(pcell), parameters)
     top = layout.create_cell(name)
     top.insert(db.CellInstArray(variant, db.Trans()))
