@@ -1,10 +1,10 @@
 import json
-import os
 import shutil
 from pathlib import Path
 
 import gdstk
 import pytest
+from kit_copy import KIT, copy_kit, kit_root
 
 from clearswing import buf, template
 from clearswing.layout import Devices, LayoutError, check_site
@@ -12,7 +12,6 @@ from clearswing.rules import SOURCES, RuleError, load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
-KIT = "ihp-sg13g2"
 OPTIONS = sorted(template.OPTIONS)
 SIGNALS = ("A", "A_N", "X", "X_N")
 TOLERANCE = 0.0005
@@ -22,21 +21,6 @@ VBN_HIGH = template.VBN_Y + template.VBN_WIDTH / 2
 
 
 # KIT AND DEVICE BODIES
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    assert root, f"PDK_ROOT is not set; these tests read the kit under $PDK_ROOT/{KIT}"
-    assert (Path(root) / KIT).is_dir(), f"no kit {KIT} under {root}"
-    return Path(root)
-
-
-def copy_kit(destination):
-    for relative in SOURCES.values():
-        target = destination / KIT / relative
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(kit_root() / KIT / relative, target)
-    return destination
-
 
 def edited_rules(tmp_path, rule, change):
     path = copy_kit(tmp_path) / KIT / SOURCES["drc"]

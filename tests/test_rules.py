@@ -1,23 +1,11 @@
 import json
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
+from kit_copy import KIT, copy_kit
 
 from clearswing.rules import SOURCES, RuleError, load_rules
-
-KIT = "ihp-sg13g2"
-REAL = Path(os.environ.get("PDK_ROOT", ""))
-
-
-def copy_kit(dest):
-    assert (REAL / KIT).is_dir(), f"no {KIT} kit under PDK_ROOT={REAL}"
-    for rel in SOURCES.values():
-        (dest / KIT / rel).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(REAL / KIT / rel, dest / KIT / rel)
-    return dest
 
 
 @pytest.fixture

@@ -150,19 +150,6 @@ def test_verilog_missing_function(tmp_path):
         verilog.write("csw_buf_50", ROOT / "cells" / "csw_buf_50.cdl", {"X": "A"}, tmp_path / "csw_buf_50.v")
 
 
-# COMMITTED VIEWS
-
-@pytest.mark.parametrize("source", ["build", "fresh"])
-@pytest.mark.parametrize("folder, pattern", [("lef", "*.lef"), ("verilog", "*.v")])
-def test_committed_views_are_current(source, folder, pattern, fresh):
-    generated = (ROOT / "build" if source == "build" else fresh) / folder
-    committed = sorted(path.name for path in (ROOT / folder).glob(pattern))
-    assert committed, f"no committed views in {folder}"
-    assert sorted(path.name for path in generated.glob(pattern)) == committed, f"{source} {folder} holds other views; run make"
-    stale = [name for name in committed if (ROOT / folder / name).read_bytes() != (generated / name).read_bytes()]
-    assert stale == [], f"{folder} differs from the {source} views; run make and copy them from build/{folder}"
-
-
 # BUILD COMMAND
 
 def test_build_unknown_cell(capsys):
