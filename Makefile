@@ -3,16 +3,21 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CONFIG := signoff/clearswing.toml
+LIMITS := signoff/clearswing.limits.toml
 CELLS := csw_buf_50 csw_buf_100 csw_buf_200
+CORNERS := typ slow
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/csw_site.lef
+EXTRACTED := build/extracted/.done
+RESULTS := $(CORNERS:%=build/characterise/%.json)
+LIB := $(CORNERS:%=build/lib/clearswing_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv devices gds lef verilog views extract signoff test clean
+.PHONY: all venv devices gds lef extract characterise lib verilog views signoff test clean
 
 all: views
 
-views: lef verilog
+views: lef lib verilog
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -48,16 +53,31 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl clearswing/lef.py $(VENV)/.installe
 build/lef/csw_site.lef: clearswing/template.py clearswing/lef.py $(VENV)/.installed
 	$(PY) -m clearswing.build site
 
+# EXTRACTION
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
+	signoff extract $(CONFIG)
+	touch $@
+
+# CHARACTERISATION AND LIBERTY
+characterise: $(RESULTS)
+
+$(RESULTS) &: $(EXTRACTED) $(LEF) clearswing/characterise.py clearswing/spice.py clearswing/template.py $(CONFIG) $(LIMITS)
+	$(PY) -m clearswing.characterise
+
+lib: $(LIB)
+
+$(LIB) &: $(RESULTS) clearswing/liberty.py
+	$(PY) -m clearswing.build lib
+
 # LOGIC MODELS
 verilog: $(VERILOG)
 
-build/verilog/%.v: cells/%.cdl clearswing/verilog.py $(VENV)/.installed
+build/verilog/%.v: cells/%.cdl build/lib/clearswing_typ.lib clearswing/verilog.py $(VENV)/.installed
 	$(PY) -m clearswing.build verilog $*
 
-# EXTRACTION AND SIGN-OFF
-extract: views
-	signoff extract $(CONFIG)
-
+# SIGN-OFF
 signoff: views
 	signoff run $(CONFIG)
 

@@ -2,19 +2,26 @@ import argparse
 import sys
 from pathlib import Path
 
-from clearswing import buf, lef, template, verilog
+from clearswing import buf, lef, liberty, template, verilog
 from clearswing.layout import Devices, LayoutError
 from clearswing.rules import RuleError, load_rules
 
 FAMILIES = {f"csw_buf_{option}": (buf, option) for option in template.OPTIONS}
 
 
+def reference_entry():
+    """The Verilog delays are the typical corner's table entry at the T-unit reference slew and load."""
+    return template.CHARACTERISE_SLEWS.index(template.REFERENCE_SLEW), template.CHARACTERISE_LOADS.index(template.REFERENCE_LOAD)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m clearswing.build")
-    parser.add_argument("view", choices=["gds", "lef", "site", "verilog"])
+    parser.add_argument("view", choices=["gds", "lef", "site", "lib", "verilog"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--devices", default="build/devices")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--results", default="build/characterise")
+    parser.add_argument("--liberty", default="build/lib/clearswing_typ.lib")
     args = parser.parse_args(argv)
     args.cells = args.cells or sorted(FAMILIES)
     unknown = [name for name in args.cells if name not in FAMILIES]
@@ -28,11 +35,20 @@ def main(argv=None):
                 family, option = FAMILIES[name]
                 path = family.draw(option, rules, devices).write(out / f"{name}.gds")
                 print(f"wrote {path}")
+        elif args.view == "lib":
+            out = Path(args.out or "build/lib")
+            found = sorted(Path(args.results).glob("*.json"))
+            if not found:
+                raise ValueError(f"no characterisation results in {args.results}; run 'make characterise' first")
+            for results in found:
+                print(f"wrote {liberty.write(results, out / f'clearswing_{results.stem}.lib')}")
         elif args.view == "verilog":
             out = Path(args.out or "build/verilog")
             for name in args.cells:
                 family, _ = FAMILIES[name]
-                print(f"wrote {verilog.write(name, Path(f'cells/{name}.cdl'), family.FUNCTIONS, out / f'{name}.v')}")
+                path = verilog.write(name, Path(f"cells/{name}.cdl"), family.FUNCTIONS, out / f"{name}.v",
+                                     liberty=Path(args.liberty), entry=reference_entry())
+                print(f"wrote {path}")
         elif args.view == "site":
             print(f"wrote {lef.write_site(Path(args.out or 'build/lef') / 'csw_site.lef')}")
         else:
@@ -41,7 +57,7 @@ def main(argv=None):
             for name in args.cells:
                 path = lef.write(Path("build/gds") / f"{name}.gds", name, Path(f"cells/{name}.cdl"), rules, out / f"{name}.lef")
                 print(f"wrote {path}")
-    except (RuleError, LayoutError, lef.AbstractError, ValueError) as error:
+    except (RuleError, LayoutError, lef.AbstractError, liberty.LibertyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,417 @@
+import argparse
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from clearswing import build, template
+from clearswing.lef import AbstractError, ports
+from clearswing.spice import SpiceError, level, load_config, run
+
+THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
+RAMP_SHARE = (THRESHOLDS["slew_upper_pct"] - THRESHOLDS["slew_lower_pct"]) / 100
+EDGES = ("rise", "fall")
+SETTLED_SHARE = 0.01
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# CELLS
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    order: tuple
+    directions: dict
+    functions: dict
+    pairs: tuple
+    levels: dict
+    fixture: str
+    option: template.Option
+    area_um2: float
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.order if self.directions[pin] == "OUTPUT"]
+
+    def related(self, pin):
+        """The outputs whose function reads the input pin."""
+        return [output for output in self.outputs if re.search(rf"\b{re.escape(pin)}\b", self.functions[output])]
+
+
+def legal_pairs(expression):
+    pairs = re.findall(r"\(?\s*(\w+)\s*\^\s*(\w+)\s*\)?", expression or "")
+    if not pairs:
+        raise CharacteriseError(f"legal = {expression!r} names no input pair as 'A ^ A_N'")
+    return tuple(pairs)
+
+
+def lef_area(path):
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; run 'make lef' first")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not size:
+        raise CharacteriseError(f"{path} has no SIZE line")
+    return round(float(size[1]) * float(size[2]), 4)
+
+
+def describe(name, config, root=Path(".")):
+    if name not in build.FAMILIES:
+        raise CharacteriseError(f"unknown cell {name}")
+    family, option = build.FAMILIES[name]
+    entry = next((cell for cell in config["cells"] if cell.get("name") == name), {})
+    settings = {**config["library"], **entry}
+    try:
+        order, directions = ports(root / "cells" / f"{name}.cdl", name)
+    except AbstractError as error:
+        raise CharacteriseError(str(error)) from error
+    levels = settings.get("levels", {})
+    pairs = legal_pairs(settings.get("legal"))
+    for true, complement in pairs:
+        for pin in (true, complement):
+            if directions.get(pin) != "INPUT":
+                raise CharacteriseError(f"{name}: the legal pair names {pin}, which is not an input")
+            if pin not in levels:
+                raise CharacteriseError(f"{name}: no levels for the input {pin}")
+    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, levels, settings.get("fixture", ""),
+                template.OPTIONS[option], lef_area(root / "build" / "lef" / f"{name}.lef"))
+
+
+# WAVEFORMS
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; ngspice wrote no waveform")
+    lines = path.read_text().splitlines()
+    if len(lines) < 4:
+        raise CharacteriseError(f"{path} holds {max(len(lines) - 1, 0)} time points")
+    header = lines[0].split()
+    missing = [name for name in ["time", *names] if name not in header]
+    if missing:
+        raise CharacteriseError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise CharacteriseError(f"{path}:{number}: unreadable number in {line.strip()[:60]!r}") from error
+        if len(values) != len(header) or not all(np.isfinite(values)):
+            raise CharacteriseError(f"{path}:{number}: {len(values)} values where the header names {len(header)}")
+        rows.append(values)
+    table = np.array(rows)
+    time = table[:, header.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise CharacteriseError(f"{path}: time does not increase")
+    return {name: table[:, header.index(name)] for name in ["time", *names]}
+
+
+def crossing(time, values, threshold, after=None):
+    """The first time after `after` at which the waveform crosses the threshold, by linear interpolation."""
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    shifted = values[start:] - threshold
+    signs = np.sign(shifted)
+    hits = np.nonzero(signs[1:] * signs[:-1] <= 0)[0]
+    hits = [index for index in hits if shifted[index] != shifted[index + 1]]
+    if not hits:
+        raise CharacteriseError(f"no crossing of {threshold:.4g} between {time[start]:.4g} s and the end of the simulated window at {time[-1]:.4g} s")
+    index = start + hits[0]
+    share = (threshold - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def settled(time, values, pin):
+    """The final value, once the waveform has stopped moving over the last tenth of the window."""
+    late = float(np.interp(time[0] + 0.9 * (time[-1] - time[0]), time, values))
+    swing = abs(values[-1] - values[0])
+    if swing == 0 or abs(values[-1] - late) > SETTLED_SHARE * swing:
+        raise CharacteriseError(f"{pin} has not settled in the simulated window ({late:.4f} V at 90%, {values[-1]:.4f} V at the end)")
+    return float(values[-1])
+
+
+def integral_beyond_static(time, values, step_time):
+    """The integral of a waveform less its starting value before the step and its final value after it."""
+    static = np.where(time < step_time, values[0], values[-1])
+    return float(np.trapezoid(values - static, time))
+
+
+def worst(tables):
+    """The slowest of several side states, point by point."""
+    if not tables:
+        raise CharacteriseError("no side state to pick the worst of")
+    shapes = {np.shape(table) for table in tables}
+    if len(shapes) != 1:
+        raise CharacteriseError(f"side states give tables of shapes {sorted(shapes)}")
+    return np.max(np.array(tables, dtype=float), axis=0).tolist()
+
+
+# MEASUREMENT
+
+def measure_edge(waveform, cell, pair, rising, vdd):
+    """Delays, transitions, crossover, input charge and supply energy of one input edge."""
+    true, complement = pair
+    time = waveform["time"]
+    input_time = crossing(time, waveform[f"v({true.lower()})"] - waveform[f"v({complement.lower()})"], 0.0)
+    low, high = (level(value, vdd) for value in cell.levels[true])
+    found = {"input_time": input_time, "outputs": {}}
+
+    for pin in sorted(set(cell.related(true)) | set(cell.related(complement))):
+        values = waveform[f"v({pin.lower()})"]
+        start, end = float(values[0]), settled(time, values, pin)
+        swing = end - start
+        if abs(swing) < 0.5 * cell.option.tail_a * cell.option.load_ohm:
+            raise CharacteriseError(f"{cell.name}: {pin} moves {swing * 1e3:.1f} mV on a {'rising' if rising else 'falling'} {true}")
+        lower = start + THRESHOLDS["slew_lower_pct"] / 100 * swing
+        upper = start + THRESHOLDS["slew_upper_pct"] / 100 * swing
+        middle = start + THRESHOLDS["output_pct"] / 100 * swing
+        found["outputs"][pin] = {
+            "edge": "rise" if swing > 0 else "fall",
+            "delay": crossing(time, values, middle) - input_time,
+            "transition": abs(crossing(time, values, upper) - crossing(time, values, lower)),
+            "low": min(start, end),
+            "high": max(start, end),
+        }
+
+    outputs = [pin for pin in cell.related(true)]
+    complements = [pin for pin in cell.related(complement)]
+    if len(outputs) == 1 and len(complements) == 1:
+        difference = waveform[f"v({outputs[0].lower()})"] - waveform[f"v({complements[0].lower()})"]
+        found["crossover"] = crossing(time, difference, 0.0) - input_time
+
+    for pin in pair:
+        charge = -integral_beyond_static(time, waveform[f"i(v{pin.lower()})"], input_time)
+        found.setdefault("capacitance", {})[pin] = abs(charge) / (high - low)
+
+    power = vdd * waveform["i(vsupply)"] + waveform["v(vbn)"] * waveform["i(vbias)"]
+    found["energy"] = integral_beyond_static(time, power, input_time)
+    found["static_before"] = float(power[0])
+    found["static_after"] = float(power[-1])
+    return found
+
+
+# DECKS
+
+def window(cell, slew, load):
+    """Ramp start, stop time and largest time step of one run.
+
+    The window is long enough for the output to settle. The step follows the faster of the input ramp
+    and the output's RC edge, because the delay error of a fixed step grows as the edge gets shorter.
+    """
+    ramp = slew / RAMP_SHARE
+    tau = cell.option.load_ohm * (load + template.SELF_LOAD)
+    start = 2 * template.CHARACTERISE_STEP + ramp / 2
+    settle = max(template.SETTLE_FLOOR, template.SETTLE_TAUS * tau)
+    step = min(ramp / template.STEPS_PER_RAMP, 2.2 * tau / template.STEPS_PER_EDGE)
+    step = min(max(step, template.CHARACTERISE_STEP / 4), template.CHARACTERISE_MAX_STEP)
+    return start, start + ramp + settle, step
+
+
+def deck(cell, corner, pair, netlist, points):
+    true, complement = pair
+    low, high = (level(value, corner.vdd) for value in cell.levels[true])
+    nodes = {"VCC": "vcc_cell", "VBN": "vbn_cell"}
+    lines = corner.header(f"{cell.name} {true} at {corner.name}")
+    lines += [
+        f".include {Path(netlist).resolve()}",
+        f".param slew=10p load=1f first={low:g} second={high:g} start=10p",
+        "",
+        f"xdut {' '.join(nodes.get(pin, pin.lower()) for pin in cell.order)} {cell.name}",
+        "vvcc vcc 0 {vdd}",
+        "vvee vee 0 0",
+        "vsupply vcc vcc_cell 0",
+        "vbias vbn vbn_cell 0",
+        cell.fixture.strip(),
+        "",
+        f"v{true.lower()} {true.lower()} 0 pwl(0 {{first}} {{start}} {{first}} {{start + slew / {RAMP_SHARE:g}}} {{second}})",
+        f"v{complement.lower()} {complement.lower()} 0 pwl(0 {{second}} {{start}} {{second}} {{start + slew / {RAMP_SHARE:g}}} {{first}})",
+    ]
+    for pin in cell.order:
+        if cell.directions[pin] == "INPUT" and pin not in pair and pin != "VBN":
+            raise CharacteriseError(f"{cell.name}: no side state for the input {pin}")
+    for pin in cell.outputs:
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {{load}}")
+
+    signals = [f"v({pin.lower()})" for pin in (*pair, *cell.outputs)]
+    signals += [f"i(v{pin.lower()})" for pin in pair] + ["i(vsupply)", "i(vbias)", "v(vbn)"]
+    lines += [
+        "",
+        f".option {template.CHARACTERISE_OPTIONS}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    for (name, slew, load, rising) in points:
+        first, second = (low, high) if rising else (high, low)
+        start, stop, step = window(cell, slew * 1e-9, load * 1e-15)
+        lines += [
+            f"alterparam slew={slew:g}n",
+            f"alterparam load={load:g}f",
+            f"alterparam first={first:g}",
+            f"alterparam second={second:g}",
+            f"alterparam start={start:.6g}",
+            "reset",
+            f"tran {template.CHARACTERISE_STEP:.4g} {stop:.6g} 0 {step:.4g}",
+            f"wrdata {name} {' '.join(signals)}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), signals
+
+
+# JOBS
+
+def grid_points(slews, loads):
+    return [(f"s{i}_l{j}_{edge}.txt", slew, load, edge == "rise")
+            for i, slew in enumerate(slews) for j, load in enumerate(loads) for edge in EDGES]
+
+
+def run_pair(cell, corner, pair, netlist, folder, slews, loads):
+    """All grid points of one input pair in one ngspice process."""
+    points = grid_points(slews, loads)
+    text, signals = deck(cell, corner, pair, netlist, points)
+    try:
+        run(text, folder, "characterise.sp")
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from error
+    measured = {}
+    for name, slew, load, rising in points:
+        try:
+            measured[name] = measure_edge(read_wrdata(folder / name, signals), cell, pair, rising, corner.vdd)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell.name} {pair[0]} at {corner.name}, slew {slew} ns, load {load} fF: {error}") from error
+    return measured
+
+
+def tables_of(measured, slews, loads, pick):
+    return [[pick(measured, i, j) for j in range(len(loads))] for i in range(len(slews))]
+
+
+def assemble(cell, corner, pair_results, slews, loads):
+    """Liberty-ready tables of one cell at one corner from the measured edges of each input pair."""
+    arcs, pins, leakage, crossover = [], {}, {}, {}
+    for pair, measured in pair_results:
+        true, complement = pair
+
+        def edge(i, j, which):
+            return measured[f"s{i}_l{j}_{which}.txt"]
+
+        for pin in pair:
+            rise = [edge(i, j, "rise")["capacitance"][pin] for i in range(len(slews)) for j in range(len(loads))]
+            fall = [edge(i, j, "fall")["capacitance"][pin] for i in range(len(slews)) for j in range(len(loads))]
+            pins[pin] = {"name": pin, "direction": "input",
+                         "capacitance_ff": round(float(np.mean(rise + fall)) * 1e15, 4),
+                         "rise_capacitance_ff": round(float(np.mean(rise)) * 1e15, 4),
+                         "fall_capacitance_ff": round(float(np.mean(fall)) * 1e15, 4)}
+        pins[true]["complement"] = complement
+
+        first = edge(0, 0, "rise")
+        leakage[f"!{true} & {complement}"] = first["static_before"]
+        leakage[f"{true} & !{complement}"] = first["static_after"]
+
+        for related, input_edge in ((true, {"rise": "rise", "fall": "fall"}), (complement, {"rise": "fall", "fall": "rise"})):
+            for output in cell.related(related):
+                arc = {"from": related, "to": output}
+                senses = set()
+                for run_edge in EDGES:
+                    output_edge = edge(0, 0, run_edge)["outputs"][output]["edge"]
+                    senses.add(output_edge == input_edge[run_edge])
+                    for quantity, key in (("delay", "cell_{}_ns"), ("transition", "{}_transition_ns")):
+                        arc[key.format(output_edge)] = worst([tables_of(
+                            measured, slews, loads,
+                            lambda m, i, j: round(m[f"s{i}_l{j}_{run_edge}.txt"]["outputs"][output][quantity] * 1e9, 6))])
+                    if output == cell.related(true)[0] and related == true:
+                        arc[f"{output_edge}_energy_fj"] = tables_of(
+                            measured, slews, loads, lambda m, i, j: round(m[f"s{i}_l{j}_{run_edge}.txt"]["energy"] * 1e15, 4))
+                if len(senses) != 1:
+                    raise CharacteriseError(f"{cell.name}: {related} to {output} is neither positive nor negative unate")
+                arc["sense"] = "positive_unate" if senses.pop() else "negative_unate"
+                arcs.append(arc)
+
+        if all("crossover" in edge(0, 0, which) for which in EDGES):
+            for which in EDGES:
+                crossover[which] = tables_of(measured, slews, loads,
+                                             lambda m, i, j: round(m[f"s{i}_l{j}_{which}.txt"]["crossover"] * 1e9, 6))
+
+    pin_list = []
+    for pin in cell.order:
+        if pin in ("VCC", "VEE"):
+            continue
+        if pin == "VBN":
+            pin_list.append({"name": pin, "direction": "input", "bias": True})
+        elif cell.directions[pin] == "INPUT":
+            pin_list.append(pins[pin])
+        else:
+            pin_list.append({"name": pin, "direction": "output", "function": cell.functions[pin]})
+    return {
+        "area_um2": cell.area_um2,
+        "leakage_uw": [{"when": when, "value": round(value * 1e6, 4)} for when, value in sorted(leakage.items())],
+        "pins": pin_list,
+        "arcs": arcs,
+        "crossover_ns": crossover,
+    }
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loads=template.CHARACTERISE_LOADS, root=Path(".")):
+    config = load_config(config_path)
+    cells = [describe(name, config, root) for name in names]
+    jobs = []
+    for corner in config["corners"]:
+        for cell in cells:
+            netlist = root / "build" / "extracted" / f"{cell.name}.spice"
+            if not netlist.is_file():
+                raise CharacteriseError(f"{netlist} is missing; run 'make extract' first")
+            for pair in cell.pairs:
+                folder = Path(out) / corner.name / f"{cell.name}-{pair[0]}"
+                jobs.append((corner, cell, pair, netlist, folder))
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [pool.submit(run_pair, cell, corner, pair, netlist, folder, slews, loads)
+                   for corner, cell, pair, netlist, folder in jobs]
+        measured = [future.result() for future in futures]
+
+    written = []
+    for corner in config["corners"]:
+        results = {"generator": "clearswing.characterise", "corner": corner.as_dict(), "thresholds": THRESHOLDS,
+                   "slews_ns": list(slews), "loads_ff": list(loads), "cells": {}}
+        for cell in cells:
+            pair_results = [(pair, found) for (job_corner, job_cell, pair, _, _), found in zip(jobs, measured)
+                            if job_corner == corner and job_cell == cell]
+            results["cells"][cell.name] = assemble(cell, corner, pair_results, slews, loads)
+        target = Path(out) / f"{corner.name}.json"
+        target.write_text(json.dumps(results, indent=1) + "\n")
+        written.append(target)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m clearswing.characterise")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--config", default="signoff/clearswing.toml")
+    parser.add_argument("--out", default="build/characterise")
+    args = parser.parse_args(argv)
+    try:
+        for path in characterise(args.cells or sorted(build.FAMILIES), args.config, args.out):
+            print(f"wrote {path}")
+    except (CharacteriseError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

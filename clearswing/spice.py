@@ -1,0 +1,154 @@
+import ast
+import operator
+import os
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+CONFIG = Path("signoff/clearswing.toml")
+
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
+DEVICE_CORNERS = ("typ", "bcs", "wcs")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "")) / KIT
+    if not (root / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise SpiceError(f"no {KIT} kit with an ngspice set-up under PDK_ROOT={os.environ.get('PDK_ROOT', '')}")
+    return root
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    hbt: str = "typ"
+    res: str = "typ"
+    cap: str = "typ"
+
+    def __post_init__(self):
+        if self.process not in MOS_CORNERS:
+            raise SpiceError(f"corner {self.name}: process {self.process!r} is not one of {', '.join(MOS_CORNERS)}")
+        if self.process not in DIODE_CORNERS:
+            raise SpiceError(f"corner {self.name}: the kit has no diode corner for process {self.process!r}")
+        for kind in ("hbt", "res", "cap"):
+            if getattr(self, kind) not in DEVICE_CORNERS:
+                raise SpiceError(f"corner {self.name}: {kind} {getattr(self, kind)!r} is not one of {', '.join(DEVICE_CORNERS)}")
+
+    def model_lines(self):
+        models = kit_root() / "libs.tech" / "ngspice" / "models"
+        sections = [
+            ("cornerMOSlv.lib", f"mos_{self.process}"),
+            ("cornerMOShv.lib", f"mos_{self.process}"),
+            ("cornerRES.lib", f"res_{self.res}"),
+            ("cornerCAP.lib", f"cap_{self.cap}"),
+            ("cornerHBT.lib", f"hbt_{self.hbt}"),
+            ("cornerDIO.lib", DIODE_CORNERS[self.process]),
+        ]
+        lines = [f".lib {models / library} {section}" for library, section in sections]
+        lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
+        return lines
+
+    def header(self, title):
+        return [f"* {title}", *self.model_lines(), f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
+
+    def as_dict(self):
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp,
+                "hbt": self.hbt, "res": self.res, "cap": self.cap}
+
+
+# CONFIGURATION
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from error
+
+
+def load_config(path=CONFIG):
+    """The configuration with its includes, and the corners merged by name as signoff merges them."""
+    path = Path(path)
+    main = read_toml(path)
+    parts = [main]
+    include = main.get("include")
+    if include:
+        parts.insert(0, read_toml(path.resolve().parent.parent / include))
+    merged = {}
+    for part in parts:
+        for entry in part.get("corner", []):
+            merged.setdefault(entry["name"], {}).update(entry)
+    corners = []
+    for name, entry in merged.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SpiceError(f"corner {name} has no {', '.join(missing)}")
+        corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              entry.get("hbt", "typ"), entry.get("res", "typ"), entry.get("cap", "typ")))
+    if not corners:
+        raise SpiceError(f"{path} and its include name no corner")
+    return {"library": main.get("library", {}), "cells": main.get("cell", []), "corners": corners}
+
+
+# LEVEL EXPRESSIONS
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def level(expression, vdd):
+    """A level such as "vdd - 0.25" or 3.05, in volts."""
+    if isinstance(expression, (int, float)):
+        return float(expression)
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id == "vdd":
+            return vdd
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise SpiceError(f"level {expression!r} is not a number or an expression in vdd")
+
+    try:
+        tree = ast.parse(str(expression), mode="eval")
+    except SyntaxError as error:
+        raise SpiceError(f"level {expression!r} is not a number or an expression in vdd") from error
+    return value(tree.body)
+
+
+# RUNS
+
+def run(deck, folder, name="deck.sp"):
+    """Runs one ngspice deck in batch mode in its own folder, with one thread, and returns its output."""
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    (folder / name).write_text(deck)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.lstrip().lower().startswith(("error", "simulation interrupted")) or "doAnalyses" in line:
+            raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
+    return result.stdout
