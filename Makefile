@@ -13,7 +13,7 @@ RESULTS := $(CORNERS:%=build/characterise/%.json)
 LIB := $(CORNERS:%=build/lib/clearswing_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv devices gds lef extract characterise lib verilog views signoff test clean
+.PHONY: all venv devices gds lef extract characterise lib verilog views tunits signoff test clean
 
 all: views
 
@@ -76,6 +76,10 @@ verilog: $(VERILOG)
 
 build/verilog/%.v: cells/%.cdl build/lib/clearswing_typ.lib clearswing/verilog.py $(VENV)/.installed
 	$(PY) -m clearswing.build verilog $*
+
+# T UNITS AND SWING OF CSW_BUF
+tunits: $(RESULTS)
+	$(PY) -m clearswing.tunits
 
 # SIGN-OFF
 signoff: views

@@ -3,6 +3,7 @@ import json
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,16 +118,18 @@ def read_wrdata(path, names):
 
 def crossing(time, values, threshold, after=None):
     """The first time after `after` at which the waveform crosses the threshold, by linear interpolation."""
-    start = 0 if after is None else int(np.searchsorted(time, after))
+    after = time[0] if after is None else after
+    start = max(int(np.searchsorted(time, after, side="right")) - 1, 0)
     shifted = values[start:] - threshold
     signs = np.sign(shifted)
-    hits = np.nonzero(signs[1:] * signs[:-1] <= 0)[0]
-    hits = [index for index in hits if shifted[index] != shifted[index + 1]]
-    if not hits:
-        raise CharacteriseError(f"no crossing of {threshold:.4g} between {time[start]:.4g} s and the end of the simulated window at {time[-1]:.4g} s")
-    index = start + hits[0]
-    share = (threshold - values[index]) / (values[index + 1] - values[index])
-    return float(time[index] + share * (time[index + 1] - time[index]))
+    for index in np.nonzero(signs[1:] * signs[:-1] <= 0)[0] + start:
+        if values[index] == values[index + 1]:
+            continue
+        share = (threshold - values[index]) / (values[index + 1] - values[index])
+        found = float(time[index] + share * (time[index + 1] - time[index]))
+        if found >= after:
+            return found
+    raise CharacteriseError(f"no crossing of {threshold:.4g} between {after:.4g} s and the end of the simulated window at {time[-1]:.4g} s")
 
 
 def settled(time, values, pin):
@@ -148,10 +151,13 @@ def worst(tables):
     """The slowest of several side states, point by point."""
     if not tables:
         raise CharacteriseError("no side state to pick the worst of")
-    shapes = {np.shape(table) for table in tables}
-    if len(shapes) != 1:
-        raise CharacteriseError(f"side states give tables of shapes {sorted(shapes)}")
-    return np.max(np.array(tables, dtype=float), axis=0).tolist()
+    try:
+        stacked = np.array(tables, dtype=float)
+    except ValueError as error:
+        raise CharacteriseError(f"side states give tables that are not one rectangular shape: {error}") from error
+    if stacked.ndim != 3:
+        raise CharacteriseError(f"side states give tables of shapes {sorted({np.shape(table) for table in tables})}")
+    return np.max(stacked, axis=0).tolist()
 
 
 # MEASUREMENT
@@ -280,6 +286,7 @@ def run_pair(cell, corner, pair, netlist, folder, slews, loads):
     """All grid points of one input pair in one ngspice process."""
     points = grid_points(slews, loads)
     text, signals = deck(cell, corner, pair, netlist, points)
+    started = time.monotonic()
     try:
         run(text, folder, "characterise.sp")
     except SpiceError as error:
@@ -290,7 +297,7 @@ def run_pair(cell, corner, pair, netlist, folder, slews, loads):
             measured[name] = measure_edge(read_wrdata(folder / name, signals), cell, pair, rising, corner.vdd)
         except CharacteriseError as error:
             raise CharacteriseError(f"{cell.name} {pair[0]} at {corner.name}, slew {slew} ns, load {load} fF: {error}") from error
-    return measured
+    return measured, time.monotonic() - started
 
 
 def tables_of(measured, slews, loads, pick):
@@ -379,10 +386,16 @@ def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loa
                 folder = Path(out) / corner.name / f"{cell.name}-{pair[0]}"
                 jobs.append((corner, cell, pair, netlist, folder))
 
+    started = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(run_pair, cell, corner, pair, netlist, folder, slews, loads)
                    for corner, cell, pair, netlist, folder in jobs]
-        measured = [future.result() for future in futures]
+        finished = [future.result() for future in futures]
+    measured = [found for found, _ in finished]
+    runs = len(jobs) * len(grid_points(slews, loads))
+    busy = sum(seconds for _, seconds in finished)
+    print(f"{len(jobs)} ngspice processes ran {runs} transients on {workers()} workers in {time.monotonic() - started:.1f} s, "
+          f"{busy:.1f} s of ngspice, {busy / runs:.3f} s a transient")
 
     written = []
     for corner in config["corners"]:

@@ -127,10 +127,9 @@ def level(expression, vdd):
         raise SpiceError(f"level {expression!r} is not a number or an expression in vdd")
 
     try:
-        tree = ast.parse(str(expression), mode="eval")
-    except SyntaxError as error:
+        return value(ast.parse(str(expression), mode="eval").body)
+    except (SyntaxError, ZeroDivisionError) as error:
         raise SpiceError(f"level {expression!r} is not a number or an expression in vdd") from error
-    return value(tree.body)
 
 
 # RUNS

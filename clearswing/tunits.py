@@ -1,0 +1,152 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from clearswing import build, template
+from clearswing.characterise import CharacteriseError, describe
+from clearswing.spice import SpiceError, level, load_config, run
+
+# Table 1 of the source paper: DBUF3 delay in ns and R_L in ohm for each gate current in uA
+PAPER = {50: (0.811, 3200), 100: (0.580, 1600), 200: (0.508, 800)}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
+
+
+def t_unit(results, name):
+    """The worst crossover delay of csw_buf at the reference slew and load, in ns."""
+    row, column = build.reference_entry()
+    crossover = results["cells"][name]["crossover_ns"]
+    if sorted(crossover) != ["fall", "rise"]:
+        raise CharacteriseError(f"{name} has no rise and fall crossover tables")
+    rise, fall = crossover["rise"][row][column], crossover["fall"][row][column]
+    return max(rise, fall), rise, fall
+
+
+# EXTRACTED DEVICES
+
+def length(text):
+    found = re.fullmatch(rf"({NUMBER})([unmp]?)", text.strip().lower())
+    if not found:
+        raise CharacteriseError(f"unreadable length {text!r}")
+    return float(found[1]) * SCALE[found[2]]
+
+
+def devices(netlist):
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist} is missing; run 'make extract' first")
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    return [line.split() for line in text.splitlines() if line[:1].upper() == "X"]
+
+
+def load_resistors(netlist, outputs):
+    """The rppd body from VCC to each output, as width and length in metres."""
+    found = {}
+    for fields in devices(netlist):
+        if len(fields) < 5 or fields[4].lower() != "rppd":
+            continue
+        nodes = {fields[1], fields[2]}
+        parameters = dict(item.split("=", 1) for item in fields[5:] if "=" in item)
+        for pin in outputs:
+            if nodes == {"VCC", pin}:
+                if pin in found:
+                    raise CharacteriseError(f"{netlist} has two rppd bodies from VCC to {pin}")
+                found[pin] = (length(parameters["w"]), length(parameters["l"]))
+    missing = [pin for pin in outputs if pin not in found]
+    if missing:
+        raise CharacteriseError(f"{netlist} has no rppd body from VCC to {' '.join(missing)}")
+    return found
+
+
+def tail_device(netlist):
+    tails = [fields[0].lower() for fields in devices(netlist)
+             if len(fields) >= 6 and fields[5].lower() == "npn13g2" and fields[2] == "VBN"]
+    if len(tails) != 1:
+        raise CharacteriseError(f"{netlist} has {len(tails)} npn13G2 with its base on VBN, not one")
+    return tails[0]
+
+
+# SWING
+
+def swing_deck(cell, corner, netlist, resistors, tail):
+    true, complement = cell.pairs[0]
+    low, high = (level(value, corner.vdd) for value in cell.levels[true])
+    outputs = [pin for pin in cell.outputs]
+    lines = corner.header(f"{cell.name} swing at {corner.name}")
+    lines += [f".include {Path(netlist).resolve()}",
+              f"xdut {' '.join(pin.lower() for pin in cell.order)} {cell.name}",
+              "vvcc vcc 0 {vdd}", "vvee vee 0 0", cell.fixture.strip(),
+              f"v{true.lower()} {true.lower()} 0 {high:g}", f"v{complement.lower()} {complement.lower()} 0 {low:g}"]
+    for pin, (width, body) in resistors.items():
+        lines += [f"vload_{pin.lower()} load_{pin.lower()} 0 1", f"xload_{pin.lower()} load_{pin.lower()} 0 0 rppd w={width:g} l={body:g} b=0"]
+    lines += [".control", "set num_threads=1", "op",
+              f"print v({outputs[0].lower()}) v({outputs[1].lower()}) @q.xdut.{tail}.qnpn13g2[ic] "
+              + " ".join(f"i(vload_{pin.lower()})" for pin in resistors),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def printed(output, name):
+    found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", output, re.M | re.I)
+    if len(found) != 1:
+        raise CharacteriseError(f"ngspice printed {len(found)} values of {name}")
+    return float(found[0])
+
+
+def swing(cell, corner, netlist, folder):
+    resistors = load_resistors(netlist, cell.outputs)
+    tail = tail_device(netlist)
+    try:
+        output = run(swing_deck(cell, corner, netlist, resistors, tail), folder, "swing.sp")
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from error
+    current = printed(output, f"@q.xdut.{tail}.qnpn13g2[ic]")
+    loads = [-1 / printed(output, f"i(vload_{pin.lower()})") for pin in resistors]
+    high, low = printed(output, f"v({cell.outputs[0].lower()})"), printed(output, f"v({cell.outputs[1].lower()})")
+    return {"tail_ua": current * 1e6, "load_ohm": sum(loads) / len(loads), "swing_mv": current * sum(loads) / len(loads) * 1e3,
+            "simulated_mv": (high - low) * 1e3}
+
+
+# REPORT
+
+def report(config_path, results_folder, out):
+    config = load_config(config_path)
+    rows = []
+    for corner in config["corners"]:
+        results = json.loads((Path(results_folder) / f"{corner.name}.json").read_text())
+        for tail_ua in sorted(template.OPTIONS):
+            name = f"csw_buf_{tail_ua}"
+            cell = describe(name, config)
+            worst, rise, fall = t_unit(results, name)
+            figures = swing(cell, corner, Path("build/extracted") / f"{name}.spice", Path(out) / corner.name / name)
+            rows.append({"corner": corner.name, "cell": name, "t_unit_ns": worst, "rise_ns": rise, "fall_ns": fall,
+                         "paper_ns": PAPER[tail_ua][0], **figures})
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m clearswing.tunits")
+    parser.add_argument("--config", default="signoff/clearswing.toml")
+    parser.add_argument("--results", default="build/characterise")
+    parser.add_argument("--out", default="build/tunits")
+    args = parser.parse_args(argv)
+    try:
+        rows = report(args.config, args.results, args.out)
+    except (CharacteriseError, SpiceError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    slew, load = template.REFERENCE_SLEW, template.REFERENCE_LOAD
+    print(f"T unit: worst crossover delay of csw_buf at {slew * 1e3:g} ps input transition and {load:g} fF load")
+    print(f"{'corner':8}{'cell':13}{'T ps':>8}{'rise ps':>9}{'fall ps':>9}{'paper ps':>10}{'tail uA':>9}{'R_L ohm':>9}{'I R_L mV':>10}{'V mV':>8}")
+    for row in rows:
+        print(f"{row['corner']:8}{row['cell']:13}{row['t_unit_ns'] * 1e3:8.2f}{row['rise_ns'] * 1e3:9.2f}{row['fall_ns'] * 1e3:9.2f}"
+              f"{row['paper_ns'] * 1e3:10.0f}{row['tail_ua']:9.2f}{row['load_ohm']:9.1f}{row['swing_mv']:10.1f}{row['simulated_mv']:8.1f}")
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    (Path(args.out) / "tunits.json").write_text(json.dumps(rows, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+from pathlib import Path
+
+import pytest
+
+from clearswing import build, tunits
+from clearswing.characterise import CharacteriseError
+
+CASE = Path(__file__).resolve().parent / "cases" / "tunits_buffer.spice"
+
+
+def doctored(tmp_path, old, new):
+    text = CASE.read_text()
+    assert old in text
+    path = tmp_path / CASE.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def crossover(rise, fall):
+    row, column = build.reference_entry()
+    tables = {}
+    for edge, value in (("rise", rise), ("fall", fall)):
+        table = [[0.0] * (column + 1) for _ in range(row + 1)]
+        table[row][column] = value
+        tables[edge] = table
+    return {"cells": {"csw_buf_50": {"crossover_ns": tables}}}
+
+
+# T UNIT
+
+def test_t_unit_is_the_slower_edge_in_either_order():
+    assert tunits.t_unit(crossover(0.040, 0.030), "csw_buf_50")[0] == 0.040
+    assert tunits.t_unit(crossover(0.030, 0.040), "csw_buf_50")[0] == 0.040
+
+
+def test_t_unit_needs_both_edges():
+    results = crossover(0.04, 0.03)
+    del results["cells"]["csw_buf_50"]["crossover_ns"]["fall"]
+    with pytest.raises(CharacteriseError):
+        tunits.t_unit(results, "csw_buf_50")
+
+
+# EXTRACTED LOADS AND TAIL
+
+def test_load_resistors_in_either_orientation():
+    found = tunits.load_resistors(CASE, ["X", "X_N"])
+    assert found["X"] == pytest.approx((0.5e-6, 9.57e-6))
+    assert found["X_N"] == pytest.approx((0.5e-6, 9.6e-6))
+
+
+def test_missing_load_resistor(tmp_path):
+    with pytest.raises(CharacteriseError, match="X_N"):
+        tunits.load_resistors(doctored(tmp_path, "X2 X_N VCC", "X2 X_N VEE"), ["X", "X_N"])
+
+
+def test_two_load_resistors(tmp_path):
+    with pytest.raises(CharacteriseError, match="two rppd"):
+        tunits.load_resistors(doctored(tmp_path, "X0 VEE et", "X0 VCC X"), ["X", "X_N"])
+
+
+def test_garbled_length(tmp_path):
+    with pytest.raises(CharacteriseError, match="unreadable"):
+        tunits.load_resistors(doctored(tmp_path, "l=9.57u", "l=9.5.7u"), ["X", "X_N"])
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match="missing"):
+        tunits.load_resistors(tmp_path / "none.spice", ["X"])
+
+
+def test_tail_device():
+    assert tunits.tail_device(CASE) == "xqt"
+
+
+def test_two_tails(tmp_path):
+    with pytest.raises(CharacteriseError, match="2 npn13G2"):
+        tunits.tail_device(doctored(tmp_path, "XQA X_N A e3", "XQA X_N VBN e3"))
+
+
+def test_printed_value_missing_or_twice():
+    assert tunits.printed("v(x) = 3.299979e+00\n", "v(x)") == pytest.approx(3.299979)
+    with pytest.raises(CharacteriseError):
+        tunits.printed("v(x) = 3.3\nv(x) = 3.2\n", "v(x)")
+    with pytest.raises(CharacteriseError):
+        tunits.printed("v(x) = nan\n", "v(x)")
