@@ -7,7 +7,7 @@ Clearswing is a multi-level differential current-mode logic (MDCML) cell library
 On a fresh machine with the kit under `$PDK_ROOT`, two commands build and sign off the library.
 
 ```
-make        # devices, layouts, LEF abstracts and Verilog models in build/
+make        # devices, layouts, LEF abstracts, extraction, characterisation, Liberty and Verilog in build/
 make test   # the unit tests, then signoff run signoff/clearswing.toml
 ```
 
@@ -19,7 +19,8 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 |---|---|
 | `signoff` | the sign-off of every cell: DRC, LVS, extraction, abstracts, logic and the specification |
 | KLayout 0.30 | exporting the device bodies from the kit's PCells |
-| Magic, Netgen, ngspice 45 | run by `signoff` for extraction, LVS and simulation |
+| ngspice 45 | sizing the resistors and characterising the cells, one thread a run |
+| Magic, Netgen | run by `signoff` for extraction and LVS |
 | Python 3.11 | the generators and tests |
 
 `signoff` is a tool the project needs and does not ship. Its last line is the verdict. Only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
@@ -31,21 +32,25 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 | `devices` | sizes the rppd bodies on the kit's ngspice model, then exports npn13G2, rppd and ptap1 bodies with `klayout -zz` into build/devices |
 | `gds` | draws each cell into build/gds |
 | `lef` | writes each abstract from its layout into build/lef |
-| `verilog` | writes each logic model into build/verilog |
 | `extract` | writes the extracted netlists into build/extracted with `signoff extract` |
+| `characterise` | simulates every arc of every cell on its extracted netlist at both corners into build/characterise |
+| `lib` | writes build/lib/clearswing_typ.lib and clearswing_slow.lib from the characterisation |
+| `verilog` | writes each logic model, with specify delays from the typical Liberty, into build/verilog |
+| `tunits` | prints the T unit and the swing of each csw_buf option at both corners |
 | `signoff` | runs the whole sign-off |
 | `test` | runs the tests and the whole sign-off |
 
-The LEF and Verilog views under `lef/` and `verilog/` are generated and committed. Copy them from build/ after a change, and the sign-off's rebuilt check compares them with fresh ones on every run.
+The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are generated and committed. Copy them from build/ after a change, and the sign-off's rebuilt check compares them with fresh ones on every run. The characterisation runs its ngspice processes side by side, one a core.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| clearswing | rule table, row template, drawing primitives, cell generators, abstract and model writers |
+| clearswing | rule table, row template, drawing primitives, cell generators, characteriser, abstract, Liberty and model writers |
+| lef, lib, verilog | the generated views |
 | cells | the hand-written CDL schematic of every cell |
 | scripts | the KLayout device export |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, stage times and cell notes |
+| doc | design review, stage times, cell notes, characterisation and T units |
 | study | benches of studies that are not part of the sign-off |
 | tests | unit tests, with our own inputs in tests/cases |
