@@ -1,17 +1,13 @@
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from clearswing import template
+from clearswing import spice, template
 from clearswing.rules import RuleError, load_rules
 
-KIT = "ihp-sg13g2"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PROBE_LENGTHS = (1.0, 10.0)
 
@@ -45,21 +41,10 @@ def parse_resistance(output):
 
 def measure(run, width, length):
     """The rppd resistance in ohms at the typical corner and 27 C, from the kit's ngspice model."""
-    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT
-    init = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise SizingError(f"{init} is missing; set PDK_ROOT")
-    if not shutil.which("ngspice"):
-        raise SizingError("ngspice is not on PATH")
-    run = Path(run)
-    run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, run)
-    (run / "deck.cir").write_text(DECK.format(w=width, l=length))
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=run, env=environment, capture_output=True, text=True, timeout=120)
-    if result.returncode != 0:
-        raise SizingError(f"ngspice exited with {result.returncode} in {run}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return parse_resistance(result.stdout)
+    try:
+        return parse_resistance(spice.run(DECK.format(w=width, l=length), run, "deck.cir"))
+    except spice.SpiceError as error:
+        raise SizingError(str(error)) from error
 
 
 def lengths(targets, width, grid, probe):

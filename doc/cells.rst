@@ -60,6 +60,8 @@ The three options share one layout plan and are 26 sites wide. Only the tail bod
 
 The output pair needs one crossing, because the pin order puts X left of X_N while the pair puts the X_N collector on the left. X runs on a Metal2 line above the collectors to the left edge, and X_N rises on Metal1.
 
+The three options are characterised at both corners into lib/. Their T units and swings are in the T-unit note, and the method in the characterisation note.
+
 Parts not built yet
 -------------------
 

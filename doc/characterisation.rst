@@ -1,0 +1,74 @@
+Characterisation
+================
+
+Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections, VBN fixture and input levels that signoff's own arcs check uses. ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
+
+Method
+------
+
+Each input pair is driven as it is in a block. A and A_N get straight ramps of opposite sense between the levels of the configuration, so the input crossover and both inputs' 50% points fall at the same time. Both outputs carry the same load capacitor to VEE. The cell's VCC and VBN pins are fed through zero-volt sources, so the cell's own supply current is told apart from the fixture's.
+
+One ngspice process runs every grid point of one cell, corner and input pair. It changes slew, load and edge with ``alterparam`` and ``reset``, and writes each transient with ``wrdata``. Every process has its own run folder and one thread, and the processes are spread over all the cores that the scheduler gives the job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+     - Liberty
+   * - delay
+     - from the input's 50% point to the output's 50% point, taken between the output's own settled levels
+     - cell_rise, cell_fall
+   * - transition
+     - 20% to 80% of the output's own swing
+     - rise_transition, fall_transition
+   * - input capacitance
+     - charge that the input source delivers beyond the steady base current, over the input swing, averaged over the grid
+     - capacitance, rise_capacitance, fall_capacitance
+   * - leakage
+     - power into the cell's own VCC and VBN pins in each steady state
+     - leakage_power, cell_leakage_power
+   * - switching energy
+     - energy into the same pins over one edge, beyond the steady power before and after the input crossing
+     - internal_power on X from A
+   * - crossover
+     - from the input crossover to the output crossover
+     - none; it gives the T units
+
+The thresholds are 50% for input and output and 20% and 80% for transitions, written into the Liberty header. A ramp of transition s runs for s / 0.6 from level to level. The true input of each pair carries ``complementary_pin``, and VBN is an analog input with no timing.
+
+A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power and its switching energy stays within 1 fJ of zero over the whole grid. The load charge of a rising output comes from the tail current that the falling side gives up.
+
+Grid and time steps
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - values
+   * - input transition (index_1)
+     - 0.01, 0.02, 0.04, 0.12 and 0.36 ns
+   * - load on each output (index_2)
+     - 2, 4, 8, 24 and 72 fF
+
+The reference point for T units and for the Verilog delays is 0.04 ns and 8 fF. Each transient runs for its ramp plus six R_L C time constants (at least 0.5 ns), where C is the load plus 15 fF of the cell's own. The largest time step is the smaller of a twentieth of the ramp and a fiftieth of 2.2 R_L C, between 0.25 ps and 10 ps. A measurement fails when an output does not cross a threshold in the window, moves by more than 1% of its swing in the last tenth of the window, or swings less than half of I times R_L.
+
+Before we chose these steps we compared them, in one-off runs of the characteriser's ``run_pair`` with its step settings changed, with a fixed 0.5 ps step (csw_buf_50 at typ) and a fixed 0.25 ps step (csw_buf_200 at slow). No delay or transition moved by more than a tenth of the arcs check's allowance of 5% or 2 ps, and the cost of a transient fell from about 0.29 s to 0.18 s.
+
+Agreement with signoff
+----------------------
+
+In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table again at one grid point and at the bends it picked. Every item passed and used at most 36% of its allowance of 5% or 2 ps, the largest being 1.8% on a rising transition at 0.36 ns input transition. The input capacitances agreed within 4.2%, against the check's factor of 1.35.
+
+Two kinds of arcs items stay open with a 'tool:' reason in signoff/pending, each with our own check in tests/test_crosscheck.py in its place.
+
+- The leakage item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200 passes only because the fixture's share is small beside its own 655 uW. Our check holds each Liberty state within 2% of VCC times the nominal tail current.
+- The energy item takes C times VDD squared off for each loaded output, as for a rail-to-rail edge. For a 250 mV output it reads -43.6 fJ at 2 fF and typ, where the supplies give -0.03 fJ over a rise and a fall. Our check integrates the cell's supply current again in a second simulation and holds each edge's energy within 0.1 fJ.
+
+Cost and the full library
+-------------------------
+
+The characterisation of the three csw_buf cells at both corners is 6 processes and 300 transients. In the run pinned to two cores it took 27.5 s, 0.174 s of ngspice time a transient.
+
+For the whole library we count the 276 arc edges of the design review over three options and two corners. One transient gives an edge of the true arc and the opposite edge of the complement arc, so a 5 by 5 grid needs about 3,450 transients. We take the cost of a transient to grow with the number of npn13G2 in the cell, which is three times that of csw_buf for csw_mux4 and less for the other cells. At three times the measured cost for every arc, the library takes about 15 minutes on two cores, and twice that if every arc needs a second side state simulated. A 6 by 6 grid would take 1.44 times as long, which leaves too little of the 60 minutes for the routed block and the faults, so we chose 5 by 5.

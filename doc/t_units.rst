@@ -1,0 +1,150 @@
+T units
+=======
+
+The source paper states every delay of its library as a multiple of one time unit, T, the propagation delay of its single differential pair DBUF3 (section 3 and table 1 of "Bipolar VLSI, an application for a high performance microcontroller"). Our DBUF3 is csw_buf, and each current option has its own T. Once the other cells are characterised, each arc is also given in T units of the csw_buf of the same option and corner.
+
+Definition
+----------
+
+As in the paper, T is taken between differential crossovers, from the point where A crosses A_N to the point where X crosses X_N. We measure it on the netlist that ``signoff extract`` writes, with the tail fed from the configuration's VBN fixture, at one reference point of the characterisation grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - input drive
+     - A and A_N as opposite straight ramps between VCC - 0.25 V and VCC, 40 ps from 20% to 80%
+   * - load
+     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF at typ, 8.4 fF at slow)
+   * - T
+     - the slower of the rising and the falling input
+
+The characteriser measures the crossover at every grid point, and ``make tunits`` prints the reference entry together with the swing.
+
+Results
+-------
+
+The figures below were printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit d329cbc on eight cores. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - R_L
+     - T at typ
+     - T at slow
+     - slow over typ
+     - paper's T (its R_L)
+   * - csw_buf_50
+     - 5.0 kOhm
+     - 37.48 ps
+     - 48.29 ps
+     - 1.29
+     - 811 ps (3.2 kOhm)
+   * - csw_buf_100
+     - 2.5 kOhm
+     - 21.30 ps
+     - 26.52 ps
+     - 1.25
+     - 580 ps (1.6 kOhm)
+   * - csw_buf_200
+     - 1.25 kOhm
+     - 12.78 ps
+     - 15.53 ps
+     - 1.22
+     - 508 ps (800 Ohm)
+
+The rising and falling crossovers differ by less than 0.8 ps in every case. Our T falls almost in proportion to R_L (2.9 times from 50 to 200 uA), while the paper's fell only 1.6 times. Our delay is set by the load resistor charging the collector, wiring and next-stage capacitance, whereas the old process was also limited by the transit time of its transistors.
+
+Crossover and single-ended delays
+---------------------------------
+
+The Liberty tables carry single-ended delays, from the input's 50% point to the output's own 50% point, because a timing tool times X and X_N as two nets. The crossover lies between the two single-ended figures of the same input edge. The rising output has the longer transition, since it charges through R_L while the falling output is pulled down by the switch, and at 100 and 200 uA it also crosses its 50% point first. At the reference point the two single-ended figures differ by up to a factor of two at 200 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option at typ
+     - A to X rise
+     - A_N to X_N fall
+     - crossover, A rising
+   * - csw_buf_50
+     - 40.53 ps
+     - 36.07 ps
+     - 37.48 ps
+   * - csw_buf_100
+     - 16.72 ps
+     - 23.28 ps
+     - 21.30 ps
+   * - csw_buf_200
+     - 7.75 ps
+     - 15.73 ps
+     - 12.78 ps
+
+A T-unit ratio of two arcs therefore uses crossover delays on both sides, never a Liberty entry over a crossover.
+
+Swing
+-----
+
+The swing is the tail current times R_L. ``make tunits`` reads the tail current of the extracted netlist at its operating point with A high, and the resistance of the extracted load bodies, simulated alone at the same corner and temperature. The hand figure is 0.1 V over Re times R_L, 250 mV at every option, because Re and R_L are both rppd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - option
+     - tail current
+     - extracted R_L
+     - I times R_L
+     - X minus X_N
+   * - typ
+     - csw_buf_50
+     - 49.89 uA
+     - 4999.8 Ohm
+     - 249.5 mV
+     - 249.1 mV
+   * - typ
+     - csw_buf_100
+     - 99.55 uA
+     - 2498.9 Ohm
+     - 248.8 mV
+     - 248.4 mV
+   * - typ
+     - csw_buf_200
+     - 198.55 uA
+     - 1249.8 Ohm
+     - 248.1 mV
+     - 247.7 mV
+   * - slow
+     - csw_buf_50
+     - 43.22 uA
+     - 5582.4 Ohm
+     - 241.3 mV
+     - 239.9 mV
+   * - slow
+     - csw_buf_100
+     - 86.88 uA
+     - 2775.0 Ohm
+     - 241.1 mV
+     - 239.7 mV
+   * - slow
+     - csw_buf_200
+     - 175.91 uA
+     - 1372.7 Ohm
+     - 241.5 mV
+     - 240.0 mV
+
+At the slow corner the tail current falls by about 13% while rppd rises by about 11%, so the swing holds within 3.5% of 250 mV. The output levels differ from I times R_L by 0.2% at typ and 0.6% at slow, which is the base current of the switch and the current that the off side still carries.
+
+Checks
+------
+
+``tests/test_crosscheck.py`` holds these figures to a second simulation and to the hand figures. It runs its own ngspice deck at the reference point with a fixed 0.2 ps step and finds every time with ngspice's own ``meas`` statements.
+
+- The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps.
+- The single-ended A to X rise and fall and A_N to X_N fall agree within 2% or 0.3 ps. At this point the rise and fall of X differ by more than 4%, so a swapped edge would fail.
+- The crossover lies between the two single-ended 50% points.
+- I times R_L agrees with the output levels within 1% and with 250 mV within 2% at typ, and the extracted R_L with its nominal value within 1%.
+
+A factor of two in T or in the swing fails every one of these.
