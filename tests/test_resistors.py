@@ -80,7 +80,7 @@ def test_failed_run_is_refused(tmp_path):
 
 def test_missing_kit_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(sizing.SizingError, match="spiceinit is missing"):
+    with pytest.raises(sizing.SizingError, match="no ihp-sg13g2 kit with an ngspice set-up"):
         sizing.measure(tmp_path / "run", 0.5, 1.0)
 
 
