@@ -300,6 +300,17 @@ def run_pair(cell, corner, pair, netlist, folder, slews, loads):
     return measured, time.monotonic() - started
 
 
+def internal_energy(found, load, vdd):
+    """The energy of one input edge less the switching energy that a power tool adds for the output nets.
+
+    A tool adds C VDD^2 / 2 for every output transition, as for a rail-to-rail net. The supplies of a
+    current-steering gate deliver almost nothing beyond the static power, so the internal energy comes
+    out negative, and the sum of the two equals what the supplies gave. The whole event is booked on the
+    true output, with the load of the pair taken as equal on both nets.
+    """
+    return found["energy"] - len(found["outputs"]) * load * vdd ** 2 / 2
+
+
 def tables_of(measured, slews, loads, pick):
     return [[pick(measured, i, j) for j in range(len(loads))] for i in range(len(slews))]
 
@@ -339,7 +350,8 @@ def assemble(cell, corner, pair_results, slews, loads):
                             lambda m, i, j: round(m[f"s{i}_l{j}_{run_edge}.txt"]["outputs"][output][quantity] * 1e9, 6))])
                     if output == cell.related(true)[0] and related == true:
                         arc[f"{output_edge}_energy_fj"] = tables_of(
-                            measured, slews, loads, lambda m, i, j: round(m[f"s{i}_l{j}_{run_edge}.txt"]["energy"] * 1e15, 4))
+                            measured, slews, loads,
+                            lambda m, i, j: round(internal_energy(m[f"s{i}_l{j}_{run_edge}.txt"], loads[j] * 1e-15, corner.vdd) * 1e15, 4))
                 if len(senses) != 1:
                     raise CharacteriseError(f"{cell.name}: {related} to {output} is neither positive nor negative unate")
                 arc["sense"] = "positive_unate" if senses.pop() else "negative_unate"

@@ -29,7 +29,7 @@ One ngspice process runs every grid point of one cell, corner and input pair. It
      - power into the cell's own VCC and VBN pins in each steady state
      - leakage_power, cell_leakage_power
    * - switching energy
-     - energy into the same pins over one edge, beyond the steady power before and after the input crossing
+     - energy into the same pins over one edge, beyond the steady power before and after the input crossing, less C VDD^2 / 2 for each output transition
      - internal_power on X from A
    * - crossover
      - from the input crossover to the output crossover
@@ -37,7 +37,7 @@ One ngspice process runs every grid point of one cell, corner and input pair. It
 
 The thresholds are 50% for input and output and 20% and 80% for transitions, written into the Liberty header. A ramp of transition s runs for s / 0.6 from level to level. The true input of each pair carries ``complementary_pin``, and VBN is an analog input with no timing.
 
-A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power and its switching energy stays within 1 fJ of zero over the whole grid. The load charge of a rising output comes from the tail current that the falling side gives up.
+A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power. Its supplies give within 1 fJ of the static power over an edge anywhere on the grid, because the load charge of a rising output comes from the tail current that the falling side gives up. A power tool adds C VDD^2 / 2 for every transition of an output net, as for a rail-to-rail net. The internal energy in the Liberty is therefore the supply energy less that amount for both outputs, which makes it negative (-86.9 fJ for a rising A of csw_buf_50 at 8 fF and typ, where the supplies give 0.25 fJ) and the tool's total right. The whole event is booked on X, with the load of the pair taken as equal on both nets.
 
 Grid and time steps
 -------------------
@@ -61,10 +61,9 @@ Agreement with signoff
 
 In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table again at one grid point and at the bends it picked. Every item passed and used at most 36% of its allowance of 5% or 2 ps, the largest being 1.8% on a rising transition at 0.36 ns input transition. The input capacitances agreed within 4.2%, against the check's factor of 1.35.
 
-Two kinds of arcs items stay open with a 'tool:' reason in signoff/pending, each with our own check in tests/test_crosscheck.py in its place.
+The energy items pass. tests/test_crosscheck.py also integrates the cell's supply current again in a second simulation at the reference point and holds each edge's internal energy within 0.1 fJ.
 
-- The leakage item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200 passes only because the fixture's share is small beside its own 655 uW. Our check holds each Liberty state within 2% of VCC times the nominal tail current.
-- The energy item takes C times VDD squared off for each loaded output, as for a rail-to-rail edge. For a 250 mV output it reads -43.6 fJ at 2 fF and typ, where the supplies give -0.03 fJ over a rise and a fall. Our check integrates the cell's supply current again in a second simulation and holds each edge's energy within 0.1 fJ.
+The leakage items of csw_buf_50 and csw_buf_100 stay open with a 'tool:' reason in signoff/pending. The item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200 passes only because the fixture's share is small beside its own 655 uW. In its place tests/test_crosscheck.py holds each Liberty state within 2% of VCC times the nominal tail current.
 
 Cost and the full library
 -------------------------

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from clearswing import template
-from clearswing.characterise import (SETTLED_SHARE, Cell, CharacteriseError, crossing, integral_beyond_static,
+from clearswing.characterise import (SETTLED_SHARE, Cell, CharacteriseError, crossing, integral_beyond_static, internal_energy,
                                      legal_pairs, measure_edge, read_wrdata, settled, worst)
 from clearswing.spice import Corner, SpiceError, level, load_config
 
@@ -344,3 +344,8 @@ def test_worst_of_ragged_tables():
 def test_level_dividing_by_zero():
     with pytest.raises(SpiceError):
         level("vdd / 0", 3.3)
+
+
+def test_internal_energy_takes_off_both_output_nets():
+    found = {"energy": 0.3e-15, "outputs": {"X": {}, "X_N": {}}}
+    assert internal_energy(found, 8e-15, 3.3) == pytest.approx(0.3e-15 - 8e-15 * 3.3 ** 2)

@@ -110,10 +110,11 @@ def test_crossover_between_single_ended_points(name, second):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_energy_against_second_integration(name, results, second):
+def test_energy_against_second_integration(name, results, second, typical):
     energies = arc(results, name, "A", "X")
-    assert entry(energies["rise_energy_fj"]) * 1e-15 == pytest.approx(second[(name, True)]["energy"], abs=0.1e-15)
-    assert entry(energies["fall_energy_fj"]) * 1e-15 == pytest.approx(second[(name, False)]["energy"], abs=0.1e-15)
+    switching = template.REFERENCE_LOAD * 1e-15 * typical.vdd ** 2
+    assert entry(energies["rise_energy_fj"]) * 1e-15 == pytest.approx(second[(name, True)]["energy"] - switching, abs=0.1e-15)
+    assert entry(energies["fall_energy_fj"]) * 1e-15 == pytest.approx(second[(name, False)]["energy"] - switching, abs=0.1e-15)
 
 
 # LEAKAGE AND SWING BY HAND
