@@ -3,10 +3,10 @@ import json
 import os
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -106,8 +106,10 @@ def read_wrdata(path, names):
             values = [float(field) for field in fields]
         except ValueError as error:
             raise CharacteriseError(f"{path}:{number}: unreadable number in {line.strip()[:60]!r}") from error
-        if len(values) != len(header) or not all(np.isfinite(values)):
+        if len(values) != len(header):
             raise CharacteriseError(f"{path}:{number}: {len(values)} values where the header names {len(header)}")
+        if not all(np.isfinite(values)):
+            raise CharacteriseError(f"{path}:{number}: a value that is not finite in {line.strip()[:60]!r}")
         rows.append(values)
     table = np.array(rows)
     time = table[:, header.index("time")]
@@ -187,8 +189,7 @@ def measure_edge(waveform, cell, pair, rising, vdd):
             "high": max(start, end),
         }
 
-    outputs = [pin for pin in cell.related(true)]
-    complements = [pin for pin in cell.related(complement)]
+    outputs, complements = cell.related(true), cell.related(complement)
     if len(outputs) == 1 and len(complements) == 1:
         difference = waveform[f"v({outputs[0].lower()})"] - waveform[f"v({complements[0].lower()})"]
         found["crossover"] = crossing(time, difference, 0.0) - input_time
@@ -286,7 +287,7 @@ def run_pair(cell, corner, pair, netlist, folder, slews, loads):
     """All grid points of one input pair in one ngspice process."""
     points = grid_points(slews, loads)
     text, signals = deck(cell, corner, pair, netlist, points)
-    started = time.monotonic()
+    started = monotonic()
     try:
         run(text, folder, "characterise.sp")
     except SpiceError as error:
@@ -297,7 +298,7 @@ def run_pair(cell, corner, pair, netlist, folder, slews, loads):
             measured[name] = measure_edge(read_wrdata(folder / name, signals), cell, pair, rising, corner.vdd)
         except CharacteriseError as error:
             raise CharacteriseError(f"{cell.name} {pair[0]} at {corner.name}, slew {slew} ns, load {load} fF: {error}") from error
-    return measured, time.monotonic() - started
+    return measured, monotonic() - started
 
 
 def internal_energy(found, load, vdd):
@@ -398,7 +399,7 @@ def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loa
                 folder = Path(out) / corner.name / f"{cell.name}-{pair[0]}"
                 jobs.append((corner, cell, pair, netlist, folder))
 
-    started = time.monotonic()
+    started = monotonic()
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(run_pair, cell, corner, pair, netlist, folder, slews, loads)
                    for corner, cell, pair, netlist, folder in jobs]
@@ -406,7 +407,7 @@ def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loa
     measured = [found for found, _ in finished]
     runs = len(jobs) * len(grid_points(slews, loads))
     busy = sum(seconds for _, seconds in finished)
-    print(f"{len(jobs)} ngspice processes ran {runs} transients on {workers()} workers in {time.monotonic() - started:.1f} s, "
+    print(f"{len(jobs)} ngspice processes ran {runs} transients on {workers()} workers in {monotonic() - started:.1f} s, "
           f"{busy:.1f} s of ngspice, {busy / runs:.3f} s a transient")
 
     written = []

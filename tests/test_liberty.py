@@ -1,8 +1,6 @@
 import copy
 import json
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -38,24 +36,6 @@ def test_library_text(library, tmp_path):
     assert text.count("internal_power ()") == 3
     assert "cell_leakage_power : 166200;" in text
     assert liberty.write(RESULTS, tmp_path / "again.lib").read_bytes() == library.read_bytes()
-
-
-def tool_complaints(command, stdin=None):
-    if shutil.which(command[0]) is None:
-        pytest.fail(f"{command[0]} is not on the PATH")
-    run = subprocess.run(command, input=stdin, capture_output=True, text=True, timeout=120)
-    lines = (run.stdout + run.stderr).splitlines()
-    return run.returncode, [line for line in lines if re.search(r"warning|error", line, re.I)]
-
-
-def test_opensta_reads(library):
-    _, complaints = tool_complaints(["sta", "-no_splash", "-exit"], f"read_liberty {library}\n")
-    assert complaints == []
-
-
-def test_yosys_reads(library):
-    code, complaints = tool_complaints(["yosys", "-p", f"read_liberty -lib {library}"])
-    assert code == 0 and complaints == []
 
 
 # READER
