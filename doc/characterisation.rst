@@ -61,7 +61,7 @@ Agreement with signoff
 
 In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table again at one grid point and at the bends it picked. Every item passed and used at most 36% of its allowance of 5% or 2 ps, the largest being 1.8% on a rising transition at 0.36 ns input transition. The input capacitances agreed within 4.2%, against the check's factor of 1.35.
 
-The energy items pass. tests/test_crosscheck.py also integrates the cell's supply current again in a second simulation at the reference point and holds each edge's internal energy within 0.1 fJ.
+The energy items pass.
 
 The leakage items of csw_buf_50 and csw_buf_100 stay open with a 'tool:' reason in signoff/pending. The item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200 passes only because the fixture's share is small beside its own 655 uW. In its place tests/test_crosscheck.py holds each Liberty state within 2% of VCC times the nominal tail current.
 

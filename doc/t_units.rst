@@ -143,8 +143,7 @@ Checks
 ``tests/test_crosscheck.py`` holds these figures to a second simulation and to the hand figures. It runs its own ngspice deck at the reference point with a fixed 0.2 ps step and finds every time with ngspice's own ``meas`` statements.
 
 - The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps.
-- The single-ended A to X rise and fall and A_N to X_N fall agree within 2% or 0.3 ps. At this point the rise and fall of X differ by more than 4%, so a swapped edge would fail.
-- The crossover lies between the two single-ended 50% points.
+- The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 2.8 ps to 8.7 ps apart at typ.
 - I times R_L agrees with the output levels within 1% and with 250 mV within 2% at typ, and the extracted R_L with its nominal value within 1%.
 
-A factor of two in T or in the swing fails every one of these.
+A factor of two in T or in the swing fails these checks. The rising and falling crossovers differ by less than 2%, so an edge swapped between them would not show, and it would not change T by more than that either. The single-ended delays are checked by signoff's arcs check.
