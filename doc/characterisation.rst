@@ -54,7 +54,7 @@ Grid and time steps
 
 The reference point for T units and for the Verilog delays is 0.04 ns and 8 fF. Each transient runs for its ramp plus six R_L C time constants (at least 0.5 ns), where C is the load plus 15 fF of the cell's own. The largest time step is the smaller of a twentieth of the ramp and a fiftieth of 2.2 R_L C, between 0.25 ps and 10 ps. A measurement fails when an output does not cross a threshold in the window, moves by more than 1% of its swing in the last tenth of the window, or swings less than half of I times R_L.
 
-Before we chose these steps we compared them, in one-off runs of the characteriser's ``run_pair`` with its step settings changed, with a fixed 0.5 ps step (csw_buf_50 at typ) and a fixed 0.25 ps step (csw_buf_200 at slow). No delay or transition moved by more than a tenth of the arcs check's allowance of 5% or 2 ps, and the cost of a transient fell from about 0.29 s to 0.18 s.
+Before we chose these steps we compared them, in one-off runs of the characteriser's ``run_pair`` with its step settings changed, with a fixed 0.5 ps step (csw_buf_50 at typ) and a fixed 0.25 ps step (csw_buf_200 at slow). No delay or transition moved by more than a tenth of the arcs check's allowance of 5% or 2 ps, and the cost of a transient fell from about 0.29 s to 0.17 s.
 
 Agreement with signoff
 ----------------------
@@ -68,6 +68,6 @@ The leakage items of csw_buf_50 and csw_buf_100 stay open with a 'tool:' reason 
 Cost and the full library
 -------------------------
 
-The characterisation of the three csw_buf cells at both corners is 6 processes and 300 transients. In the run pinned to two cores it took 27.5 s, 0.174 s of ngspice time a transient.
+The characterisation of the three csw_buf cells at both corners is 6 processes and 300 transients. In the run pinned to two cores it took 24.0 s, 0.160 s of ngspice time a transient, and two earlier pinned runs gave 0.174 s and 0.183 s.
 
-For the whole library we count the 276 arc edges of the design review over three options and two corners. One transient gives an edge of the true arc and the opposite edge of the complement arc, so a 5 by 5 grid needs about 3,450 transients. We take the cost of a transient to grow with the number of npn13G2 in the cell, which is three times that of csw_buf for csw_mux4 and less for the other cells. At three times the measured cost for every arc, the library takes about 15 minutes on two cores, and twice that if every arc needs a second side state simulated. A 6 by 6 grid would take 1.44 times as long, which leaves too little of the 60 minutes for the routed block and the faults, so we chose 5 by 5.
+For the whole library we count the 276 arc edges of the design review over three options and two corners. One transient gives an edge of the true arc and the opposite edge of the complement arc, so a 5 by 5 grid needs about 3,450 transients. We take the cost of a transient to grow with the number of npn13G2 in the cell, which is three times that of csw_buf for csw_mux4 and less for the other cells. At three times the highest of these costs for every arc, the library takes about 16 minutes on two cores, and twice that if every arc needs a second side state simulated. A 6 by 6 grid would take 1.44 times as long, which leaves too little of the 60 minutes for the routed block and the faults, so we chose 5 by 5.

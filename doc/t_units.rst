@@ -25,7 +25,7 @@ The characteriser measures the crossover at every grid point, and ``make tunits`
 Results
 -------
 
-The figures below were printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit d329cbc on eight cores. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
+The figures below were printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit b860c5a on eight cores. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
 
 .. list-table::
    :header-rows: 1
