@@ -54,14 +54,12 @@ Grid and time steps
 
 The reference point for T units and for the Verilog delays is 0.04 ns and 8 fF. Each transient runs for its ramp plus six R_L C time constants (at least 0.5 ns), where C is the load plus 15 fF of the cell's own. The largest time step is the smaller of a twentieth of the ramp and a fiftieth of 2.2 R_L C, between 0.25 ps and 10 ps. A measurement fails when an output does not cross a threshold in the window, moves by more than 1% of its swing in the last tenth of the window, or swings less than half of I times R_L.
 
-Before we chose these steps we compared them, in one-off runs of the characteriser's ``run_pair`` with its step settings changed, with a fixed 0.5 ps step (csw_buf_50 at typ) and a fixed 0.25 ps step (csw_buf_200 at slow). No delay or transition moved by more than a tenth of the arcs check's allowance of 5% or 2 ps, and the cost of a transient fell from about 0.29 s to 0.17 s.
+Before we chose these steps we compared them with a fixed 0.5 ps step (csw_buf_50 at typ) and a fixed 0.25 ps step (csw_buf_200 at slow), in one-off runs of the characteriser's ``run_pair`` on a 6 by 6 grid with its step settings changed. No delay or transition moved by more than 0.64 ps, about a tenth of the arcs check's allowance of 5% or 2 ps, and the cost of a transient in a whole run fell from about 0.29 s with a step of a fiftieth of the ramp to 0.17 s.
 
 Agreement with signoff
 ----------------------
 
-In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table again at one grid point and at the bends it picked. Every item passed and used at most 36% of its allowance of 5% or 2 ps, the largest being 1.8% on a rising transition at 0.36 ns input transition. The input capacitances agreed within 4.2%, against the check's factor of 1.35.
-
-The energy items pass.
+In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table again at one grid point and at the bends it picked. Every item passed and used at most 36% of its allowance of 5% or 2 ps, the largest being 1.8% on a rising transition at 0.36 ns input transition. The input capacitances agreed within 4.2%, against the check's factor of 1.35, and the energy items pass.
 
 The leakage items of csw_buf_50 and csw_buf_100 stay open with a 'tool:' reason in signoff/pending. The item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200 passes only because the fixture's share is small beside its own 655 uW. In its place tests/test_crosscheck.py holds each Liberty state within 2% of VCC times the nominal tail current.
 
