@@ -16,7 +16,7 @@ As in the paper, T is taken between differential crossovers, from the point wher
    * - input drive
      - A and A_N as opposite straight ramps between VCC - 0.25 V and VCC, 40 ps from 20% to 80%
    * - load
-     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF at typ, 8.4 fF at slow)
+     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ, 8.4 fF to 8.7 fF at slow)
    * - T
      - the slower of the rising and the falling input
 
@@ -87,7 +87,7 @@ A T-unit ratio of two arcs therefore uses crossover delays on both sides, never 
 Swing
 -----
 
-The swing is the tail current times R_L. ``make tunits`` reads the tail current of the extracted netlist at its operating point with A high, and the resistance of the extracted load bodies, simulated alone at the same corner and temperature. The hand figure is 0.1 V over Re times R_L, 250 mV at every option, because Re and R_L are both rppd.
+The swing is the tail current times R_L. ``make tunits`` reads the tail current of the extracted netlist at its operating point with A high, and the resistance of the extracted load bodies, simulated alone at the same corner and temperature. The hand figure is 0.1 V over Re times R_L, which is 250 mV for every option.
 
 .. list-table::
    :header-rows: 1
