@@ -149,19 +149,6 @@ def integral_beyond_static(time, values, step_time):
     return float(np.trapezoid(values - static, time))
 
 
-def worst(tables):
-    """The slowest of several side states, point by point."""
-    if not tables:
-        raise CharacteriseError("no side state to pick the worst of")
-    try:
-        stacked = np.array(tables, dtype=float)
-    except ValueError as error:
-        raise CharacteriseError(f"side states give tables that are not one rectangular shape: {error}") from error
-    if stacked.ndim != 3:
-        raise CharacteriseError(f"side states give tables of shapes {sorted({np.shape(table) for table in tables})}")
-    return np.max(stacked, axis=0).tolist()
-
-
 # MEASUREMENT
 
 def measure_edge(waveform, cell, pair, rising, vdd):
@@ -346,9 +333,9 @@ def assemble(cell, corner, pair_results, slews, loads):
                     output_edge = edge(0, 0, run_edge)["outputs"][output]["edge"]
                     senses.add(output_edge == input_edge[run_edge])
                     for quantity, key in (("delay", "cell_{}_ns"), ("transition", "{}_transition_ns")):
-                        arc[key.format(output_edge)] = worst([tables_of(
+                        arc[key.format(output_edge)] = tables_of(
                             measured, slews, loads,
-                            lambda m, i, j: round(m[f"s{i}_l{j}_{run_edge}.txt"]["outputs"][output][quantity] * 1e9, 6))])
+                            lambda m, i, j: round(m[f"s{i}_l{j}_{run_edge}.txt"]["outputs"][output][quantity] * 1e9, 6))
                     if output == cell.related(true)[0] and related == true:
                         arc[f"{output_edge}_energy_fj"] = tables_of(
                             measured, slews, loads,

@@ -8,7 +8,6 @@ from pathlib import Path
 from clearswing import spice, template
 from clearswing.rules import RuleError, load_rules
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PROBE_LENGTHS = (1.0, 10.0)
 
 DECK = """* rppd w={w}u l={l}u
@@ -34,7 +33,7 @@ def parse_resistance(output):
     found = re.findall(r"^resistance = (\S+)\s*$", output, re.M)
     if len(found) != 1:
         raise SizingError(f"ngspice printed {len(found)} resistance values")
-    if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])) or float(found[0]) <= 0:
+    if not re.fullmatch(spice.NUMBER, found[0]) or not math.isfinite(float(found[0])) or float(found[0]) <= 0:
         raise SizingError(f"ngspice printed the resistance {found[0]!r}")
     return float(found[0])
 

@@ -1,6 +1,7 @@
 import ast
 import operator
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -8,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONFIG = Path("signoff/clearswing.toml")
 
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -151,3 +153,11 @@ def run(deck, folder, name="deck.sp"):
         if line.lstrip().lower().startswith(("error", "simulation interrupted")) or "doAnalyses" in line:
             raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
     return result.stdout
+
+
+def printed(output, name):
+    """The one value that ngspice printed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", output, re.M | re.I)
+    if len(found) != 1:
+        raise SpiceError(f"ngspice printed {len(found)} values of {name}")
+    return float(found[0])

@@ -6,12 +6,11 @@ from pathlib import Path
 
 from clearswing import build, template
 from clearswing.characterise import CharacteriseError, describe
-from clearswing.spice import SpiceError, level, load_config, run
+from clearswing.spice import NUMBER, SpiceError, level, load_config, printed, run
 
 # Table 1 of the source paper: DBUF3 delay in ns and R_L in ohm for each gate current in uA
 PAPER = {50: (0.811, 3200), 100: (0.580, 1600), 200: (0.508, 800)}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
 
 
@@ -73,7 +72,7 @@ def tail_device(netlist):
 def swing_deck(cell, corner, netlist, resistors, tail):
     true, complement = cell.pairs[0]
     low, high = (level(value, corner.vdd) for value in cell.levels[true])
-    outputs = [pin for pin in cell.outputs]
+    outputs = cell.outputs
     lines = corner.header(f"{cell.name} swing at {corner.name}")
     lines += [f".include {Path(netlist).resolve()}",
               f"xdut {' '.join(pin.lower() for pin in cell.order)} {cell.name}",
@@ -88,23 +87,16 @@ def swing_deck(cell, corner, netlist, resistors, tail):
     return "\n".join(lines)
 
 
-def printed(output, name):
-    found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", output, re.M | re.I)
-    if len(found) != 1:
-        raise CharacteriseError(f"ngspice printed {len(found)} values of {name}")
-    return float(found[0])
-
-
 def swing(cell, corner, netlist, folder):
     resistors = load_resistors(netlist, cell.outputs)
     tail = tail_device(netlist)
     try:
         output = run(swing_deck(cell, corner, netlist, resistors, tail), folder, "swing.sp")
+        current = printed(output, f"@q.xdut.{tail}.qnpn13g2[ic]")
+        loads = [-1 / printed(output, f"i(vload_{pin.lower()})") for pin in resistors]
+        high, low = printed(output, f"v({cell.outputs[0].lower()})"), printed(output, f"v({cell.outputs[1].lower()})")
     except SpiceError as error:
         raise CharacteriseError(str(error)) from error
-    current = printed(output, f"@q.xdut.{tail}.qnpn13g2[ic]")
-    loads = [-1 / printed(output, f"i(vload_{pin.lower()})") for pin in resistors]
-    high, low = printed(output, f"v({cell.outputs[0].lower()})"), printed(output, f"v({cell.outputs[1].lower()})")
     return {"tail_ua": current * 1e6, "load_ohm": sum(loads) / len(loads), "swing_mv": current * sum(loads) / len(loads) * 1e3,
             "simulated_mv": (high - low) * 1e3}
 

@@ -3,7 +3,7 @@ import pytest
 
 from clearswing import template
 from clearswing.characterise import (SETTLED_SHARE, Cell, CharacteriseError, crossing, integral_beyond_static, internal_energy,
-                                     legal_pairs, measure_edge, read_wrdata, settled, worst)
+                                     legal_pairs, measure_edge, read_wrdata, settled)
 from clearswing.spice import Corner, SpiceError, level, load_config
 
 VDD = 3.3
@@ -94,22 +94,6 @@ def test_settled_share(drift, passes):
 
 
 # WORST
-
-def test_worst_in_either_order():
-    fast = [[1.0, 4.0], [2.0, 3.0]]
-    slow = [[2.0, 3.0], [1.0, 5.0]]
-    assert worst([fast, slow]) == worst([slow, fast]) == [[2.0, 4.0], [2.0, 5.0]]
-
-
-def test_worst_shapes_differ():
-    with pytest.raises(CharacteriseError):
-        worst([[[1.0, 2.0]], [[1.0], [2.0]]])
-
-
-def test_worst_empty():
-    with pytest.raises(CharacteriseError):
-        worst([])
-
 
 # INTEGRAL BEYOND STATIC
 
@@ -334,11 +318,6 @@ def test_legal_pairs():
 def test_legal_pairs_rejected(expression):
     with pytest.raises(CharacteriseError):
         legal_pairs(expression)
-
-
-def test_worst_of_ragged_tables():
-    with pytest.raises(CharacteriseError):
-        worst([[[1.0, 2.0], [3.0]], [[1.0, 2.0], [3.0, 4.0]]])
 
 
 def test_level_dividing_by_zero():

@@ -6,10 +6,9 @@ import pytest
 
 from clearswing import build, template, tunits
 from clearswing.characterise import describe
-from clearswing.spice import level, load_config, run
+from clearswing.spice import NUMBER, level, load_config, run
 
 ROOT = Path(__file__).resolve().parent.parent
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 START = 20e-12
 STOP = 3e-9
 CELLS = [f"csw_buf_{tail}" for tail in sorted(template.OPTIONS)]

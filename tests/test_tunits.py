@@ -4,6 +4,7 @@ import pytest
 
 from clearswing import build, tunits
 from clearswing.characterise import CharacteriseError
+from clearswing.spice import SpiceError, printed
 
 CASE = Path(__file__).resolve().parent / "cases" / "tunits_buffer.spice"
 
@@ -78,8 +79,8 @@ def test_two_tails(tmp_path):
 
 
 def test_printed_value_missing_or_twice():
-    assert tunits.printed("v(x) = 3.299979e+00\n", "v(x)") == pytest.approx(3.299979)
-    with pytest.raises(CharacteriseError):
-        tunits.printed("v(x) = 3.3\nv(x) = 3.2\n", "v(x)")
-    with pytest.raises(CharacteriseError):
-        tunits.printed("v(x) = nan\n", "v(x)")
+    assert printed("v(x) = 3.299979e+00\n", "v(x)") == pytest.approx(3.299979)
+    with pytest.raises(SpiceError):
+        printed("v(x) = 3.3\nv(x) = 3.2\n", "v(x)")
+    with pytest.raises(SpiceError):
+        printed("v(x) = nan\n", "v(x)")
