@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CONFIG := signoff/clearswing.toml
 LIMITS := signoff/clearswing.limits.toml
-CELLS := csw_buf_50 csw_buf_100 csw_buf_200
+CELLS := csw_buf_50 csw_buf_100 csw_buf_200 csw_ls_50 csw_ls_100 csw_ls_200
 CORNERS := typ slow
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/csw_site.lef
@@ -13,7 +13,7 @@ RESULTS := $(CORNERS:%=build/characterise/%.json)
 LIB := $(CORNERS:%=build/lib/clearswing_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv devices gds lef extract characterise lib verilog views tunits signoff test clean
+.PHONY: all venv devices gds lef extract characterise lib verilog views tunits windows signoff test clean
 
 all: views
 
@@ -80,6 +80,10 @@ build/verilog/%.v: cells/%.cdl build/lib/clearswing_typ.lib clearswing/verilog.p
 # T UNITS AND SWING OF CSW_BUF
 tunits: $(RESULTS)
 	$(PY) -m clearswing.tunits
+
+# OUTPUT WINDOWS OF CSW_LS
+windows: $(RESULTS)
+	$(PY) -m clearswing.windows
 
 # SIGN-OFF
 signoff: views

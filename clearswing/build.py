@@ -2,11 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from clearswing import buf, lef, liberty, template, verilog
+from clearswing import buf, lef, liberty, ls, template, verilog
 from clearswing.layout import Devices, LayoutError
 from clearswing.rules import RuleError, load_rules
 
-FAMILIES = {f"csw_buf_{option}": (buf, option) for option in template.OPTIONS}
+FAMILIES = {f"{prefix}_{option}": (family, option)
+            for prefix, family in (("csw_buf", buf), ("csw_ls", ls)) for option in template.OPTIONS}
 
 
 def reference_entry():

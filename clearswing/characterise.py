@@ -305,7 +305,7 @@ def tables_of(measured, slews, loads, pick):
 
 def assemble(cell, corner, pair_results, slews, loads):
     """Liberty-ready tables of one cell at one corner from the measured edges of each input pair."""
-    arcs, pins, leakage, crossover = [], {}, {}, {}
+    arcs, pins, leakage, crossover, settled_levels = [], {}, {}, {}, {}
     for pair, measured in pair_results:
         true, complement = pair
 
@@ -320,6 +320,11 @@ def assemble(cell, corner, pair_results, slews, loads):
                          "rise_capacitance_ff": round(float(np.mean(rise)) * 1e15, 4),
                          "fall_capacitance_ff": round(float(np.mean(fall)) * 1e15, 4)}
         pins[true]["complement"] = complement
+
+        for output in (*cell.related(true), *cell.related(complement)):
+            found = [m["outputs"][output] for m in measured.values()]
+            settled_levels[output] = {"zero_highest_v": round(max(level["low"] for level in found), 5),
+                                      "one_lowest_v": round(min(level["high"] for level in found), 5)}
 
         first = edge(0, 0, "rise")
         leakage[f"!{true} & {complement}"] = first["static_before"]
@@ -366,6 +371,7 @@ def assemble(cell, corner, pair_results, slews, loads):
         "pins": pin_list,
         "arcs": arcs,
         "crossover_ns": crossover,
+        "output_levels": settled_levels,
     }
 
 

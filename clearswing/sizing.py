@@ -67,6 +67,7 @@ def targets():
     for option in template.OPTIONS.values():
         found[f"rppd_load_{option.tail_ua}"] = option.load_ohm
         found[f"rppd_emitter_{option.tail_ua}"] = option.emitter_ohm
+        found[f"rppd_head_{option.tail_ua}"] = option.head_ohm
     return found
 
 

@@ -26,6 +26,7 @@ VCC = 3.3
 VCC_RANGE = (3.135, 3.465)
 SWING = 0.250
 RE_DROP = 0.100
+HEAD_DROP = 0.650
 
 
 @dataclass(frozen=True)
@@ -41,6 +42,10 @@ class Option:
     @property
     def emitter_ohm(self):
         return RE_DROP / self.tail_a
+
+    @property
+    def head_ohm(self):
+        return HEAD_DROP / self.tail_a
 
 
 OPTIONS = {

@@ -1,34 +1,22 @@
 import json
+import re
 import shutil
-from pathlib import Path
 
 import gdstk
 import pytest
 from kit_copy import KIT, copy_kit, kit_root
+from layout_checks import (CELLS, DEVICES, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes, drawn, edge_intruders, edited_rules,
+                           labelled_pin, signal_nets, signal_pairs, template_faults)
 
 from clearswing import buf, template
 from clearswing.layout import Devices, LayoutError, check_site
 from clearswing.rules import SOURCES, RuleError, load_rules
 
-ROOT = Path(__file__).resolve().parent.parent
-DEVICES = ROOT / "build" / "devices"
-OPTIONS = sorted(template.OPTIONS)
 SIGNALS = ("A", "A_N", "X", "X_N")
-TOLERANCE = 0.0005
-STEP = 0.005
-VBN_LOW = template.VBN_Y - template.VBN_WIDTH / 2
-VBN_HIGH = template.VBN_Y + template.VBN_WIDTH / 2
+SUPPLIES = ("VBN", "VCC", "VEE")
 
 
 # KIT AND DEVICE BODIES
-
-def edited_rules(tmp_path, rule, change):
-    path = copy_kit(tmp_path) / KIT / SOURCES["drc"]
-    data = json.loads(path.read_text())
-    data["drc_rules"][rule] = round(data["drc_rules"][rule] + change, 4)
-    path.write_text(json.dumps(data, indent=1))
-    return load_rules(pdk_root=tmp_path)
-
 
 def copy_devices(destination):
     assert (DEVICES / "devices.json").is_file(), f"{DEVICES} has no devices.json; run make first"
@@ -49,25 +37,6 @@ def devices():
 
 # SHAPE LOOKUP
 
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == tuple(layer):
-            (left, bottom), (right, top) = polygon.bounding_box()
-            found.append(tuple(round(value, 4) for value in (left, bottom, right, top)))
-    return found
-
-
-def labelled_pin(canvas, rules, metal, net):
-    label_layer = rules.layer(metal, "label")
-    origins = [label.origin for label in canvas.cell.labels if label.text == net and (label.layer, label.texttype) == label_layer]
-    assert len(origins) == 1, f"{canvas.name}: {len(origins)} labels {net} on {metal}"
-    x, y = origins[0]
-    hits = [box for box in boxes(canvas.cell, rules.layer(metal, "pin")) if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
-    assert len(hits) == 1, f"{canvas.name}: {len(hits)} {metal} pin shapes under the label {net}"
-    return hits[0]
-
-
 def tie_bar_lefts(canvas, rules):
     references = [ref for ref in canvas.cell.references if ref.cell.name.startswith("npn13G2")]
     tiers = sorted({round(ref.origin[1], 4) for ref in references})
@@ -81,61 +50,11 @@ def tie_bar_lefts(canvas, rules):
     return lefts
 
 
-def track(x):
-    return (x - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH
+# SCHEMATIC PORTS
 
-
-# CHECKS
-
-def template_faults(canvas, rules):
-    faults = []
-    width, height = canvas.width, template.SITE_HEIGHT
-    sites = width / template.SITE_WIDTH
-    if abs(sites - round(sites)) > 1e-6:
-        faults.append(f"width {width} is not a whole number of sites")
-    outline = (0, 0, width, height)
-    if boxes(canvas.cell, rules.layer("prBoundary")) != [outline]:
-        faults.append(f"prBoundary {boxes(canvas.cell, rules.layer('prBoundary'))} is not {outline}")
-
-    rail = template.RAIL_WIDTH / 2
-    supplies = {("Metal1", "VEE"): (0, -rail, width, rail),
-                ("Metal1", "VCC"): (0, height - rail, width, height + rail),
-                ("Metal3", "VBN"): (0, VBN_LOW, width, VBN_HIGH)}
-    for (metal, net), expected in supplies.items():
-        expected = tuple(round(value, 4) for value in expected)
-        if labelled_pin(canvas, rules, metal, net) != expected or expected not in boxes(canvas.cell, rules.layer(metal)):
-            faults.append(f"{net} is not the {metal} track {expected}")
-
-    for box in boxes(canvas.cell, rules.layer("Metal2", "pin")):
-        left, bottom, right, top = box
-        if abs(track((left + right) / 2) - round(track((left + right) / 2))) > 1e-6:
-            faults.append(f"Metal2 pin {box} is off the pin tracks")
-        if abs(right - left - template.PIN_WIDTH) > TOLERANCE:
-            faults.append(f"Metal2 pin {box} is not {template.PIN_WIDTH} wide")
-        if top - bottom < template.PIN_MIN_LENGTH - TOLERANCE:
-            faults.append(f"Metal2 pin {box} is shorter than {template.PIN_MIN_LENGTH}")
-        if bottom < VBN_HIGH - TOLERANCE and top > VBN_LOW + TOLERANCE:
-            faults.append(f"Metal2 pin {box} reaches into the VBN track")
-
-    tracks = {net: round(track(sum(labelled_pin(canvas, rules, "Metal2", net)[0::2]) / 2)) for net in SIGNALS}
-    for first, second in (("A", "A_N"), ("X", "X_N")):
-        if tracks[second] != tracks[first] + 1:
-            faults.append(f"{second} is on track {tracks[second]}, not next to {first} on track {tracks[first]}")
-    return faults
-
-
-def edge_intruders(canvas, rules):
-    """Metal1 and Metal2 shapes nearer a side edge than half the kit's spacing, outside the rails."""
-    flat = canvas.cell.copy(canvas.name + "_flat").flatten()
-    rail = template.RAIL_WIDTH / 2
-    intruders = []
-    for metal, rule in (("Metal1", "M1_b"), ("Metal2", "Mn_b")):
-        margin = rules.value(rule) / 2
-        for box in boxes(flat, rules.layer(metal)):
-            in_rail = any(box[1] >= edge - rail - TOLERANCE and box[3] <= edge + rail + TOLERANCE for edge in (0, canvas.height))
-            if not in_rail and (box[0] < margin - TOLERANCE or box[2] > canvas.width - margin + TOLERANCE):
-                intruders.append((metal, box))
-    return intruders
+def schematic_signals(name):
+    ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", (ROOT / "cells" / f"{name}.cdl").read_text(), re.M | re.I)[1].split()
+    return sorted(port for port in ports if port not in SUPPLIES)
 
 
 # RULE EDITS MOVE THE SHAPES
@@ -160,9 +79,16 @@ def test_signal_pins_follow_metal2_width(tmp_path, rules, devices):
 
 # ROW TEMPLATE
 
-@pytest.mark.parametrize("option", OPTIONS)
-def test_cell_follows_row_template(option, rules, devices):
-    assert template_faults(buf.draw(option, rules, devices), rules) == []
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_follows_row_template(name, rules, devices):
+    assert template_faults(drawn(name, rules, devices), rules) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pin_pairs_come_from_the_schematic_ports(name, rules, devices):
+    nets = signal_nets(drawn(name, rules, devices), rules)
+    assert nets == schematic_signals(name)
+    assert signal_pairs(nets)
 
 
 def add_pin(canvas, rules, x, width, length, bottom):
@@ -194,9 +120,9 @@ def test_template_check_accepts_a_pin_at_its_limits(bottom, rules, devices):
 
 # CELL EDGES
 
-@pytest.mark.parametrize("option", OPTIONS)
-def test_metal_clear_of_side_edges(option, rules, devices):
-    assert edge_intruders(buf.draw(option, rules, devices), rules) == []
+@pytest.mark.parametrize("name", CELLS)
+def test_metal_clear_of_side_edges(name, rules, devices):
+    assert edge_intruders(drawn(name, rules, devices), rules) == []
 
 
 @pytest.mark.parametrize("metal, rule", [("Metal1", "M1_b"), ("Metal2", "Mn_b")])

@@ -98,6 +98,14 @@ def test_leakage_against_tail_current(name, results, typical):
         assert state["value"] == pytest.approx(hand, rel=0.02)
 
 
+@pytest.mark.parametrize("name", [f"csw_ls_{tail}" for tail in sorted(template.OPTIONS)])
+def test_level_shifter_leakage_against_sink_currents(name, results, typical):
+    option = template.OPTIONS[int(name.rsplit("_", 1)[1])]
+    hand = typical.vdd * 2 * template.RE_DROP / option.emitter_ohm * 1e6
+    for state in results["cells"][name]["leakage_uw"]:
+        assert state["value"] == pytest.approx(hand, rel=0.02)
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_swing_against_output_levels(name, config, typical, tmp_path):
     cell = describe(name, config, ROOT)

@@ -4,14 +4,18 @@ from pathlib import Path
 
 import pytest
 
-from clearswing import buf, template
+from clearswing import buf, build, template
 from clearswing.layout import Devices
 from clearswing.rules import load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
 OPTIONS = sorted(template.OPTIONS)
-BODIES = {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rppd_emitter_{}"}
+CELLS = sorted(build.FAMILIES)
+BODIES = {"csw_buf": {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rppd_emitter_{}"},
+          "csw_ls": {"XRH": "rppd_head_{}", "XRHN": "rppd_head_{}", "XRS": "rppd_emitter_{}", "XRSN": "rppd_emitter_{}"}}
+SIZES = {"csw_buf": {"XQT": "tail"},
+         "csw_ls": {"XQF": 1, "XQFN": 1, "XQD": 1, "XQDN": 1, "XQS": "tail", "XQSN": "tail"}}  # npn13G2 Nx, or the option's tail_nx
 TOLERANCE = 0.0001
 
 
@@ -34,10 +38,11 @@ def instances(cdl):
     return found
 
 
-def schematic_mismatches(cdl, option, index):
+def schematic_mismatches(cdl, cell, index):
+    family, option = cell.rsplit("_", 1)[0], build.FAMILIES[cell][1]
     netlist = instances(cdl)
     mismatches = []
-    for instance, pattern in BODIES.items():
+    for instance, pattern in BODIES[family].items():
         body = pattern.format(option)
         if instance not in netlist:
             mismatches.append(f"{cdl.name} has no {instance}")
@@ -52,9 +57,11 @@ def schematic_mismatches(cdl, option, index):
             drawn, written = microns(index[body]["parameters"][key]), microns(netlist[instance][key])
             if abs(drawn - written) > TOLERANCE:
                 mismatches.append(f"{instance} {key}={written:g}u, {body} {key}={drawn:g}u")
-    tail = netlist.get("XQT", {}).get("Nx")
-    if tail != str(template.OPTIONS[option].tail_nx):
-        mismatches.append(f"XQT Nx={tail}, the option's tail Nx={template.OPTIONS[option].tail_nx}")
+    for instance, size in SIZES[family].items():
+        expected = template.OPTIONS[option].tail_nx if size == "tail" else size
+        written = netlist.get(instance, {}).get("Nx")
+        if written != str(expected):
+            mismatches.append(f"{instance} Nx={written}, expected Nx={expected}")
     return mismatches
 
 
@@ -65,14 +72,14 @@ def index():
     return json.loads(path.read_text())
 
 
-def doctored(tmp_path, option, instance, change):
+def doctored(tmp_path, cell, instance, change):
     """A copy of the schematic with one instance line changed by change(line), or dropped where it gives None."""
-    lines = (ROOT / "cells" / f"csw_buf_{option}.cdl").read_text().splitlines()
+    lines = (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines()
     hits = [n for n, line in enumerate(lines) if line.split()[:1] == [instance]]
-    assert len(hits) == 1, f"{instance} is not once in csw_buf_{option}.cdl"
+    assert len(hits) == 1, f"{instance} is not once in {cell}.cdl"
     changed = change(lines[hits[0]])
     lines[hits[0]:hits[0] + 1] = [] if changed is None else [changed]
-    path = tmp_path / f"csw_buf_{option}.cdl"
+    path = tmp_path / f"{cell}.cdl"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -83,9 +90,9 @@ def stretched(step):
 
 # SCHEMATICS AGAINST BODIES
 
-@pytest.mark.parametrize("option", OPTIONS)
-def test_schematic_matches_bodies(option, index):
-    assert schematic_mismatches(ROOT / "cells" / f"csw_buf_{option}.cdl", option, index) == []
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_matches_bodies(cell, index):
+    assert schematic_mismatches(ROOT / "cells" / f"{cell}.cdl", cell, index) == []
 
 
 @pytest.mark.parametrize("option", OPTIONS)
@@ -113,9 +120,24 @@ GRID = 0.005
     ("XQT", lambda line: line.replace("Nx=1", "Nx=2")),
 ], ids=["load long", "load short", "emitter long", "emitter short", "emitter wide", "no unit", "no emitter", "tail"])
 def test_doctored_schematic_is_caught(instance, change, tmp_path, index):
-    assert len(schematic_mismatches(doctored(tmp_path, 50, instance, change), 50, index)) == 1
+    assert len(schematic_mismatches(doctored(tmp_path, "csw_buf_50", instance, change), "csw_buf_50", index)) == 1
 
 
 def test_length_without_value_is_caught(tmp_path, index):
-    cdl = doctored(tmp_path, 50, "XRE", lambda line: re.sub(r" l=\S+", "", line))
-    assert schematic_mismatches(cdl, 50, index) == ["XRE has no l"]
+    cdl = doctored(tmp_path, "csw_buf_50", "XRE", lambda line: re.sub(r" l=\S+", "", line))
+    assert schematic_mismatches(cdl, "csw_buf_50", index) == ["XRE has no l"]
+
+
+@pytest.mark.parametrize("instance, change", [
+    ("XRH", stretched(GRID)),
+    ("XRHN", stretched(-GRID)),
+    ("XRSN", stretched(GRID)),
+    ("XRHN", lambda line: None),
+    ("XQS", lambda line: line.replace("Nx=2", "Nx=1")),
+    ("XQSN", lambda line: line.replace("Nx=2", "Nx=4")),
+    ("XQD", lambda line: line.replace("Nx=1", "Nx=2")),
+], ids=["head long", "head short", "sink emitter long", "no head", "sink follower-sized", "sink too large", "diode"])
+def test_doctored_level_shifter_is_caught(instance, change, tmp_path, index):
+    cdl = doctored(tmp_path, "csw_ls_100", instance, change)
+    assert cdl.read_text() != (ROOT / "cells" / "csw_ls_100.cdl").read_text()
+    assert len(schematic_mismatches(cdl, "csw_ls_100", index)) == 1
