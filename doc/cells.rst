@@ -62,6 +62,96 @@ The output pair needs one crossing, because the pin order puts X left of X_N whi
 
 The three options are characterised at both corners into lib/. Their T units and swings are in the T-unit note, and the method in the characterisation note.
 
+csw_ls
+------
+
+csw_ls brings a level 3 pair down to level 2 and level 1. Each side is a chain of an emitter follower, a follower diode, an rppd head resistor and a sink on VBN. The follower's emitter is X2, one Vbe under its base, and the diode's emitter is X1, one Vbe lower again. The head resistor drops 0.65 V at the option current, so the sink's collector stays inside the headroom window at both ends of the VCC range. The sink and its emitter resistor are a copy of the tail of a gate of the same option, so both followers run at the option current and the cell draws twice the current of a gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - role
+     - device
+   * - XQF, XQFN
+     - emitter followers, bases A and A_N, emitters X2 and X2_N
+     - npn13G2, Nx = 1
+   * - XQD, XQDN
+     - follower diodes from X2 down to X1 and from X2_N down to X1_N
+     - npn13G2, Nx = 1, collector tied to base
+   * - XRH, XRHN
+     - head resistors from X1 and X1_N to the sink collectors
+     - rppd, 0.5 um wide, 13, 6.5 or 3.25 kOhm
+   * - XQS, XQSN
+     - follower sinks, base on VBN
+     - npn13G2, Nx = 1, 2 or 4
+   * - XRS, XRSN
+     - sink emitter resistors to VEE
+     - rppd, 0.5 um wide
+
+The followers and diodes stand in the level 3 and level 2 tiers, one column a side. Both sinks sit in the first column, XQS in the tail tier and XQSN in the level 1 tier, so an Nx = 4 sink spans the width of both columns. The four resistors stand upright in a strip right of the devices. Every option is 39 sites wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+     - place
+   * - A, A_N
+     - input, level 3
+     - Metal2
+     - tracks 12 and 13, level with the follower bases
+   * - X2, X2_N
+     - output, level 2
+     - Metal2
+     - tracks 12 and 13, between the level 2 and level 3 tiers
+   * - X1, X1_N
+     - output, level 1
+     - Metal2
+     - tracks 12 and 13, between the level 1 and level 2 tiers
+   * - VBN
+     - bias input
+     - Metal3
+     - the VBN track
+   * - VCC, VEE
+     - supply
+     - Metal1
+     - the rails
+
+Output windows
+~~~~~~~~~~~~~~
+
+The level 2 and level 1 outputs sit one and two Vbe under VCC, and Vbe depends on the option current and the corner. Each csw_ls option therefore has its own ``levels`` windows in its [[cell]] entry of the sign-off configuration. ``make windows`` derives them from the settled output levels that the characteriser records over the whole grid at both corners. A window's highest 0 lies at least 10 mV above the highest simulated 0, and its lowest 1 at least 10 mV below the lowest simulated 1, both rounded outward to 5 mV. tests/test_windows.py fails when the configured windows differ from a fresh derivation.
+
+The table gives the windows in volts under VCC. The signoff logic check passes on all three options at both corners with them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - X2 highest 0
+     - X2 lowest 1
+     - X1 highest 0
+     - X1 lowest 1
+   * - csw_ls_50
+     - 0.905
+     - 0.785
+     - 1.575
+     - 1.555
+   * - csw_ls_100
+     - 0.930
+     - 0.805
+     - 1.625
+     - 1.595
+   * - csw_ls_200
+     - 0.960
+     - 0.825
+     - 1.685
+     - 1.635
+
+The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.5405 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.5866 V under VCC. These levels come from the characterisation of the CI run named in the stage time note.
+
 Parts not built yet
 -------------------
 

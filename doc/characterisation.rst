@@ -30,14 +30,17 @@ One ngspice process runs every grid point of one cell, corner and input pair. It
      - leakage_power, cell_leakage_power
    * - switching energy
      - energy into the same pins over one edge, beyond the steady power before and after the input crossing, less C VDD^2 / 2 for each output transition
-     - internal_power on X from A
+     - internal_power on the first true output from A (X of csw_buf, X2 of csw_ls)
    * - crossover
-     - from the input crossover to the output crossover
+     - from the input crossover to the output crossover, for a cell with one output pair
      - none; it gives the T units
+   * - settled levels
+     - the highest 0 and the lowest 1 of each output over the grid
+     - none; they give the csw_ls output windows
 
 The thresholds are 50% for input and output and 20% and 80% for transitions, written into the Liberty header. A ramp of transition s runs for s / 0.6 from level to level. The true input of each pair carries ``complementary_pin``, and VBN is an analog input with no timing.
 
-A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power. Its supplies give within 1 fJ of the static power over an edge anywhere on the grid, because the load charge of a rising output comes from the tail current that the falling side gives up. A power tool adds C VDD^2 / 2 for every transition of an output net, as for a rail-to-rail net. The internal energy in the Liberty is therefore the supply energy less that amount for both outputs, which makes it negative (-86.9 fJ for a rising A of csw_buf_50 at 8 fF and typ, where the supplies give 0.25 fJ) and the tool's total right. The whole event is booked on X, with the load of the pair taken as equal on both nets.
+A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power. Its supplies give within 1 fJ of the static power over an edge anywhere on the grid, because the load charge of a rising output comes from the tail current that the falling side gives up. A power tool adds C VDD^2 / 2 for every transition of an output net, as for a rail-to-rail net. The internal energy in the Liberty is therefore the supply energy less that amount for every output, which makes it negative (-86.9 fJ for a rising A of csw_buf_50 at 8 fF and typ, where the supplies give 0.25 fJ) and the tool's total right. The whole event is booked on the first true output, with the load taken as equal on every output net. csw_ls has four outputs and books four transitions on X2.
 
 Grid and time steps
 -------------------
@@ -61,7 +64,7 @@ Agreement with signoff
 
 In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table again at one grid point and at the bends it picked. Every item passed and used at most 36% of its allowance of 5% or 2 ps, the largest being 1.8% on a rising transition at 0.36 ns input transition. The input capacitances agreed within 4.2%, against the check's factor of 1.35, and the energy items pass.
 
-The leakage items of csw_buf_50 and csw_buf_100 stay open with a 'tool:' reason in signoff/pending. The item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200 passes only because the fixture's share is small beside its own 655 uW. In its place tests/test_crosscheck.py holds each Liberty state within 2% of VCC times the nominal tail current.
+The leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stay open with a 'tool:' reason in signoff/pending. The item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200, csw_ls_100 and csw_ls_200 pass only because the fixture's share is small beside their own power. In its place tests/test_crosscheck.py holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
 
 Cost and the full library
 -------------------------

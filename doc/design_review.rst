@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every fault that the design review of the architecture found in the plan, as the plan now answers it. Each row gives the case that failed, the change we made, the bench or run that has to show the fault gone, and how far that part of the library has got. The status column says how much of each part exists today.
+The table below lists every fault that the two design reviews of the architecture found in the plan, as the plan now answers it. Each row gives the case that failed, the change we made, the bench or run that has to show the fault gone, and how far that part of the library has got. The status column says how much of each part exists today.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The table below lists every fault that the design review of the architecture fou
      - An idle level 3 pair under a branch that is switched off carries nanoamps and rests at Vbe - 2 dV. The hold pair of a transparent latch reached 0.13 V at 125 C and 3.465 V, so no legal swing could keep every device at 0.3 V or more.
      - The 0.3 V floor covers devices carrying at least 1% of their cell's tail current. Every device keeps its base-collector forward bias at or under 0.4 V.
      - Headroom bench on csw_dlat and csw_mux4 in every input state, giving headroom.vce_min_v and headroom.vbc_max_v.
-     - not built yet
+     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in all eight runs. csw_dlat and csw_mux4 are not built yet, and the bench does not yet hold a latch in its storing state
    * - R4
      - high
      - At placement density 0.65, a cell with empty sites on both sides had a VBN track that reached nothing unless a strap happened to cross it. The kit's fill cells are 3.78 um tall and cannot fill our 30.24 um row.
@@ -54,7 +54,7 @@ The table below lists every fault that the design review of the architecture fou
      - A single window asking for a 1 at or above VCC - 0.03 V failed csw_ls, whose X2 is high at 2.51 V at typ. Level 2 and level 1 inputs driven rail to rail lifted a level 1 pair's emitters above level 2 and saturated it. Vbe moves about 0.1 V from typ to slow, which leaves 40 to 70 mV of window on X1.
      - Levels are given for every pin of every cell by level, with the csw_ls windows spelled out. A window that ``levels`` cannot hold at both corners stays open with a 'tool:' reason, and our own level bench takes its place.
      - ``signoff run --only logic`` on csw_ls, csw_mux4 and csw_div2 at both corners.
-     - The csw_buf pins have their level 3 windows, and logic passes on them at both corners in the CI run of signoff run signoff/clearswing.toml. csw_ls, csw_mux4 and csw_div2 are not built yet
+     - The csw_buf pins have their level 3 windows. Each csw_ls option has its own X2 and X1 windows, derived from its simulated levels at both corners with 10 mV of margin (cells note). Logic passes on csw_buf and csw_ls at both corners in the CI run named in the stage time note, so no 'tool:' row is needed. csw_mux4 and csw_div2 are not built yet
    * - R8
      - medium
      - A schematic csw_div2_50 sat at its balanced point and took its phase from rounding error, so it needed 2 ns to reach full swing. The logic check would pass or fail on parasitic imbalance, and a Verilog model without an initial value stays X.
@@ -72,7 +72,38 @@ The table below lists every fault that the design review of the architecture fou
      - A 1.00 um Metal1 rail at the rated 1 mA/um carries 1 mA, and a rail shared by two rows of csw_ls_200 at 75.6 um from a strap carried 1.16 mA. The power figures also left out that csw_ls and csw_div2 draw twice their option current.
      - Rails are 2.00 um wide, the strap pitch keeps every segment at or under 0.8 mA, and the datasheet gives each cell's supply current.
      - Rail current summed between straps from the routed layout, with a case just past 0.8 mA.
-     - The csw_buf rails are drawn 2.00 um wide. The straps, the rail-current sum and the datasheet are not built yet
+     - The csw_buf and csw_ls rails are drawn 2.00 um wide. The Liberty gives csw_ls the power of both its sinks (328.6 uW for csw_ls_50 at typ, against 164.5 uW for csw_buf_50). The straps, the rail-current sum and the datasheet are not built yet
+
+   * - R11
+     - high
+     - Two bias cells on one VBN with references 1% apart are two stiff sources of about 10 ohm. The 1.3 mV difference in set point turned one follower off and saturated its reference npn13G2 in 15 of 16 simulated cases.
+     - Each bias cell closes its loop on a local node that reaches the VBN pin through an rppd ballast of about 50 ohm.
+     - Sharing bench of two cells 1% apart in both orders with a 10 mV VEE offset, giving each follower's current and each reference npn's Vce and Vbc at both corners.
+     - not built yet
+   * - R12
+     - high
+     - A reference collector tied to the follower's base sits at 2 Vbe, 1.50 V to 1.62 V, above the 1.5 V row.
+     - A diode-connected npn13G2 between the follower's base and the reference collector, with the reference current fed in at its top.
+     - Headroom bench on csw_bias at every combination of the locked rows.
+     - not built yet. The headroom bench takes csw_bias as soon as it is in the configuration
+   * - R13
+     - medium
+     - A fill diode holds its voltage only while current flows. An off npn13G2 under two unbled fill diodes saw 1.84 V at wcs, 125 C and 3.465 V.
+     - Every fill stack above a device that can be off carries a bleed of about 2 uA to VEE.
+     - Headroom bench with the start-up device and every other off device in its off state.
+     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. csw_bias is not built yet
+   * - R14
+     - medium
+     - VBN is Vbe plus 0.1 V, so 1% of VBN is about 7% of a 200 uA tail. A VBN settling row and a droop row could both pass with 7% to 8% of the swing lost.
+     - bias.settle_ns is judged on the tail current, and bias.swing_error_pct is the worst of one tail, 64 tails and two parallel cells.
+     - Bias bench at every corner and combination of the locked rows.
+     - not built yet
+   * - R15
+     - medium
+     - One X1 window for every csw_ls option failed. The typical 1 of csw_ls_200 lies below the slow 0 of csw_ls_50, so no single window serves all options.
+     - Windows for each option in the csw_ls [[cell]] entries, derived from both corners with at least 10 mV of margin. A window stated wrongly is a design fault and never a 'tool:' row.
+     - ``signoff run --only logic`` on every csw_ls option at both corners.
+     - Done. ``make windows`` derives the windows from the characterisation, tests/test_windows.py holds the configuration to them, and logic passes on every csw_ls option at both corners in the CI run named in the stage time note
 
 Second review of the plan
 -------------------------

@@ -1,0 +1,107 @@
+Headroom
+========
+
+Every npn13G2 of the library must keep its collector-emitter voltage at or under 1.5 V, and its base-collector forward bias at or under 0.4 V. A device carrying at least 1% of its cell's tail current must also keep 0.3 V of Vce, so that it stays out of saturation. The three rows are locked in the specification as headroom.vce_max_v, headroom.vce_min_v and headroom.vbc_max_v.
+
+The bench
+---------
+
+The headroom bench is ``python -m clearswing.headroom``. signoff runs it as a command bench at the typical and the slow corner, each at 0 C and 125 C with VCC at 3.135 V and 3.465 V, which makes eight runs.
+
+In each run the bench reads every cell of the sign-off configuration, the [library] list and every [[cell]] entry, so a new cell joins it without any change to the bench. For every cell it takes the extracted netlist from build/extracted and builds one ngspice deck. The deck holds the corner's model header from signoff, the cell, VCC at the run's supply and the cell's own VBN fixture. The deck solves one operating point for every input state. Each legal input pair is driven true high and true low at the input levels of the configuration, and every combination of the pairs is one state. The cells run side by side, one ngspice process and one thread each, in their own run folders.
+
+From each operating point the bench reads the terminal voltages and the collector current of every npn13G2 in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - taken over
+   * - vce_max_v
+     - every device, state and cell
+   * - vce_min_v
+     - devices whose collector current is at least 1% of their cell's tail current in that state
+   * - vbc_max_v
+     - every device, state and cell
+
+A cell's tail current in a state is the largest collector current of any of its npn13G2 in that state, which is the tail of a gate and a follower sink of csw_ls. Devices that are off in a steady state are judged in that state, because each state is an operating point of its own. The figures are rounded away from their limits, so rounding never passes a figure. For each cell the bench also prints its worst device for each figure, with the input state, so a failing row names its transistor.
+
+signoff hands a command bench the netlist of its one named cell only. The bench compares that netlist with its own copy in build/extracted and stops when they differ, so it never runs on a stale extraction. It also stops when a netlist holds no npn13G2, when a value is missing from the ngspice output or cannot be read, and when a cell carries no current in some state.
+
+Results
+-------
+
+The table comes from ``signoff sim signoff/clearswing.toml headroom`` on the layouts of the commit named in the stage time note, with csw_buf and csw_ls in all three options. Every row is met in all eight runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - VCC
+     - vce_max_v
+     - vce_min_v
+     - vbc_max_v
+   * - typ
+     - 0 C
+     - 3.135 V
+     - 1.0828 (csw_ls_200 XQFN)
+     - 0.5352 (csw_ls_200 XQSN)
+     - 0.2608 (csw_ls_200 XQSN)
+   * - typ
+     - 0 C
+     - 3.465 V
+     - 1.0867 (csw_ls_200 XQFN)
+     - 0.5368 (csw_buf_50 XQA)
+     - 0.2630 (csw_buf_50 XQA)
+   * - typ
+     - 125 C
+     - 3.135 V
+     - 1.0825 (csw_ls_50 XQS)
+     - 0.4191 (csw_buf_50 XQA)
+     - 0.2426 (csw_buf_50 XQA)
+   * - typ
+     - 125 C
+     - 3.465 V
+     - 1.3560 (csw_buf_50 XQT)
+     - 0.3913 (csw_buf_50 XQA)
+     - 0.2752 (csw_buf_50 XQA)
+   * - slow
+     - 0 C
+     - 3.135 V
+     - 1.0888 (csw_ls_200 XQFN)
+     - 0.5232 (csw_ls_200 XQSN)
+     - 0.2781 (csw_ls_200 XQSN)
+   * - slow
+     - 0 C
+     - 3.465 V
+     - 1.0928 (csw_ls_200 XQFN)
+     - 0.5436 (csw_buf_50 XQA)
+     - 0.2613 (csw_buf_50 XQA)
+   * - slow
+     - 125 C
+     - 3.135 V
+     - 1.0746 (csw_ls_50 XQS)
+     - 0.4288 (csw_buf_50 XQA)
+     - 0.2403 (csw_buf_200 XQA)
+   * - slow
+     - 125 C
+     - 3.465 V
+     - 1.3354 (csw_buf_50 XQT)
+     - 0.4012 (csw_buf_50 XQA)
+     - 0.2728 (csw_buf_200 XQA)
+
+The highest Vce is the gate tail at 125 C and 3.465 V, where three small Vbe leave most of the supply across it, as the architecture's hand figures expect (1.40 V at most). At 0 C the off follower of csw_ls_200 is highest, at Vbe plus the swing. The lowest Vce of a conducting device is the on switch of csw_buf_50, whose collector sits one swing under its base. The off switch of csw_buf carries a few nanoamps, under the 1% share, and is held only to the Vbc row. In every run each worst device is found with A high, because the cells are symmetric and the bench names the first state of a tie.
+
+The fill diodes of csw_buf carry the tail current in every state, and no device of csw_buf or csw_ls is off under a fill stack, so the unbled-stack case of the design review does not arise in these cells.
+
+Hand check
+----------
+
+tests/test_headroom.py runs the bench's own simulation of csw_buf_50 at typ, 27 C and 3.3 V and compares the tail's Vce with VCC - 3 Vbe - 0.1 V, where Vbe comes from a separate ngspice run of one diode-connected npn13G2 at the tail's collector current. The two agreed within 0.1 mV (0.8891 V against 0.8891 V, Vbe 0.7703 V at 49.9 uA), against a tolerance of 15 mV.
+
+Limits of the bench
+-------------------
+
+- A sequential cell has states that the inputs alone do not set. The bench solves one operating point per input state and does not yet hold a latch in its storing state.
+- A cell with inputs that are neither in a legal pair nor VBN is refused, so such a cell needs the bench extended before it can join.
