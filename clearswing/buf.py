@@ -1,25 +1,10 @@
 import math
 
 from clearswing import template
-from clearswing.layout import Canvas, LayoutError, check_site
+from clearswing.layout import (Canvas, LayoutError, check_site, diode_bar, emitter_link, input_pair, npn_terminals,
+                               resistor_heads, substrate_ties, supplies, wiring)
 
 FUNCTIONS = {"X": "A", "X_N": "A_N"}
-
-
-def npn_terminals(placed, rules):
-    """Base, collector and emitter pin boxes of a placed npn13G2 body."""
-    strips = sorted(placed.pins.get(rules.layer("Metal1", "pin"), []), key=lambda box: box.y)
-    emitters = placed.pins.get(rules.layer("Metal2", "pin"), [])
-    if len(strips) != 2 or len(emitters) != 1:
-        raise LayoutError(f"{placed.name} does not have the npn13G2 pins B, C on Metal1 and E on Metal2")
-    return strips[0], strips[1], emitters[0]
-
-
-def resistor_heads(placed, rules):
-    heads = placed.pins.get(rules.layer("Metal1", "pin"), [])
-    if len(heads) != 2:
-        raise LayoutError(f"{placed.name} does not have two Metal1 heads")
-    return sorted(heads, key=lambda box: (box.x, box.y))
 
 
 def draw(option_ua, rules, devices):
@@ -28,14 +13,9 @@ def draw(option_ua, rules, devices):
     name = f"csw_buf_{option_ua}"
 
     # RULES
-    cut = rules.value("V1_a")
-    cap = max(max(rules.cut("Via1").enclosure_below), max(rules.cut("Via1").enclosure_above))
-    pad = cut + 2 * cap
-    space1 = rules.value("M1_e")
-    space2 = rules.value("Mn_e")
-    width2 = rules.value("Mn_a")
-    extension_space = rules.value("EXTB_b")
-    side = rules.cut("Via1").enclosure_above[0]
+    wires = wiring(rules)
+    cut, pad, side = wires.cut, wires.pad, wires.side
+    space1, space2, width2, extension_space = wires.space1, wires.space2, wires.width2, wires.extension_space
     overlap = template.OVERLAP
 
     # FLOORPLAN
@@ -52,10 +32,7 @@ def draw(option_ua, rules, devices):
     height = canvas.height
 
     # RAILS AND VBN TRACK
-    rail = template.RAIL_WIDTH / 2
-    canvas.pin("Metal1", "VEE", 0, -rail, width, rail)
-    canvas.pin("Metal1", "VCC", 0, height - rail, width, height + rail)
-    canvas.pin("Metal3", "VBN", 0, template.VBN_Y - template.VBN_WIDTH / 2, width, template.VBN_Y + template.VBN_WIDTH / 2)
+    rail = supplies(canvas)
 
     # DEVICES
     pair_a = canvas.place(switch, column0, tiers[3])
@@ -70,20 +47,15 @@ def draw(option_ua, rules, devices):
     # Drawn emitter Metal2 is wider than its pin shape, and spacing is measured to the drawn edge.
     emitter = devices.drawn(switch, rules.layer("Metal2"))[0]
     emitter_reach, emitter_low, emitter_high = emitter.right, emitter.bottom, emitter.top
-    emitter_strip = next(box for box in devices.drawn(switch, rules.layer("Metal1")) if box.bottom < 0 < box.top)
 
     # LEVEL-FILL DIODES
     for diode in (fill2, fill1):
-        base, collector, _ = npn_terminals(diode, rules)
-        left = diode.x + emitter_strip.right + space1
-        canvas.rect("Metal1", left, base.bottom, left + pad, collector.top)
+        diode_bar(canvas, rules, wires, diode)
 
     # EMITTER NODES
     canvas.rect("Metal2", pair_a.x + emitter_reach - overlap, tiers[3] + emitter_low, pair_an.x - emitter_reach + overlap, tiers[3] + emitter_high)
     for upper, lower in ((pair_a, fill2), (fill2, fill1), (fill1, tail)):
-        _, collector, _ = npn_terminals(lower, rules)
-        pads = canvas.via("Via1", lower.x, collector.y)
-        canvas.rect("Metal2", pads["Metal2"].left, pads["Metal2"].bottom, pads["Metal2"].right, upper.y + emitter_low + overlap)
+        emitter_link(canvas, rules, lower, upper)
 
     # VBN TAP
     vbn_x = template.pin_track_x(3)
@@ -108,18 +80,7 @@ def draw(option_ua, rules, devices):
     canvas.wire("Metal1", [(to_rail.x, to_rail.y), (drop_x, to_rail.y), (drop_x, 0)], pad)
 
     # INPUTS
-    base_y = a_base.y
-    middle = (a_base.right + an_base.left) / 2
-    track = round((middle - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH - 0.5)
-    a_x, an_x = template.pin_track_x(track), template.pin_track_x(track + 1)
-    canvas.rect("Metal1", a_base.right - overlap, a_base.bottom, a_x + pad / 2, a_base.top)
-    a_pads = canvas.via("Via1", a_x, base_y)
-    canvas.pin("Metal2", "A", a_x - width2 / 2, a_pads["Metal2"].top - template.PIN_MIN_LENGTH, a_x + width2 / 2, a_pads["Metal2"].top)
-    an_y = base_y - template.INPUT_DROP
-    canvas.rect("Metal1", an_x - pad / 2, an_base.bottom, an_base.left + overlap, an_base.top)
-    canvas.rect("Metal1", an_x - pad / 2, an_y - cut / 2 - cap, an_x + pad / 2, an_base.top)
-    an_pads = canvas.via("Via1", an_x, an_y)
-    canvas.pin("Metal2", "A_N", an_x - width2 / 2, an_pads["Metal2"].top - template.PIN_MIN_LENGTH, an_x + width2 / 2, an_pads["Metal2"].top)
+    input_pair(canvas, rules, wires, a_base, an_base)
 
     # LOAD RESISTORS
     load_length = devices.length(load)
@@ -157,11 +118,7 @@ def draw(option_ua, rules, devices):
     canvas.rect("Metal2", jumper_low["Metal2"].left, jumper_low["Metal2"].bottom, jumper_low["Metal2"].right, jumper_high["Metal2"].top)
 
     # SUBSTRATE TIES
-    tie = devices.drawn("ptap1", rules.layer("Activ"))[0]
-    if abs(tie.top - tie.bottom - template.SITE_WIDTH) > rules.grid / 2:
-        raise LayoutError(f"{name}: the ptap1 body is {tie.top - tie.bottom:g} um across, not one site")
-    for site in range(sites):
-        canvas.place("ptap1", template.SITE_WIDTH * (site + 1) - tie.bottom, -(tie.right + tie.left) / 2, rotation=90)
+    substrate_ties(canvas, rules, sites)
 
     # PSD TO THE CELL EDGE
     for body_box in (pair_an.box, tail.box):

@@ -12,7 +12,7 @@ import numpy as np
 
 from clearswing import build, template
 from clearswing.lef import AbstractError, ports
-from clearswing.spice import SpiceError, level, load_config, run
+from clearswing.spice import SpiceError, cell_settings, level, load_config, run
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
 RAMP_SHARE = (THRESHOLDS["slew_upper_pct"] - THRESHOLDS["slew_lower_pct"]) / 100
@@ -67,8 +67,7 @@ def describe(name, config, root=Path(".")):
     if name not in build.FAMILIES:
         raise CharacteriseError(f"unknown cell {name}")
     family, option = build.FAMILIES[name]
-    entry = next((cell for cell in config["cells"] if cell.get("name") == name), {})
-    settings = {**config["library"], **entry}
+    settings = cell_settings(config, name)
     try:
         order, directions = ports(root / "cells" / f"{name}.cdl", name)
     except AbstractError as error:

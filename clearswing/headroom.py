@@ -11,7 +11,7 @@ from pathlib import Path
 from time import monotonic
 
 from clearswing.lef import AbstractError, ports
-from clearswing.spice import CONFIG, SpiceError, level, load_config, printed, run
+from clearswing.spice import CONFIG, SpiceError, cell_names, cell_settings, level, load_config, printed, run
 
 MODEL = "npn13g2"
 CONDUCTING_SHARE = 0.01
@@ -127,15 +127,8 @@ def states(pairs, levels, vdd):
     return tuple(found)
 
 
-def cell_names(config):
-    names = list(config["library"].get("cells", []))
-    names += [entry["name"] for entry in config["cells"] if "name" in entry]
-    return list(dict.fromkeys(names))
-
-
 def describe(name, config, vdd, root=Path(".")):
-    entry = next((cell for cell in config["cells"] if cell.get("name") == name), {})
-    settings = {**config["library"], **entry}
+    settings = cell_settings(config, name)
     try:
         order, directions = ports(root / "cells" / f"{name}.cdl", name)
     except AbstractError as error:

@@ -174,3 +174,96 @@ def check_site(rules):
     pitch = rules.routing("Metal2").pitch
     if abs(pitch - template.SITE_WIDTH) > rules.grid / 2:
         raise RuleError(f"{rules.sources['lef']}: Metal2 PITCH {pitch} differs from the site width {template.SITE_WIDTH}")
+
+
+# ROW TEMPLATE STEPS
+
+@dataclass(frozen=True)
+class Wiring:
+    cut: float
+    cap: float
+    side: float
+    space1: float
+    space2: float
+    width2: float
+    extension_space: float
+
+    @property
+    def pad(self):
+        return self.cut + 2 * self.cap
+
+
+def wiring(rules):
+    via1 = rules.cut("Via1")
+    return Wiring(rules.value("V1_a"), max(max(via1.enclosure_below), max(via1.enclosure_above)), via1.enclosure_above[0],
+                  rules.value("M1_e"), rules.value("Mn_e"), rules.value("Mn_a"), rules.value("EXTB_b"))
+
+
+def npn_terminals(placed, rules):
+    """Base, collector and emitter pin boxes of a placed npn13G2 body."""
+    strips = sorted(placed.pins.get(rules.layer("Metal1", "pin"), []), key=lambda box: box.y)
+    emitters = placed.pins.get(rules.layer("Metal2", "pin"), [])
+    if len(strips) != 2 or len(emitters) != 1:
+        raise LayoutError(f"{placed.name} does not have the npn13G2 pins B, C on Metal1 and E on Metal2")
+    return strips[0], strips[1], emitters[0]
+
+
+def resistor_heads(placed, rules):
+    heads = placed.pins.get(rules.layer("Metal1", "pin"), [])
+    if len(heads) != 2:
+        raise LayoutError(f"{placed.name} does not have two Metal1 heads")
+    return sorted(heads, key=lambda box: (box.x, box.y))
+
+
+def supplies(canvas):
+    """The VEE and VCC rails on the cell edges and the VBN track at mid-height, as pins."""
+    rail = template.RAIL_WIDTH / 2
+    canvas.pin("Metal1", "VEE", 0, -rail, canvas.width, rail)
+    canvas.pin("Metal1", "VCC", 0, canvas.height - rail, canvas.width, canvas.height + rail)
+    canvas.pin("Metal3", "VBN", 0, template.VBN_Y - template.VBN_WIDTH / 2, canvas.width, template.VBN_Y + template.VBN_WIDTH / 2)
+    return rail
+
+
+def diode_bar(canvas, rules, wiring, diode):
+    """The Metal1 bar that ties an npn13G2's base to its collector, right of its emitter strip."""
+    emitter_strip = next(box for box in canvas.devices.drawn(diode.name, rules.layer("Metal1")) if box.bottom < 0 < box.top)
+    base, collector, _ = npn_terminals(diode, rules)
+    left = diode.x + emitter_strip.right + wiring.space1
+    canvas.rect("Metal1", left, base.bottom, left + wiring.pad, collector.top)
+
+
+def emitter_link(canvas, rules, lower, upper):
+    """A Metal2 riser from the collector of a device up to the emitter of the device above it."""
+    emitter = canvas.devices.drawn(upper.name, rules.layer("Metal2"))[0]
+    _, collector, _ = npn_terminals(lower, rules)
+    pads = canvas.via("Via1", lower.x, collector.y)
+    canvas.rect("Metal2", pads["Metal2"].left, pads["Metal2"].bottom, pads["Metal2"].right, upper.y + emitter.bottom + template.OVERLAP)
+
+
+def input_pair(canvas, rules, wiring, true_base, complement_base, names=("A", "A_N")):
+    """A level 3 input pair on the two tracks between the bases; the complement pin drops clear of the true pin's via."""
+    true, complement = names
+    overlap = template.OVERLAP
+    middle = (true_base.right + complement_base.left) / 2
+    track = round((middle - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH - 0.5)
+    true_x, complement_x = template.pin_track_x(track), template.pin_track_x(track + 1)
+    canvas.rect("Metal1", true_base.right - overlap, true_base.bottom, true_x + wiring.pad / 2, true_base.top)
+    true_pads = canvas.via("Via1", true_x, true_base.y)
+    canvas.pin("Metal2", true, true_x - wiring.width2 / 2, true_pads["Metal2"].top - template.PIN_MIN_LENGTH,
+               true_x + wiring.width2 / 2, true_pads["Metal2"].top)
+    drop_y = true_base.y - template.INPUT_DROP
+    canvas.rect("Metal1", complement_x - wiring.pad / 2, complement_base.bottom, complement_base.left + overlap, complement_base.top)
+    canvas.rect("Metal1", complement_x - wiring.pad / 2, drop_y - wiring.cut / 2 - wiring.cap, complement_x + wiring.pad / 2, complement_base.top)
+    complement_pads = canvas.via("Via1", complement_x, drop_y)
+    canvas.pin("Metal2", complement, complement_x - wiring.width2 / 2, complement_pads["Metal2"].top - template.PIN_MIN_LENGTH,
+               complement_x + wiring.width2 / 2, complement_pads["Metal2"].top)
+    return track
+
+
+def substrate_ties(canvas, rules, sites):
+    """One ptap1 a site, centred on the VEE edge, so the ties of abutting and flipped rows form one strip."""
+    tie = canvas.devices.drawn("ptap1", rules.layer("Activ"))[0]
+    if abs(tie.top - tie.bottom - template.SITE_WIDTH) > rules.grid / 2:
+        raise LayoutError(f"{canvas.name}: the ptap1 body is {tie.top - tie.bottom:g} um across, not one site")
+    for site in range(sites):
+        canvas.place("ptap1", template.SITE_WIDTH * (site + 1) - tie.bottom, -(tie.right + tie.left) / 2, rotation=90)

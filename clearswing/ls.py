@@ -1,8 +1,8 @@
 import math
 
 from clearswing import template
-from clearswing.buf import npn_terminals, resistor_heads
-from clearswing.layout import Canvas, LayoutError, check_site
+from clearswing.layout import (Canvas, check_site, diode_bar, emitter_link, input_pair, npn_terminals, resistor_heads,
+                               substrate_ties, supplies, wiring)
 
 FUNCTIONS = {"X2": "A", "X2_N": "A_N", "X1": "A", "X1_N": "A_N"}
 
@@ -24,12 +24,8 @@ def draw(option_ua, rules, devices):
     name = f"csw_ls_{option_ua}"
 
     # RULES
-    cut = rules.value("V1_a")
-    cap = max(max(rules.cut("Via1").enclosure_below), max(rules.cut("Via1").enclosure_above))
-    pad = cut + 2 * cap
-    space1 = rules.value("M1_e")
-    width2 = rules.value("Mn_a")
-    extension_space = rules.value("EXTB_b")
+    wires = wiring(rules)
+    pad, width2 = wires.pad, wires.width2
     overlap = template.OVERLAP
 
     # FLOORPLAN
@@ -41,19 +37,16 @@ def draw(option_ua, rules, devices):
     tiers = [-body[1] + template.TIER_PITCH * level for level in range(len(template.TIERS))]
     devices_right = max(column1 + body[2], column0 + devices.entry(sink_body)["box"][2])
     resistor_box = devices.entry(head)["box"]
-    strip_left = devices_right + extension_space - resistor_box[0] + template.CLEARANCE
+    strip_left = devices_right + wires.extension_space - resistor_box[0] + template.CLEARANCE
     strip = {role: strip_left + STRIP_PITCH * index for index, role in enumerate(STRIP)}
-    needed = strip[STRIP[-1]] + resistor_box[2] + extension_space / 2
+    needed = strip[STRIP[-1]] + resistor_box[2] + wires.extension_space / 2
     sites = math.ceil(round(needed / template.SITE_WIDTH, 6))
     width = round(sites * template.SITE_WIDTH, 4)
     canvas = Canvas(name, width, rules, devices)
     height = canvas.height
 
     # RAILS AND VBN TRACK
-    rail = template.RAIL_WIDTH / 2
-    canvas.pin("Metal1", "VEE", 0, -rail, width, rail)
-    canvas.pin("Metal1", "VCC", 0, height - rail, width, height + rail)
-    canvas.pin("Metal3", "VBN", 0, template.VBN_Y - template.VBN_WIDTH / 2, width, template.VBN_Y + template.VBN_WIDTH / 2)
+    rail = supplies(canvas)
 
     # DEVICES
     follower_a = canvas.place(follower, column0, tiers[3])
@@ -65,9 +58,7 @@ def draw(option_ua, rules, devices):
     a_base, a_collector, _ = npn_terminals(follower_a, rules)
     an_base, an_collector, _ = npn_terminals(follower_an, rules)
 
-    emitter = devices.drawn(follower, rules.layer("Metal2"))[0]
-    emitter_low, emitter_high = emitter.bottom, emitter.top
-    emitter_strip = next(box for box in devices.drawn(follower, rules.layer("Metal1")) if box.bottom < 0 < box.top)
+    emitter_low = devices.drawn(follower, rules.layer("Metal2"))[0].bottom
 
     # FOLLOWER COLLECTORS TO VCC
     for collector in (a_collector, an_collector):
@@ -75,40 +66,31 @@ def draw(option_ua, rules, devices):
 
     # FOLLOWER DIODES
     for diode, upper in ((diode_a, follower_a), (diode_an, follower_an)):
-        base, collector, _ = npn_terminals(diode, rules)
-        left = diode.x + emitter_strip.right + space1
-        canvas.rect("Metal1", left, base.bottom, left + pad, collector.top)
-        pads = canvas.via("Via1", diode.x, collector.y)
-        canvas.rect("Metal2", pads["Metal2"].left, pads["Metal2"].bottom, pads["Metal2"].right, upper.y + emitter_low + overlap)
+        diode_bar(canvas, rules, wires, diode)
+        emitter_link(canvas, rules, diode, upper)
 
     # VBN TAP
     vbn_x = template.pin_track_x(3)
-    bases = [npn_terminals(sink, rules)[0] for sink in (sink_a, sink_an)]
-    for base in bases:
+    taps = []
+    for sink in (sink_a, sink_an):
+        base, _, _ = npn_terminals(sink, rules)
         canvas.rect("Metal1", vbn_x - pad / 2, base.bottom, base.left + overlap, base.top)
-        canvas.via("Via1", vbn_x, base.y)
+        taps.append(canvas.via("Via1", vbn_x, base.y))
     high = canvas.via("Via2", vbn_x, template.VBN_Y)
-    canvas.rect("Metal2", vbn_x - pad / 2, bases[0].y - cut / 2 - max(rules.cut("Via1").enclosure_above), vbn_x + pad / 2, high["Metal2"].top)
+    canvas.rect("Metal2", vbn_x - pad / 2, min(tap["Metal2"].bottom for tap in taps), vbn_x + pad / 2, high["Metal2"].top)
 
     # INPUTS
-    base_y = a_base.y
-    middle = (a_base.right + an_base.left) / 2
-    track = round((middle - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH - 0.5)
+    track = input_pair(canvas, rules, wires, a_base, an_base)
     a_x, an_x = template.pin_track_x(track), template.pin_track_x(track + 1)
-    canvas.rect("Metal1", a_base.right - overlap, a_base.bottom, a_x + pad / 2, a_base.top)
-    a_pads = canvas.via("Via1", a_x, base_y)
-    canvas.pin("Metal2", "A", a_x - width2 / 2, a_pads["Metal2"].top - template.PIN_MIN_LENGTH, a_x + width2 / 2, a_pads["Metal2"].top)
-    an_y = base_y - template.INPUT_DROP
-    canvas.rect("Metal1", an_x - pad / 2, an_base.bottom, an_base.left + overlap, an_base.top)
-    canvas.rect("Metal1", an_x - pad / 2, an_y - cut / 2 - cap, an_x + pad / 2, an_base.top)
-    an_pads = canvas.via("Via1", an_x, an_y)
-    canvas.pin("Metal2", "A_N", an_x - width2 / 2, an_pads["Metal2"].top - template.PIN_MIN_LENGTH, an_x + width2 / 2, an_pads["Metal2"].top)
+
+    def pin_up(net, x, y):
+        canvas.pin("Metal2", net, x - width2 / 2, y - width2 / 2, x + width2 / 2, y - width2 / 2 + template.PIN_MIN_LENGTH)
 
     # LEVEL 2 OUTPUTS
     canvas.wire("Metal2", [(diode_a.x, X2_LINE), (a_x, X2_LINE)], width2)
-    canvas.pin("Metal2", "X2", a_x - width2 / 2, X2_LINE - width2 / 2, a_x + width2 / 2, X2_LINE - width2 / 2 + template.PIN_MIN_LENGTH)
+    pin_up("X2", a_x, X2_LINE)
     canvas.wire("Metal2", [(diode_an.x, X2_LINE), (an_x, X2_LINE)], width2)
-    canvas.pin("Metal2", "X2_N", an_x - width2 / 2, X2_LINE - width2 / 2, an_x + width2 / 2, X2_LINE - width2 / 2 + template.PIN_MIN_LENGTH)
+    pin_up("X2_N", an_x, X2_LINE)
 
     # RESISTOR STRIP
     top_head = max((pin["box"][1] + pin["box"][3]) / 2 for pin in devices.entry(head)["pins"])
@@ -139,15 +121,12 @@ def draw(option_ua, rules, devices):
     canvas.wire("Metal2", [(diode_a.x, X1_LINE), (top_a.x, X1_LINE)], width2)
     canvas.via("Via1", top_a.x, top_a.y)
     canvas.rect("Metal2", top_a.x - pad / 2, min(top_a.y, X1_LINE) - pad / 2, top_a.x + pad / 2, max(top_a.y, X1_LINE) + pad / 2)
-    x1_track = track
-    canvas.pin("Metal2", "X1", template.pin_track_x(x1_track) - width2 / 2, X1_LINE - width2 / 2,
-               template.pin_track_x(x1_track) + width2 / 2, X1_LINE - width2 / 2 + template.PIN_MIN_LENGTH)
+    pin_up("X1", a_x, X1_LINE)
 
     _, top_an = heads["head_n"]
-    x1n_x = template.pin_track_x(x1_track + 1)
     canvas.rect("Metal2", diode_an.x - pad / 2, X1_N_LINE - width2 / 2, diode_an.x + pad / 2, diode_an.y + emitter_low + overlap)
-    canvas.wire("Metal2", [(x1n_x, X1_N_LINE), (diode_an.x, X1_N_LINE)], width2)
-    canvas.pin("Metal2", "X1_N", x1n_x - width2 / 2, X1_N_LINE - width2 / 2, x1n_x + width2 / 2, X1_N_LINE - width2 / 2 + template.PIN_MIN_LENGTH)
+    canvas.wire("Metal2", [(an_x, X1_N_LINE), (diode_an.x, X1_N_LINE)], width2)
+    pin_up("X1_N", an_x, X1_N_LINE)
     canvas.via("Via1", diode_an.x, X1_N_LINE)
     canvas.rect("Metal1", diode_an.x - pad / 2, X1_N_LINE - pad / 2, top_an.x + pad / 2, X1_N_LINE + pad / 2)
     canvas.via("Via1", top_an.x, X1_N_LINE)
@@ -159,11 +138,7 @@ def draw(option_ua, rules, devices):
     canvas.rect("Metal2", top_an.x - pad / 2, middle_y - reach / 2, top_an.x + pad / 2, middle_y + reach / 2)
 
     # SUBSTRATE TIES
-    tie = devices.drawn("ptap1", rules.layer("Activ"))[0]
-    if abs(tie.top - tie.bottom - template.SITE_WIDTH) > rules.grid / 2:
-        raise LayoutError(f"{name}: the ptap1 body is {tie.top - tie.bottom:g} um across, not one site")
-    for site in range(sites):
-        canvas.place("ptap1", template.SITE_WIDTH * (site + 1) - tie.bottom, -(tie.right + tie.left) / 2, rotation=90)
+    substrate_ties(canvas, rules, sites)
 
     canvas.boundary()
     return canvas

@@ -107,6 +107,19 @@ def load_config(path=CONFIG):
     return {"library": main.get("library", {}), "cells": main.get("cell", []), "corners": corners}
 
 
+def cell_names(config):
+    """The [library] cells and then every [[cell]] entry, once each."""
+    names = list(config["library"].get("cells", []))
+    names += [entry["name"] for entry in config["cells"] if "name" in entry]
+    return list(dict.fromkeys(names))
+
+
+def cell_settings(config, name):
+    """The [library] defaults under a cell's own [[cell]] entry, as signoff merges them."""
+    entry = next((cell for cell in config["cells"] if cell.get("name") == name), {})
+    return {**config["library"], **entry}
+
+
 # LEVEL EXPRESSIONS
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}

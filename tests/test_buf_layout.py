@@ -4,7 +4,7 @@ import shutil
 
 import gdstk
 import pytest
-from kit_copy import KIT, copy_kit, kit_root
+from kit_copy import KIT, copy_kit
 from layout_checks import (CELLS, DEVICES, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes, drawn, edge_intruders, edited_rules,
                            labelled_pin, signal_nets, signal_pairs, template_faults)
 
@@ -22,17 +22,6 @@ def copy_devices(destination):
     assert (DEVICES / "devices.json").is_file(), f"{DEVICES} has no devices.json; run make first"
     shutil.copytree(DEVICES, destination)
     return destination
-
-
-@pytest.fixture(scope="module")
-def rules():
-    kit_root()
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def devices():
-    return Devices(DEVICES)
 
 
 # SHAPE LOOKUP

@@ -2,27 +2,13 @@ from collections import Counter
 
 import gdstk
 import pytest
-from kit_copy import kit_root
-from layout_checks import (DEVICES, ROOT, VBN_HIGH, VBN_LOW, boxes, edited_rules, inside, labelled_pin, overlapping,
+from layout_checks import (ROOT, VBN_HIGH, VBN_LOW, boxes, edited_rules, inside, labelled_pin, overlapping,
                            signal_nets, template_faults)
 
 from clearswing import ls, template
-from clearswing.layout import Devices
-from clearswing.rules import load_rules
 
 OPTIONS = sorted(template.OPTIONS)
 RESISTOR_ROLES = {"XRH": "rppd_head_{}", "XRS": "rppd_emitter_{}"}
-
-
-@pytest.fixture(scope="module")
-def rules():
-    kit_root()
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def devices():
-    return Devices(DEVICES)
 
 
 # BODIES

@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from clearswing import buf, build, lef, template, verilog
+from clearswing import build, lef, template, verilog
 from clearswing.layout import Devices
 from clearswing.rules import load_rules
 
