@@ -150,7 +150,7 @@ The table gives the windows in volts under VCC. The signoff logic check passes o
      - 1.685
      - 1.635
 
-The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.5405 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.5866 V under VCC. These levels come from the characterisation of the CI run named in the stage time note.
+The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.541 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.587 V under VCC. These levels come from the characterisation of the CI run named in the stage time note.
 
 Parts not built yet
 -------------------

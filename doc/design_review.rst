@@ -72,7 +72,7 @@ The table below lists every fault that the two design reviews of the architectur
      - A 1.00 um Metal1 rail at the rated 1 mA/um carries 1 mA, and a rail shared by two rows of csw_ls_200 at 75.6 um from a strap carried 1.16 mA. The power figures also left out that csw_ls and csw_div2 draw twice their option current.
      - Rails are 2.00 um wide, the strap pitch keeps every segment at or under 0.8 mA, and the datasheet gives each cell's supply current.
      - Rail current summed between straps from the routed layout, with a case just past 0.8 mA.
-     - The csw_buf and csw_ls rails are drawn 2.00 um wide. The Liberty gives csw_ls the power of both its sinks (328.6 uW for csw_ls_50 at typ, against 164.5 uW for csw_buf_50). The straps, the rail-current sum and the datasheet are not built yet
+     - The csw_buf and csw_ls rails are drawn 2.00 um wide. The Liberty gives csw_ls the power of both its sinks (328 uW for csw_ls_50 at typ, against 164.5 uW for csw_buf_50). The straps, the rail-current sum and the datasheet are not built yet
 
    * - R11
      - high

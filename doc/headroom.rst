@@ -31,7 +31,7 @@ signoff hands a command bench the netlist of its one named cell only. The bench 
 Results
 -------
 
-The table comes from ``signoff sim signoff/clearswing.toml headroom`` on the layouts of the commit named in the stage time note, with csw_buf and csw_ls in all three options. Every row is met in all eight runs.
+The table comes from the bench's eight runs in the spec check of the eight-core CI run named in the stage time note, with csw_buf and csw_ls in all three options. Every row is met in all eight runs.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ The fill diodes of csw_buf carry the tail current in every state, and no device 
 Hand check
 ----------
 
-tests/test_headroom.py runs the bench's own simulation of csw_buf_50 at typ, 27 C and 3.3 V and compares the tail's Vce with VCC - 3 Vbe - 0.1 V, where Vbe comes from a separate ngspice run of one diode-connected npn13G2 at the tail's collector current. The two agreed within 0.1 mV (0.8891 V against 0.8891 V, Vbe 0.7703 V at 49.9 uA), against a tolerance of 15 mV.
+tests/test_headroom.py runs the bench's own simulation of csw_buf_50 at typ, 27 C and 3.3 V and compares the tail's Vce with VCC - 3 Vbe - 0.1 V, where Vbe comes from a separate ngspice run of one diode-connected npn13G2 at the tail's collector current. On the extracted netlist of the commit named in the stage time note the bench gave 0.88912 V and the hand figure 0.88914 V, with Vbe 0.77029 V at 49.89 uA, against a tolerance of 15 mV.
 
 Limits of the bench
 -------------------
