@@ -175,10 +175,12 @@ def measure_edge(waveform, cell, pair, rising, vdd):
             "high": max(start, end),
         }
 
+    # Outputs pair up in the order that the functions name them (X2 with X2_N, X1 with X1_N).
     outputs, complements = cell.related(true), cell.related(complement)
-    if len(outputs) == 1 and len(complements) == 1:
-        difference = waveform[f"v({outputs[0].lower()})"] - waveform[f"v({complements[0].lower()})"]
-        found["crossover"] = crossing(time, difference, 0.0) - input_time
+    if len(outputs) == len(complements):
+        for output, other in zip(outputs, complements):
+            difference = waveform[f"v({output.lower()})"] - waveform[f"v({other.lower()})"]
+            found.setdefault("crossover", {})[output] = crossing(time, difference, 0.0) - input_time
 
     for pin in pair:
         charge = -integral_beyond_static(time, waveform[f"i(v{pin.lower()})"], input_time)
@@ -349,10 +351,10 @@ def assemble(cell, corner, pair_results, slews, loads):
                 arc["sense"] = "positive_unate" if senses.pop() else "negative_unate"
                 arcs.append(arc)
 
-        if all("crossover" in edge(0, 0, which) for which in EDGES):
+        for output in edge(0, 0, "rise").get("crossover", {}):
             for which in EDGES:
-                crossover[which] = tables_of(measured, slews, loads,
-                                             lambda m, i, j: round(m[f"s{i}_l{j}_{which}.txt"]["crossover"] * 1e9, 6))
+                crossover.setdefault(output, {})[which] = tables_of(
+                    measured, slews, loads, lambda m, i, j: round(m[f"s{i}_l{j}_{which}.txt"]["crossover"][output] * 1e9, 6))
 
     pin_list = []
     for pin in cell.order:

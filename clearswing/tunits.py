@@ -14,14 +14,31 @@ PAPER = {50: (0.811, 3200), 100: (0.580, 1600), 200: (0.508, 800)}
 SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
 
 
-def t_unit(results, name):
-    """The worst crossover delay of csw_buf at the reference slew and load, in ns."""
+def t_unit(results, name, output="X"):
+    """The worst crossover delay of one output pair at the reference slew and load, in ns."""
     row, column = build.reference_entry()
-    crossover = results["cells"][name]["crossover_ns"]
+    if name not in results["cells"]:
+        raise CharacteriseError(f"{name} is not in the characterisation results")
+    crossover = results["cells"][name].get("crossover_ns", {}).get(output, {})
     if sorted(crossover) != ["fall", "rise"]:
-        raise CharacteriseError(f"{name} has no rise and fall crossover tables")
+        raise CharacteriseError(f"{name} has no rise and fall crossover tables for {output}")
     rise, fall = crossover["rise"][row][column], crossover["fall"][row][column]
     return max(rise, fall), rise, fall
+
+
+def in_t_units(results, name):
+    """Each output pair's crossover delay of a cell over the T of the csw_buf of its option, as (output, worst, rise, fall)."""
+    _, option = build.FAMILIES[name]
+    reference, _, _ = t_unit(results, f"csw_buf_{option}")
+    if not reference > 0:
+        raise CharacteriseError(f"csw_buf_{option} has a T of {reference} ns")
+    found = []
+    for output in results["cells"][name].get("crossover_ns", {}):
+        worst, rise, fall = t_unit(results, name, output)
+        found.append((output, worst / reference, rise / reference, fall / reference))
+    if not found:
+        raise CharacteriseError(f"{name} has no crossover tables")
+    return found
 
 
 # EXTRACTED DEVICES
@@ -118,6 +135,16 @@ def report(config_path, results_folder, out):
     return rows
 
 
+def arc_rows(config_path, results_folder):
+    rows = []
+    for corner in load_config(config_path)["corners"]:
+        results = json.loads((Path(results_folder) / f"{corner.name}.json").read_text())
+        for name in [cell for cell in build.FAMILIES if cell in results["cells"] and not cell.startswith("csw_buf_")]:
+            for output, worst, rise, fall in in_t_units(results, name):
+                rows.append({"corner": corner.name, "cell": name, "output": output, "t": worst, "rise_t": rise, "fall_t": fall})
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m clearswing.tunits")
     parser.add_argument("--config", default="signoff/clearswing.toml")
@@ -126,6 +153,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = report(args.config, args.results, args.out)
+        arcs = arc_rows(args.config, args.results)
     except (CharacteriseError, SpiceError, OSError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -135,8 +163,13 @@ def main(argv=None):
     for row in rows:
         print(f"{row['corner']:8}{row['cell']:13}{row['t_unit_ns'] * 1e3:8.2f}{row['rise_ns'] * 1e3:9.2f}{row['fall_ns'] * 1e3:9.2f}"
               f"{row['paper_ns'] * 1e3:10.0f}{row['tail_ua']:9.2f}{row['load_ohm']:9.1f}{row['swing_mv']:10.1f}{row['simulated_mv']:8.1f}")
+    print()
+    print("Crossover delays of the other cells in T units of the csw_buf of the same option and corner")
+    print(f"{'corner':8}{'cell':13}{'pair':6}{'T':>7}{'rise':>7}{'fall':>7}")
+    for row in arcs:
+        print(f"{row['corner']:8}{row['cell']:13}{row['output']:6}{row['t']:7.2f}{row['rise_t']:7.2f}{row['fall_t']:7.2f}")
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "tunits.json").write_text(json.dumps(rows, indent=1) + "\n")
+    (Path(args.out) / "tunits.json").write_text(json.dumps({"t_units": rows, "arcs": arcs}, indent=1) + "\n")
     return 0
 
 

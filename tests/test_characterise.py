@@ -220,7 +220,26 @@ def test_measure_edge_delays(cell):
     assert abs(rising["transition"] - X_TAU * np.log(4)) < 1e-15
     assert abs(falling["transition"] - X_N_TAU * np.log(4)) < 1e-15
     assert rising["low"] == pytest.approx(VDD - SWING) and rising["high"] == pytest.approx(VDD)
-    assert 20e-12 < found["crossover"] < 30e-12
+    assert list(found["crossover"]) == ["X"] and 20e-12 < found["crossover"]["X"] < 30e-12
+
+
+def test_measure_edge_pairs_each_output_with_its_complement():
+    order = ("A", "A_N", "X2", "X2_N", "X1", "X1_N", "VBN", "VCC", "VEE")
+    directions = dict(zip(order, ("INPUT", "INPUT") + ("OUTPUT",) * 4 + ("INPUT", "INOUT", "INOUT")))
+    shifter = Cell(name="csw_test_50", order=order, directions=directions,
+                   functions={"X2": "A", "X2_N": "A_N", "X1": "A", "X1_N": "A_N"}, pairs=(("A", "A_N"),),
+                   levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
+                   fixture="", option=template.OPTIONS[50], area_um2=10.0)
+    waveform = edge_waveform()
+
+    # X1 and X1_N follow X and X_N 15 ps later and one level lower, so only the right pairing crosses 15 ps later.
+    shift = round(15e-12 / STEP)
+    for pin, source in (("x2", "x"), ("x2_n", "x_n"), ("x1", "x"), ("x1_n", "x_n")):
+        values = waveform[f"v({source})"]
+        waveform[f"v({pin})"] = values if pin.startswith("x2") else np.concatenate([np.full(shift, values[0]), values[:-shift]]) - 0.8
+    found = measure_edge(waveform, shifter, ("A", "A_N"), True, VDD)
+    assert sorted(found["crossover"]) == ["X1", "X2"]
+    assert found["crossover"]["X1"] - found["crossover"]["X2"] == pytest.approx(15e-12, abs=0.2e-12)
 
 
 def test_measure_edge_falling(cell):
