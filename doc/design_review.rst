@@ -42,7 +42,7 @@ The table below lists every fault that the two design reviews of the architectur
      - Some 10,700 ngspice runs of 0.6 s each came to 54 minutes on 2 cores before DRC, place and route, benches and faults. The kit DRC at 132 s a cell would have added 62 minutes more.
      - CI logs the wall time of every stage and also runs pinned to 2 cores. The whole grid of an arc runs in one ngspice process and is sized from the 2-core timing. The kit deck runs only through signoff, 17 s on a two-npn cell.
      - A full CI run under taskset -c 0,1, with the stage time table under 60 minutes.
-     - CI logs every stage, and the stage time note gives the 8-core and the 2-core run. Each arc's grid runs in one ngspice process, and the 5 by 5 grid was chosen from the 2-core cost of csw_buf (0.160 to 0.183 s a transient), which projects the full library to 16 to 32 minutes on 2 cores. Only csw_buf is characterised so far
+     - CI logs every stage, and the stage time note gives the 8-core and the 2-core run. Each arc's grid runs in one ngspice process, and the 5 by 5 grid was chosen from the 2-core cost of csw_buf (0.160 to 0.183 s a transient), which projects the full library to 16 to 32 minutes on 2 cores. csw_buf and csw_ls are characterised so far, and the whole CI run took 104 s on 8 cores and 152 s on 2 (stage time note)
    * - R6
      - medium
      - The three multiplexers of a bit all selected on A and B, so the result bit never saw the carry. 0001 + 0001 and 0000 + 0000 gave the same bit 1 result.

@@ -1,7 +1,7 @@
 T units
 =======
 
-The source paper states every delay of its library as a multiple of one time unit, T, the propagation delay of its single differential pair DBUF3 (section 3 and table 1 of "Bipolar VLSI, an application for a high performance microcontroller"). Our DBUF3 is csw_buf, and each current option has its own T. Once the other cells are characterised, each arc is also given in T units of the csw_buf of the same option and corner.
+The source paper states every delay of its library as a multiple of one time unit, T, the propagation delay of its single differential pair DBUF3 (section 3 and table 1 of "Bipolar VLSI, an application for a high performance microcontroller"). Our DBUF3 is csw_buf, and each current option has its own T. Every arc of the other cells is also given in T units of the csw_buf of the same option and corner.
 
 Definition
 ----------
@@ -83,6 +83,37 @@ The Liberty tables carry single-ended delays, from the input's 50% point to the 
      - 12.78 ps
 
 A T-unit ratio of two arcs therefore uses crossover delays on both sides, never a Liberty entry over a crossover.
+
+Level shifter
+-------------
+
+``make tunits`` also prints every other characterised cell's crossover delays at the reference point, divided by the T of the csw_buf of the same option and corner. For csw_ls the crossover is taken between X2 and X2_N and between X1 and X1_N, from the crossover of A and A_N. The figures below come from the characterise stage of the ``.ci/run`` run at commit 13fb21f on eight cores. The rising and falling crossovers differ by less than 0.03 ps, so one figure stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - A to X2 at typ
+     - A to X1 at typ
+     - A to X2 at slow
+     - A to X1 at slow
+   * - csw_ls_50
+     - 16.10 ps, 0.43 T
+     - 24.24 ps, 0.65 T
+     - 20.07 ps, 0.42 T
+     - 31.62 ps, 0.65 T
+   * - csw_ls_100
+     - 8.50 ps, 0.40 T
+     - 13.05 ps, 0.61 T
+     - 11.77 ps, 0.44 T
+     - 18.33 ps, 0.69 T
+   * - csw_ls_200
+     - 4.83 ps, 0.38 T
+     - 7.83 ps, 0.61 T
+     - 6.88 ps, 0.44 T
+     - 11.14 ps, 0.72 T
+
+A follower stage costs well under one T, because it drives its load through its own emitter and not through R_L. Its falling side is pulled down by the sink current alone, so the single-ended fall delays in the Liberty are several times the rise delays (29.9 ps against 8.3 ps from A to X2 for csw_ls_50 at the reference point), while the crossover stays symmetric. The T ratios of csw_ls_100 and csw_ls_200 grow by up to 0.11 T from typ to slow, so a slow-corner delay predicted from the typical ratio would come out up to 15% short for these arcs.
 
 Swing
 -----
