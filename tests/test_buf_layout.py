@@ -1,5 +1,4 @@
 import json
-import re
 import shutil
 
 import gdstk
@@ -9,6 +8,7 @@ from layout_checks import (CELLS, DEVICES, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes,
                            labelled_pin, signal_nets, signal_pairs, template_faults)
 
 from clearswing import buf, template
+from clearswing.lef import ports
 from clearswing.layout import Devices, LayoutError, check_site
 from clearswing.rules import SOURCES, RuleError, load_rules
 
@@ -42,8 +42,8 @@ def tie_bar_lefts(canvas, rules):
 # SCHEMATIC PORTS
 
 def schematic_signals(name):
-    ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", (ROOT / "cells" / f"{name}.cdl").read_text(), re.M | re.I)[1].split()
-    return sorted(port for port in ports if port not in SUPPLIES)
+    order, _ = ports(ROOT / "cells" / f"{name}.cdl", name)
+    return sorted(port for port in order if port not in SUPPLIES)
 
 
 # RULE EDITS MOVE THE SHAPES
