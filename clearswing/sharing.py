@@ -1,0 +1,276 @@
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from itertools import product
+from pathlib import Path
+from time import monotonic
+
+from clearswing import template
+from clearswing.bias import (CELL, ORDERS, POINT_RUN, TAIL_COLLECTOR_DROP, BiasError, final, read_bias, reorder,
+                             settled, source, tails, transient, variants)
+from clearswing.headroom import workers
+from clearswing.spice import CONFIG, SpiceError, load_config
+
+NETLIST = Path("cells") / f"{CELL}.cdl"
+FOLDER = Path("build") / "sharing"
+TEMPS = (0.0, 125.0)
+VEE_OFFSET = 0.010  # of the second cell's VEE against the first's
+TAILS = 128
+STEPPED = 64
+
+# JUDGEMENTS
+CONDUCTING = 1e-6
+VCE_MIN = 0.3
+VBC_MAX = 0.4
+
+# LOAD STEP
+STEP_OFF = 1.0  # emitter resistors' common end, holding the stepped tails off
+STEP_AT = 0.4e-6
+STEP_FALL = 1e-9
+WINDOW = 1.6e-6
+RING_SHARE = 0.25  # last part of the window over which VBN is judged
+RING_LIMIT = 100e-6  # peak to peak
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: object
+    label: str
+    nominal: bool  # the corner at its own supply and temperature
+
+    @property
+    def folder(self):
+        return f"{self.corner.name}_{self.corner.temp:g}C_{self.corner.vdd:g}V"
+
+
+@dataclass(frozen=True)
+class Share:
+    condition: str
+    order: str
+    offset: float
+    follower_ic: tuple
+    reference_vce: tuple
+    reference_vbc: tuple
+    vbn: float
+
+
+@dataclass(frozen=True)
+class Step:
+    condition: str
+    order: str
+    offset: float
+    settle: float  # None when the probe tail never settled
+    ring: float
+    note: str = ""
+
+
+def conditions(corners):
+    """Each corner at its own supply and temperature, then at every other pairing of TEMPS and the VCC range."""
+    found = []
+    for corner in corners:
+        found.append(Condition(corner, corner.name, True))
+        for temp, vdd in product(TEMPS, template.VCC_RANGE):
+            if (temp, vdd) != (corner.temp, corner.vdd):
+                found.append(Condition(replace(corner, temp=temp, vdd=vdd), f"{corner.name} {temp:g} C {vdd:g} V", False))
+    return found
+
+
+# CIRCUIT
+
+def node(cell, index, net):
+    """The top-level vector of a net inside one of the two cells."""
+    ports = {"VBN": "v(vbn)", "VCC": "v(vcc)", "VEE": f"v(vee{index})"}
+    return ports.get(net.upper(), f"v(xbias{index}.{net.lower()})")
+
+
+def vectors(cell):
+    found = {}
+    for index in (0, 1):
+        found[f"ic{index}"] = f"@q.xbias{index}.{cell.qf.name.lower()}.qnpn13g2[ic]"
+        for terminal, net in zip(("c", "b", "e"), cell.qr.nodes):
+            found[f"{terminal}{index}"] = node(cell, index, net)
+    found["vbn"] = "v(vbn)"
+    return found
+
+
+def circuit(cell, header, step=False):
+    """Two bias cells on one VBN net, each on its own VEE source, carrying the tails."""
+    lines = [f".include {Path(header).resolve()}", f".include {cell.path.resolve()}", "", *variants(cell, 2), "",
+             source("vvcc", "vcc", "vdd"),
+             "vvee0 vee0 0 0",
+             "vvee1 vee1 0 0"]
+    for index in (0, 1):
+        nets = {"VBN": "vbn", "VCC": "vcc", "VEE": f"vee{index}"}
+        lines.append(f"xbias{index} {' '.join(nets[port.upper()] for port in cell.ports)} {CELL}_{index}")
+    collector = f"vdd - {TAIL_COLLECTOR_DROP:g}"
+    lines += [source("vtail", "tc", collector), source("vprobe", "pc", collector)]
+    lines += tails("p", "vbn", "pc", "0", 1)
+    lines += tails("s", "vbn", "tc", "0", TAILS - STEPPED - 1)
+    if step:
+        lines.append(f"vstep es 0 pwl(0 {STEP_OFF:g} {STEP_AT:g} {STEP_OFF:g} {STEP_AT + STEP_FALL:g} 0)")
+    else:
+        lines.append("vstep es 0 0")
+    lines += tails("k", "vbn", "tc", "es", STEPPED)
+    return lines
+
+
+def write_header(condition, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text("\n".join(condition.corner.header(condition.label)) + "\n")
+    return path
+
+
+# OPERATING POINTS
+
+def cases():
+    return [(order, sign * VEE_OFFSET) for order in ORDERS for sign in (1, -1)]
+
+
+def case_commands(cell, order, offset, previous=None):
+    lines = [] if order == previous else reorder(cell, ORDERS[order])
+    return lines + [f"alter vvee1 dc={offset:g}"]
+
+
+def operating_points(cell, condition, folder):
+    """Both XRREF orders with both VEE offsets, each at the end of its own ramp, in one ngspice process."""
+    header = write_header(condition, folder)
+    names = vectors(cell)
+    commands, previous = [], None
+    for order, offset in cases():
+        commands.append(case_commands(cell, order, offset, previous))
+        previous = order
+    lines = [f"* two {CELL} sharing VBN, {condition.label}", *circuit(cell, header)]
+    waves = transient(lines, commands, list(names.values()), POINT_RUN, folder, "sharing.sp")
+    found = []
+    for (order, offset), wave in zip(cases(), waves):
+        try:
+            point = final(wave, names.values())
+        except BiasError as error:
+            raise BiasError(f"{condition.label}, order {order}, VEE offset {offset * 1e3:+.0f} mV: {error} "
+                            f"(see {folder})") from error
+        value = {key: point[name] for key, name in names.items()}
+        found.append(Share(condition.label, order, offset,
+                           tuple(value[f"ic{index}"] for index in (0, 1)),
+                           tuple(value[f"c{index}"] - value[f"e{index}"] for index in (0, 1)),
+                           tuple(value[f"b{index}"] - value[f"c{index}"] for index in (0, 1)),
+                           value["vbn"]))
+    return found
+
+
+def faults(share):
+    """What a sharing case breaks, as short phrases."""
+    found = []
+    for index in (0, 1):
+        if not share.follower_ic[index] >= CONDUCTING:
+            found.append(f"XQF of cell {index} carries {share.follower_ic[index] * 1e6:.3f} uA")
+        if not share.reference_vce[index] >= VCE_MIN:
+            found.append(f"XQR of cell {index} has Vce {share.reference_vce[index]:.3f} V")
+        if not share.reference_vbc[index] <= VBC_MAX:
+            found.append(f"XQR of cell {index} has Vbc {share.reference_vbc[index]:.3f} V")
+    return found
+
+
+# LOAD STEP
+
+def ringing(time, values, share=RING_SHARE):
+    """Peak to peak over the last share of the window."""
+    late = values[time >= time[-1] - share * (time[-1] - time[0])]
+    return float(late.max() - late.min())
+
+
+def load_step(cell, condition, order, offset, folder):
+    """The probe tail's settling and VBN's ringing after the stepped tails switch on."""
+    header = write_header(condition, folder)
+    probe, vbn = "i(vprobe)", "v(vbn)"
+    lines = [f"* two {CELL} sharing VBN, {STEPPED} of {TAILS} tails switched on at {STEP_AT * 1e9:g} ns, {condition.label}",
+             *circuit(cell, header, step=True)]
+    [wave] = transient(lines, [case_commands(cell, order, offset)], [probe, vbn], WINDOW, folder, "step.sp")
+    ring = ringing(wave["time"], wave[vbn])
+    try:
+        return Step(condition.label, order, offset, settled(wave["time"], -wave[probe], STEP_AT), ring)
+    except BiasError as error:
+        return Step(condition.label, order, offset, None, ring, str(error))
+
+
+def step_faults(step):
+    found = [] if step.settle is not None else [f"the probe tail never settles: {step.note}"]
+    if not step.ring < RING_LIMIT:
+        found.append(f"VBN rings {step.ring * 1e6:.1f} uV peak to peak over the last {RING_SHARE:.0%} of the window")
+    return found
+
+
+# TABLES
+
+def share_table(found):
+    lines = [f"{'condition':<22} {'order':>5} {'vee1_mv':>8} {'qf0_ua':>8} {'qf1_ua':>8} {'qr0_vce':>8} {'qr0_vbc':>8} "
+             f"{'qr1_vce':>8} {'qr1_vbc':>8} {'vbn_mv':>8}  verdict"]
+    for share in found:
+        problems = faults(share)
+        lines.append(f"{share.condition:<22} {share.order:>5} {share.offset * 1e3:>+8.1f} "
+                     f"{share.follower_ic[0] * 1e6:>8.2f} {share.follower_ic[1] * 1e6:>8.2f} "
+                     f"{share.reference_vce[0]:>8.4f} {share.reference_vbc[0]:>8.4f} "
+                     f"{share.reference_vce[1]:>8.4f} {share.reference_vbc[1]:>8.4f} {share.vbn * 1e3:>8.2f}  "
+                     f"{'FAIL, ' + '; '.join(problems) if problems else 'pass'}")
+    return lines
+
+
+def step_table(found):
+    lines = [f"{'condition':<22} {'order':>5} {'vee1_mv':>8} {'settle_ns':>10} {'ring_uv':>8}  verdict"]
+    for step in found:
+        problems = step_faults(step)
+        settle = f"{step.settle * 1e9:.1f}" if step.settle is not None else "none"
+        lines.append(f"{step.condition:<22} {step.order:>5} {step.offset * 1e3:>+8.1f} {settle:>10} {step.ring * 1e6:>8.2f}  "
+                     f"{'FAIL, ' + '; '.join(problems) if problems else 'pass'}")
+    return lines
+
+
+# BENCH
+
+def bench(netlist, corners, folder):
+    cell = read_bias(netlist)
+    folder = Path(folder)
+    every = conditions(corners)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        steps = [pool.submit(load_step, cell, condition, order, offset,
+                             folder / f"step_{condition.folder}_{order}{offset * 1e3:+.0f}mV")
+                 for condition in every if condition.nominal for order, offset in cases()]
+        points = [pool.submit(operating_points, cell, condition, folder / f"dc_{condition.folder}")
+                  for condition in every]
+        shares = [share for future in points for share in future.result()]
+        return shares, [future.result() for future in steps]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m clearswing.sharing",
+                                     description=f"two {CELL} on one VBN net with {TAILS} tails")
+    parser.add_argument("--netlist", default=str(NETLIST), help=f"a netlist holding .subckt {CELL} (default: the schematic)")
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--corner", help="these corners, with commas between them, in place of every corner")
+    parser.add_argument("--out", default=str(FOLDER))
+    args = parser.parse_args(argv)
+    started = monotonic()
+    try:
+        corners = load_config(args.config)["corners"]
+        if args.corner:
+            wanted = args.corner.split(",")
+            unknown = [name for name in wanted if name not in [corner.name for corner in corners]]
+            if unknown:
+                raise BiasError(f"no corner {', '.join(unknown)} in {args.config}")
+            corners = [corner for corner in corners if corner.name in wanted]
+        shares, steps = bench(args.netlist, corners, args.out)
+    except (BiasError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in [*share_table(shares), "", *step_table(steps)]:
+        print(line)
+    failed = sum(bool(faults(share)) for share in shares) + sum(bool(step_faults(step)) for step in steps)
+    print(f"sharing: {len(shares)} operating points and {len(steps)} load steps in {monotonic() - started:.1f} s, "
+          f"{failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
