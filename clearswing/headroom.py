@@ -19,6 +19,14 @@ ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"
 MARKER = "headroom state"
 PRINT_WIDTH = 8
 
+# BIAS CELLS
+LOAD_TAILS = (1, 64)
+LOAD_DEVICE = "npn13G2 Nx=4"
+LOAD_EMITTER = "rppd w=0.5u l=0.709u"
+LOAD_COLLECTOR = "vdd - 2.3"
+REFERENCE = "XQR"
+RUNNING_CURRENT = 20e-6
+
 
 class HeadroomError(Exception):
     pass
@@ -51,6 +59,8 @@ class Cell:
     bias: dict
     fixture: str
     netlist: Path
+    source: str = "extraction"
+    loads: tuple = ()
 
 
 # NETLISTS
@@ -127,19 +137,42 @@ def states(pairs, levels, vdd):
     return tuple(found)
 
 
+def load_label(tails):
+    return f"{tails} tail" if tails == 1 else f"{tails} tails"
+
+
+def pattern_path(settings, key, name, root):
+    if key not in settings:
+        raise HeadroomError(f"the configuration has no {key} pattern for {name}")
+    return root / settings[key].replace("{cell}", name)
+
+
 def describe(name, config, vdd, root=Path(".")):
     settings = cell_settings(config, name)
+    schematic = pattern_path(settings, "schematic", name, root)
     try:
-        order, directions = ports(root / "cells" / f"{name}.cdl", name)
+        order, directions = ports(schematic, name)
     except AbstractError as error:
         raise HeadroomError(str(error)) from error
-    netlist = root / "build" / "extracted" / f"{name}.spice"
+
+    # Netlist source
+    if pattern_path(settings, "layout", name, root).is_file():
+        netlist, source = root / "build" / "extracted" / f"{name}.spice", "extraction"
+    else:
+        netlist, source = schematic, "schematic"
     extracted, devices = read_devices(netlist, name)
     if [pin.upper() for pin in extracted] != [pin.upper() for pin in order]:
         raise HeadroomError(f"{netlist}: .subckt {name} ports {' '.join(extracted)} differ from the schematic's {' '.join(order)}")
 
-    # Inputs and their drive
+    # Bias cell under its VBN load
     signals = [pin for pin in order if directions[pin] == "INPUT" and pin != "VBN"]
+    if directions.get("VBN") == "OUTPUT":
+        if signals:
+            raise HeadroomError(f"{name} makes VBN and has the inputs {' '.join(signals)}; the bench judges a bias cell under its load alone")
+        settled = tuple((load_label(tails), {}) for tails in LOAD_TAILS)
+        return Cell(name, tuple(order), devices, settled, {}, "", netlist, source, LOAD_TAILS)
+
+    # Inputs and their drive
     pairs = legal_pairs(settings.get("legal")) if signals else ()
     if signals and not pairs:
         raise HeadroomError(f"{name}: legal = {settings.get('legal')!r} names no input pair as 'A ^ A_N'")
@@ -164,7 +197,7 @@ def describe(name, config, vdd, root=Path(".")):
             bias[pin] = level(value, vdd)
         elif not re.search(rf"\b{re.escape(pin)}\b", fixture, re.I):
             raise HeadroomError(f"{name}: nothing drives {pin}, which bias leaves open and the fixture does not name")
-    return Cell(name, tuple(order), devices, states(pairs, levels, vdd), bias, fixture, netlist)
+    return Cell(name, tuple(order), devices, states(pairs, levels, vdd), bias, fixture, netlist, source)
 
 
 # DECKS
@@ -185,7 +218,15 @@ def vectors(cell):
     return list(dict.fromkeys(names))
 
 
-def deck(cell, header):
+def load(tails):
+    # One instance with a multiplier stands for the tails, because 64 separate instances took ngspice ten
+    # seconds to converge at slow, 125 C and 3.135 V. Both gave the same VBN within 10 nV.
+    return [f"vload load_c 0 {{{LOAD_COLLECTOR}}}",
+            f"xqload load_c vbn load_e vee {LOAD_DEVICE} m={tails}",
+            f"xreload load_e vee vee {LOAD_EMITTER} m={tails}"]
+
+
+def deck(cell, header, states, tails=0):
     lines = [
         f"* headroom of {cell.name}",
         f".include {Path(header).resolve()}",
@@ -197,12 +238,13 @@ def deck(cell, header):
         cell.fixture.strip(),
     ]
     lines += [f"vbias_{pin.lower()} {pin.lower()} 0 {volts:.6g}" for pin, volts in cell.bias.items()]
-    _, first = cell.states[0]
+    _, first = states[0]
     lines += [f"vin_{pin.lower()} {pin.lower()} 0 {volts:.6g}" for pin, volts in first.items()]
+    lines += load(tails) if tails else []
 
     names = vectors(cell)
     lines += ["", ".control", "set num_threads=1", "option numdgt=9"]
-    for index, (_, drive) in enumerate(cell.states):
+    for index, (_, drive) in enumerate(states):
         lines += [f"alter vin_{pin.lower()} dc={volts:.6g}" for pin, volts in drive.items()]
         lines += ["op", f"echo {MARKER} {index}"]
         lines += [f"print {' '.join(names[start:start + PRINT_WIDTH])}" for start in range(0, len(names), PRINT_WIDTH)]
@@ -234,25 +276,46 @@ def parse(output, names, count):
     return values
 
 
-def records(cell, values):
+def records(cell, states, values):
     found = []
-    for (label, _), state in zip(cell.states, values):
+    for (label, _), state in zip(states, values):
         for device in cell.devices:
             collector, base, emitter = (state[node(cell, terminal)] for terminal in (device.collector, device.base, device.emitter))
             found.append(Record(cell.name, label, device.name, collector - emitter, base - collector, state[current(device)]))
     return found
 
 
-def simulate(cell, header, folder):
-    """Every input state of one cell in one ngspice process."""
+def solve(cell, states, header, folder, tails=0):
     try:
-        output = run(deck(cell, header), folder, "headroom.sp")
+        output = run(deck(cell, header, states, tails), folder, "headroom.sp")
     except SpiceError as error:
         raise HeadroomError(f"{cell.name}: {error}") from error
     try:
-        return records(cell, parse(output, vectors(cell), len(cell.states)))
+        return records(cell, states, parse(output, vectors(cell), len(states)))
     except HeadroomError as error:
         raise HeadroomError(f"{cell.name}: {error} (see {Path(folder) / 'ngspice.out'})") from error
+
+
+def check_running(cell, found):
+    """Refuses a bias cell whose operating point is the dead state, which has no headroom to judge."""
+    for label, _ in cell.states:
+        reference = next((record for record in found if record.state == label and record.device.upper() == REFERENCE), None)
+        if reference is None:
+            raise HeadroomError(f"{cell.name} has no npn13G2 {REFERENCE} to show that it is running")
+        if not reference.ic >= RUNNING_CURRENT:
+            raise HeadroomError(f"{cell.name}: {REFERENCE} carries {reference.ic * 1e6:.3g} uA with {label}, "
+                                f"under the {RUNNING_CURRENT * 1e6:.0f} uA of a running cell; the operating point is the dead state")
+
+
+def simulate(cell, header, folder):
+    """Every input state of a logic cell in one ngspice process, each load of a bias cell in one of its own."""
+    if not cell.loads:
+        return solve(cell, cell.states, header, folder)
+    found = []
+    for state, tails in zip(cell.states, cell.loads):
+        found += solve(cell, [state], header, Path(folder) / f"tails_{tails}", tails)
+    check_running(cell, found)
+    return found
 
 
 # FIGURES
@@ -289,9 +352,16 @@ def outward(value, rounding):
     return f"{Decimal(repr(value)).quantize(Decimal('0.0001'), rounding=rounding)}"
 
 
-def report(figures, worst):
+def origin(cell):
+    """Where a cell's netlist came from, in words that signoff does not read as a figure."""
+    if cell.source == "schematic":
+        return f"{cell.name}: schematic {cell.netlist}, no layout yet"
+    return f"{cell.name}: extraction {cell.netlist}"
+
+
+def report(figures, worst, cells=()):
     up, down = ROUND_CEILING, ROUND_FLOOR
-    lines = []
+    lines = [origin(cell) for cell in cells]
     for cell, (high, low, forward) in worst.items():
         lines.append(f"{cell}: vce max {outward(high.vce, up)} V {high.device} ({high.state}), "
                      f"vce min {outward(low.vce, down)} V {low.device} ({low.state}), "
@@ -338,7 +408,7 @@ def bench(config_path, environment, root=Path(".")):
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(simulate, cell, header, folder / cell.name) for cell in cells]
         found = [record for future in futures for record in future.result()]
-    return reduce(found)
+    return (*reduce(found), cells)
 
 
 def main(argv=None):
@@ -347,11 +417,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = monotonic()
     try:
-        figures, worst = bench(args.config, os.environ)
+        figures, worst, cells = bench(args.config, os.environ)
     except (HeadroomError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in report(figures, worst):
+    for line in report(figures, worst, cells):
         print(line)
     print(f"headroom: {len(worst)} cells simulated in {monotonic() - started:.1f} s")
     return 0

@@ -8,7 +8,7 @@ The bench
 
 The headroom bench is ``python -m clearswing.headroom``. signoff runs it as a command bench at the typical and the slow corner, each at 0 C and 125 C with VCC at 3.135 V and 3.465 V, which makes eight runs.
 
-In each run the bench reads every cell of the sign-off configuration, the [library] list and every [[cell]] entry, so a new cell joins it without any change to the bench. For every cell it takes the extracted netlist from build/extracted and builds one ngspice deck. The deck holds the corner's model header from signoff, the cell, VCC at the run's supply and the cell's own VBN fixture. The deck solves one operating point for every input state. Each legal input pair is driven true high and true low at the input levels of the configuration, and every combination of the pairs is one state. The cells run side by side, one ngspice process and one thread each, in their own run folders.
+In each run the bench reads every cell of the sign-off configuration, the [library] list and every [[cell]] entry, so a new cell joins it without any change to the bench. For every cell with a layout it takes the extracted netlist from build/extracted, and a cell with no layout yet is taken from its schematic. The report names the source of each cell. For every logic cell the bench builds one ngspice deck. The deck holds the corner's model header from signoff, the cell, VCC at the run's supply and the cell's own VBN fixture. The deck solves one operating point for every input state. Each legal input pair is driven true high and true low at the input levels of the configuration, and every combination of the pairs is one state. The cells run side by side, one ngspice process and one thread each, in their own run folders.
 
 From each operating point the bench reads the terminal voltages and the collector current of every npn13G2 in the cell.
 
@@ -95,6 +95,77 @@ The highest Vce is the gate tail at 125 C and 3.465 V, where three small Vbe lea
 
 The fill diodes of csw_buf carry the tail current in every state, and no device of csw_buf or csw_ls is off under a fill stack, so the unbled-stack case of the design review does not arise in these cells.
 
+Bias cell
+---------
+
+csw_bias makes VBN and has no inputs, so the bench judges it in its settled state, the DC operating point after start-up, under two loads on VBN: one tail and 64 tails of 200 uA. A load tail is an npn13G2 with Nx=4 over an rppd emitter resistor (w=0.5u, l=0.709u), with its collector on a source at VCC - 2.3 V. Each load is solved in its own ngspice run and is printed as the state of the worst devices. Only the cell's own devices are judged, and every one of them counts for the highest Vce and Vbc, including the start-up diode XQSU, which is off in the running cell. The 1% share for the Vce floor is taken of the cell's own largest collector current, which is that of XQF or XQN at 190 uA to 226 uA.
+
+A self-biased reference also has a DC solution with no current in it. The bench requires the reference XQR to carry at least 20 uA under each load and stops otherwise, so a dead cell is never judged. In the runs below XQR carried 45.7 uA to 50.8 uA.
+
+Until its layout exists, csw_bias is taken from cells/csw_bias.cdl. Once build/gds/csw_bias.gds is built, the bench requires build/extracted/csw_bias.spice as for every other cell.
+
+The table comes from ``signoff sim signoff/clearswing.toml headroom --corner typ`` and ``--corner slow``, each of which runs the four combinations of temperature and VCC. Adding ``--at temp=0,125 --at vdd=3.135,3.465`` gave the same figures. The schematic had XRB2 at l=33u and XRREF at l=22.75u, and the figures will move as the device values are tuned.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - VCC
+     - vce max
+     - vce min
+     - vbc max
+   * - typ
+     - 0 C
+     - 3.135 V
+     - 1.3221 (XQKILL, 64 tails)
+     - 0.5302 (XQKT, 1 tail)
+     - 0.2821 (XQF, 64 tails)
+   * - typ
+     - 0 C
+     - 3.465 V
+     - 1.3992 (XQKILL, 64 tails)
+     - 0.5762 (XQIS, 64 tails)
+     - 0.2226 (XQIS, 64 tails)
+   * - typ
+     - 125 C
+     - 3.135 V
+     - 1.1164 (XQB3, 1 tail)
+     - 0.5779 (XQIS, 64 tails)
+     - 0.0857 (XQIS, 64 tails)
+   * - typ
+     - 125 C
+     - 3.465 V
+     - 1.2732 (XQF, 1 tail)
+     - 0.4759 (XQEB, 1 tail)
+     - 0.1873 (XQEB, 1 tail)
+   * - slow
+     - 0 C
+     - 3.135 V
+     - 1.3400 (XQEB, 64 tails)
+     - 0.5124 (XQKT, 1 tail)
+     - 0.3105 (XQF, 64 tails)
+   * - slow
+     - 0 C
+     - 3.465 V
+     - 1.4063 (XQKILL, 64 tails)
+     - 0.5812 (XQIS, 64 tails)
+     - 0.2228 (XQIS, 64 tails)
+   * - slow
+     - 125 C
+     - 3.135 V
+     - 1.1309 (XQB3, 1 tail)
+     - 0.5846 (XQIS, 64 tails)
+     - 0.0866 (XQIS, 64 tails)
+   * - slow
+     - 125 C
+     - 3.465 V
+     - 1.2476 (XQF, 1 tail)
+     - 0.5222 (XQEB, 1 tail)
+     - 0.1475 (XQEB, 1 tail)
+
+Every row is met. The closest are the kill transistor XQKILL at 1.4063 V, 94 mV under the Vce limit, and the follower XQF at 0.3105 V of Vbc with 64 tails. With csw_bias in the bench, it sets vce_max_v in every run except at 125 C and 3.465 V, where the gate tail of csw_buf_50 stays highest. At 0 C and 3.135 V it also sets vce_min_v and vbc_max_v. The other figures of these runs are those of the table above. On an eight-core machine each run of the bench took 2.7 s to 4.7 s, and each signoff sim command about 7 s.
+
 Hand check
 ----------
 
@@ -105,3 +176,4 @@ Limits of the bench
 
 - A sequential cell has states that the inputs alone do not set. The bench solves one operating point per input state and does not yet hold a latch in its storing state.
 - A cell with inputs that are neither in a legal pair nor VBN is refused, so such a cell needs the bench extended before it can join.
+- A bias cell is judged at its settled operating point only. Its start-up transient is judged by the bias bench (vbn_settle).

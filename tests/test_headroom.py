@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from clearswing import headroom
-from clearswing.headroom import (HeadroomError, Record, describe, parse, read_devices, reduce, report, same_subcircuit,
-                                 simulate, states)
+from clearswing.headroom import (LOAD_TAILS, REFERENCE, RUNNING_CURRENT, HeadroomError, Record, describe, parse,
+                                 read_devices, reduce, report, same_subcircuit, simulate, states)
 from clearswing.spice import kit_root, load_config, printed, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +27,33 @@ def record(device, vce=0.8, vbc=0.0, ic=TAIL, cell="csw_buf_50", state="A high")
 
 def printed_figures(found):
     return {name: printed("\n".join(report(*reduce(found))), name) for name in ("vce_max_v", "vce_min_v", "vbc_max_v")}
+
+
+def typical_header(folder):
+    """The configuration, its typical corner and a model header for that corner."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    kit_root()
+    config = load_config(ROOT / "signoff" / "clearswing.toml")
+    corner = next(corner for corner in config["corners"] if corner.name == "typ")
+    header = Path(folder) / "header.sp"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text("\n".join(corner.header("typ")) + "\n")
+    return config, corner, header
+
+
+def bias_tree(root, schematic, layout=False, extraction=False):
+    """A project tree holding one bias cell, with or without its layout and extraction."""
+    config = {"library": {"layout": "build/gds/{cell}.gds", "schematic": "cells/{cell}.cdl"},
+              "cells": [{"name": "csw_bias", "bench": "bias"}]}
+    (root / "cells").mkdir(parents=True)
+    shutil.copy(schematic, root / "cells" / "csw_bias.cdl")
+    if layout:
+        (root / "build" / "gds").mkdir(parents=True)
+        (root / "build" / "gds" / "csw_bias.gds").write_bytes(b"")
+    if extraction:
+        (root / "build" / "extracted").mkdir(parents=True)
+        shutil.copy(schematic, root / "build" / "extracted" / "csw_bias.spice")
+    return config
 
 
 # REDUCTION
@@ -130,6 +157,68 @@ def test_states_of_two_pairs():
     assert states((), {}, 3.3) == (("no inputs", {}),)
 
 
+# NETLIST SOURCE
+
+def test_schematic_taken_without_layout(tmp_path):
+    config = bias_tree(tmp_path, ROOT / "cells" / "csw_bias.cdl")
+    cell = describe("csw_bias", config, 3.3, tmp_path)
+    assert (cell.source, cell.netlist) == ("schematic", tmp_path / "cells" / "csw_bias.cdl")
+    assert [label for label, _ in cell.states] == ["1 tail", "64 tails"] and cell.loads == LOAD_TAILS
+    assert cell.fixture == "" and cell.bias == {}
+    assert {"XQR", "XQSU"} <= {device.name for device in cell.devices}
+
+
+def test_layout_without_extraction_refused(tmp_path):
+    config = bias_tree(tmp_path, ROOT / "cells" / "csw_bias.cdl", layout=True)
+    with pytest.raises(HeadroomError, match="run 'make extract' first"):
+        describe("csw_bias", config, 3.3, tmp_path)
+
+
+def test_extraction_taken_with_layout(tmp_path):
+    config = bias_tree(tmp_path, ROOT / "cells" / "csw_bias.cdl", layout=True, extraction=True)
+    cell = describe("csw_bias", config, 3.3, tmp_path)
+    assert (cell.source, cell.netlist) == ("extraction", tmp_path / "build" / "extracted" / "csw_bias.spice")
+
+
+def test_source_lines_carry_no_figure(tmp_path):
+    config = bias_tree(tmp_path, ROOT / "cells" / "csw_bias.cdl")
+    cells = [describe("csw_buf_50", load_config(ROOT / "signoff" / "clearswing.toml"), 3.3, ROOT),
+             describe("csw_bias", config, 3.3, tmp_path)]
+    lines = report(*reduce([record("XQT")]), cells)
+    assert lines[0] == f"csw_buf_50: extraction {ROOT / 'build' / 'extracted' / 'csw_buf_50.spice'}"
+    assert lines[1] == f"csw_bias: schematic {tmp_path / 'cells' / 'csw_bias.cdl'}, no layout yet"
+    assert [line.split(" = ")[0] for line in lines if "=" in line] == ["vce_max_v", "vce_min_v", "vbc_max_v"]
+
+
+# BIAS CELL
+
+def test_both_loads_judged(tmp_path):
+    config, corner, header = typical_header(tmp_path)
+    cell = describe("csw_bias", config, corner.vdd, ROOT)
+    found = simulate(cell, header, tmp_path / "bench")
+    names = {device.name for device in cell.devices}
+    for label in ("1 tail", "64 tails"):
+        judged = {item.device: item for item in found if item.state == label}
+        assert set(judged) == names
+        assert judged[REFERENCE].ic >= RUNNING_CURRENT
+    assert (tmp_path / "bench" / "tails_64" / "headroom.sp").read_text().count("m=64") == 2
+
+    # Off devices in the highest Vce and Vbc
+    largest = max(item.ic for item in found)
+    assert all(item.ic < 0.01 * largest for item in found if item.device == "XQSU")
+    figures, _ = reduce(found)
+    assert figures["vce_max_v"] == max(item.vce for item in found)
+    assert figures["vbc_max_v"] == max(item.vbc for item in found)
+
+
+def test_dead_bias_cell_refused(tmp_path):
+    config, corner, header = typical_header(tmp_path)
+    bias_tree(tmp_path / "tree", CASES / "headroom" / "csw_bias_dead.cdl")
+    cell = describe("csw_bias", config, corner.vdd, tmp_path / "tree")
+    with pytest.raises(HeadroomError, match="dead state"):
+        simulate(cell, header, tmp_path / "bench")
+
+
 def test_main_without_signoff_fails(monkeypatch, capsys):
     for name in headroom.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
@@ -177,13 +266,7 @@ def diode_vbe(corner, current, folder):
 
 
 def test_tail_vce_against_hand_figure(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    kit_root()
-    config = load_config(ROOT / "signoff" / "clearswing.toml")
-    typical = next(corner for corner in config["corners"] if corner.name == "typ")
-    header = tmp_path / "header.sp"
-    header.write_text("\n".join(typical.header("typ")) + "\n")
-
+    config, typical, header = typical_header(tmp_path)
     cell = describe("csw_buf_50", config, typical.vdd, ROOT)
     found = simulate(cell, header, tmp_path / "bench")
     tail = next(item for item in found if item.device == "XQT" and item.state == "A high")
