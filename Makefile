@@ -13,7 +13,7 @@ RESULTS := $(CORNERS:%=build/characterise/%.json)
 LIB := $(CORNERS:%=build/lib/clearswing_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv devices gds lef extract characterise lib verilog views tunits windows signoff test clean
+.PHONY: all venv devices gds lef extract characterise lib verilog views tunits windows sharing signoff test clean
 
 all: views
 
@@ -57,7 +57,7 @@ build/lef/csw_site.lef: clearswing/template.py clearswing/lef.py $(VENV)/.instal
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 	touch $@
 
 # CHARACTERISATION AND LIBERTY
@@ -85,11 +85,16 @@ tunits: $(RESULTS)
 windows: $(RESULTS)
 	$(PY) -m clearswing.windows
 
+# TWO BIAS CELLS ON ONE VBN NET
+sharing: $(VENV)/.installed
+	$(PY) -m clearswing.sharing
+
 # SIGN-OFF
-signoff: views
+# The bias bench reads the extracted csw_buf netlists.
+signoff: views $(EXTRACTED)
 	signoff run $(CONFIG)
 
-test: views
+test: views $(EXTRACTED)
 	$(PY) -m pytest -q
 	signoff run $(CONFIG)
 
