@@ -152,6 +152,83 @@ The table gives the windows in volts under VCC. The signoff logic check passes o
 
 The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.541 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.587 V under VCC. These levels come from the characterisation of the CI run named in the stage time note.
 
+csw_bias
+--------
+
+csw_bias makes VBN for up to 64 tails. A band gap hung from VCC sets a target drop under VCC, an error loop forces the same drop across the reference resistor XRREF, and the current through XRREF runs through the reference npn13G2 XQR, which has the Nx and Re of a 50 uA tail. A follower drives the local node LOC on the bases of XQR and of every tail, so each tail runs at the reference's current density and carries its option's multiple of the reference current. The bias cell note gives the design, the start-up branch and the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - role
+     - device
+   * - XQB1, XQB2, XQB3, XRB1, XRB2, XRB3
+     - band gap between VCC and N (Widlar), XQB2 at four times the area of XQB1
+     - npn13G2, rppd
+   * - XRN, XQN, XREN
+     - band-gap feed from N, a 200 uA sink on LOC
+     - rppd, npn13G2 Nx = 4
+   * - XRT1, XRT2
+     - divider from VCC to N that gives the target T
+     - rppd
+   * - XRREF
+     - reference resistor from VCC to the sense node S
+     - rppd
+   * - XQIF, XQIS, XQIT, XRCS, XRCT, XQKSD, XQKS, XQKTD, XQKT
+     - input followers that shift S and T onto the error pair, with their fill diodes and sinks on LOC
+     - npn13G2, rppd
+   * - XQEA, XQEB, XRTAIL, XQA1, XQA2, XQBD, XRG
+     - error pair with its tail resistor, its fill diodes and the pull-up XRG on the loop output G
+     - npn13G2, rppd
+   * - XQS, XRS
+     - reference source, fed from S and driving the top of the reference stack F
+     - npn13G2, rppd
+   * - XQD
+     - diode between the follower's base F and the reference collector
+     - npn13G2, collector tied to base
+   * - XQR, XRER
+     - reference npn13G2 with the 50 uA Re, base on LOC
+     - npn13G2 Nx = 1, rppd
+   * - XQF, XQF1, XQF2, XRFS
+     - beta-helper follower from F to LOC, its two collector fill diodes and its own 200 uA sink
+     - npn13G2, rppd
+   * - XRBAL
+     - ballast of about 50 ohm from LOC to the VBN pin
+     - rppd, 4 um wide
+   * - XQSF, XRSU, XQK1, XQK2, XQSU, XQKILL, XRKILL
+     - start-up branch
+     - npn13G2, rppd
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+     - place
+   * - VBN
+     - output, tail bias
+     - Metal3
+     - the VBN track
+   * - VCC, VEE
+     - supply
+     - Metal1
+     - the rails
+
+The layout is not drawn yet, so the pin places are the row template's and the cell has no width yet.
+
+Parallel use
+~~~~~~~~~~~~
+
+A VBN net carries one csw_bias for every 64 tails or part of them, and the cells are spread along the rows. Each cell closes its loop on its own local node, which reaches the VBN pin through the ballast XRBAL, so cells on one net share the load without fighting. The rule the sharing bench holds is:
+
+- at most 64 tails for each csw_bias on the net;
+- the VEE of any two bias cells on one net within 10 mV of each other, counting the rail drop between them;
+- the reference resistors of the cells within 1% of each other, which the matching of two drawn XRREF already gives.
+
+``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation. The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
+
 Parts not built yet
 -------------------
 
@@ -162,12 +239,10 @@ The parts below are planned and listed in the pending list. Where a study has al
 
    * - part
      - rule it must keep
-   * - csw_bias
-     - The reference current must come from a voltage that follows neither VCC nor temperature, still dropped across an rppd ratioed to R_L. A reference that hangs from VCC lets the swing run to 304 mV at 3.465 V and 125 C.
-   * - csw_bias
-     - The reference npn13G2 must stay under the 1.5 V Vce limit. At 2 Vbe below VCC it sits at 1.54 V at typ.
+   * - csw_bias layout
+     - The drawn cell must keep the schematic's parallel-use rule below, and its extraction must pass the bias bench before any fixture takes VBN from it.
    * - csw_bias and the power grid
-     - Each VBN net carries at most 64 tails for each bias cell on it. Bias cells on one net run in parallel and are spread along the rows. The routed check has to count tails and bias cells on every VBN net.
+     - The routed check has to count tails and bias cells on every VBN net, one bias cell for every 64 tails or part of them.
    * - csw_buf_oc
      - An open-collector buffer in each current option, with no load resistors of its own. It is the only cell whose output may be loaded by csw_term.
    * - csw_term

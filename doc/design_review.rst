@@ -18,13 +18,13 @@ The table below lists every fault that the two design reviews of the architectur
      - At the slow corner, 64 tails of 200 uA took about 50 uA of base current from a plain diode-connected reference that itself ran at 50 uA. VBN sagged 68 mV, the tails fell to 91 uA and the swing to 128 mV.
      - A beta-helper emitter follower with its own rppd sink drives VBN, with a level-fill stack above its collector for headroom. One bias cell is rated for 64 tails of any option.
      - Bias bench with 1 and 64 tails of each option at both corners, with bias.vbn_droop_mv at most 10 mV.
-     - not built yet
+     - Met on the schematic of csw_bias. In the CI run at commit 740964f the bias bench gives vbn_droop_mv of 0.71 mV to 3.18 mV from 1 to 64 tails of 200 uA at both corners and the range ends (the bias cell note has the table). The drawn and extracted cell is not built yet
    * - R2
      - high
      - A lone tail came out about 14% under nominal at the slow corner (170.9 uA for the 200 uA option). The reference follows rppd on purpose so that the swing holds, and the swing did hold at 243 mV.
      - Tail current is compared with nominal at typ only, within 5%. The swing, tail current times extracted R_L, is compared with 250 mV at both corners, within 10%.
      - bias.tail_error_pct at typ, bias.swing_error_pct at typ and slow.
-     - not built yet
+     - Both rows are in the bias bench and met on the schematic in the CI run at commit 740964f. tail_error_pct is 1.09% at typ, and swing_error_pct is at most 4.97% over both corners and the range ends, with the extracted csw_buf loads. The tail current at slow runs 6.9% to 8.8% under nominal, as this row expects. The drawn csw_bias is not built yet
    * - R3
      - high
      - An idle level 3 pair under a branch that is switched off carries nanoamps and rests at Vbe - 2 dV. The hold pair of a transparent latch reached 0.13 V at 125 C and 3.465 V, so no legal swing could keep every device at 0.3 V or more.
@@ -79,25 +79,25 @@ The table below lists every fault that the two design reviews of the architectur
      - Two bias cells on one VBN with references 1% apart are two stiff sources of about 10 ohm. The 1.3 mV difference in set point turned one follower off and saturated its reference npn13G2 in 15 of 16 simulated cases.
      - Each bias cell closes its loop on a local node that reaches the VBN pin through an rppd ballast of about 50 ohm.
      - Sharing bench of two cells 1% apart in both orders with a 10 mV VEE offset, giving each follower's current and each reference npn's Vce and Vbc at both corners.
-     - not built yet
+     - Met on the schematic. ``make sharing`` in the CI run at commit 740964f ran the bench at both corners and the range ends with 128 tails. Every follower carried 224 uA to 513 uA, every XQR had Vce of 0.72 V to 0.88 V and Vbc of -0.10 V to -0.04 V, and a 64-tail step settled within 1% in 2.1 ns to 3.6 ns with no ringing left. The follower's own sink is 200 uA, above the 100 uA that a 10 mV VEE offset drives through two ballasts. The rule is in the cell note under Parallel use
    * - R12
      - high
      - A reference collector tied to the follower's base sits at 2 Vbe, 1.50 V to 1.62 V, above the 1.5 V row.
      - A diode-connected npn13G2 between the follower's base and the reference collector, with the reference current fed in at its top.
      - Headroom bench on csw_bias at every combination of the locked rows.
-     - not built yet. The headroom bench takes csw_bias as soon as it is in the configuration
+     - Met on the schematic. XQD sits between the follower's base and the collector of XQR, so XQR sees about one Vbe (0.72 V to 0.88 V in the sharing bench). The headroom bench takes csw_bias from its schematic under 1 and 64 tails, and no device of the cell exceeds 1.41 V of Vce or 0.32 V of Vbc at any combination (the headroom note has the table)
    * - R13
      - medium
      - A fill diode holds its voltage only while current flows. An off npn13G2 under two unbled fill diodes saw 1.84 V at wcs, 125 C and 3.465 V.
      - Every fill stack above a device that can be off carries a bleed of about 2 uA to VEE.
      - Headroom bench with the start-up device and every other off device in its off state.
-     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. csw_bias is not built yet
+     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. In csw_bias every device under a fill stack conducts in the settled state, so no stack needs a bleed. The one device that is off there, the start-up diode XQSU, hangs from the start-up node and not under a fill stack, and the headroom bench judges it off at every combination
    * - R14
      - medium
      - VBN is Vbe plus 0.1 V, so 1% of VBN is about 7% of a 200 uA tail. A VBN settling row and a droop row could both pass with 7% to 8% of the swing lost.
      - bias.settle_ns is judged on the tail current, and bias.swing_error_pct is the worst of one tail, 64 tails and two parallel cells.
      - Bias bench at every corner and combination of the locked rows.
-     - not built yet
+     - Met on the schematic in the CI run at commit 740964f. The bias bench takes settle_ns on the supply current of a csw_buf_200 (at most 104.6 ns, slow 0 C 3.135 V) and swing_error_pct over 1 tail, 64 tails and two cells 1% apart for every option. The drawn csw_bias is not built yet
    * - R15
      - medium
      - One X1 window for every csw_ls option failed. The typical 1 of csw_ls_200 lies below the slow 0 of csw_ls_50, so no single window serves all options.

@@ -104,7 +104,7 @@ A self-biased reference also has a DC solution with no current in it. The bench 
 
 Until its layout exists, csw_bias is taken from cells/csw_bias.cdl. Once build/gds/csw_bias.gds is built, the bench requires build/extracted/csw_bias.spice as for every other cell.
 
-The table comes from ``signoff sim signoff/clearswing.toml headroom --corner typ`` and ``--corner slow``, each of which runs the four combinations of temperature and VCC. Adding ``--at temp=0,125 --at vdd=3.135,3.465`` gave the same figures. The schematic had XRB2 at l=33u and XRREF at l=22.75u, and the figures will move as the device values are tuned.
+The table comes from ``signoff sim signoff/clearswing.toml headroom --corner typ`` and ``--corner slow``, each of which runs the four combinations of temperature and VCC. Adding ``--at temp=0,125 --at vdd=3.135,3.465`` gave the same figures. The runs used the schematic as committed in 3a8e135.
 
 .. list-table::
    :header-rows: 1

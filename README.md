@@ -38,6 +38,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 | `verilog` | writes each logic model, with specify delays from the typical Liberty, into build/verilog |
 | `tunits` | prints the T unit and the swing of each csw_buf option at both corners |
 | `windows` | prints the output windows of each csw_ls option, derived from the characterisation at both corners |
+| `sharing` | runs two csw_bias on one VBN net with their references 1% apart and a 10 mV VEE offset, and fails if a follower turns off or a reference npn13G2 saturates |
 | `signoff` | runs the whole sign-off |
 | `test` | runs the tests and the whole sign-off |
 
@@ -52,6 +53,6 @@ The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are gener
 | cells | the hand-written CDL schematic of every cell |
 | scripts | the KLayout device export |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, stage times, cell notes, headroom, characterisation and T units |
+| doc | design review, stage times, cell notes, bias cell, headroom, characterisation and T units |
 | study | benches of studies that are not part of the sign-off |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults of the sign-off in tests/faults |
