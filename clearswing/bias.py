@@ -13,7 +13,7 @@ import numpy as np
 
 from clearswing import template
 from clearswing.characterise import CharacteriseError, read_wrdata
-from clearswing.headroom import subcircuit, workers
+from clearswing.headroom import Device, subcircuit, workers
 from clearswing.spice import NUMBER, SpiceError, run
 
 CELL = "csw_bias"
@@ -52,12 +52,6 @@ QUIET_FLOOR = 1e-12
 
 class BiasError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    nodes: tuple  # collector, base, emitter
 
 
 @dataclass(frozen=True)
@@ -115,7 +109,7 @@ def npn(lines, name):
     words = instance(lines, name)
     if len(words) < 6 or words[5].lower() != "npn13g2":
         raise BiasError(f"{name} is not an instance 'Xname c b e s npn13G2'")
-    return Device(words[0], tuple(words[1:4]))
+    return Device(words[0], *words[1:4])
 
 
 def read_bias(path):
@@ -143,10 +137,10 @@ def read_bias(path):
             raise BiasError("XRREF has no length")
         reference = next(index for index, line in enumerate(lines) if line.split()[:1] == [words[0]])
         qr, qf = npn(lines, "XQR"), npn(lines, "XQF")
-        if qr.nodes[1].upper() != "LOC":
-            raise BiasError(f"the base of XQR is on {qr.nodes[1]}, not LOC")
-        if qf.nodes[2].upper() != "LOC":
-            raise BiasError(f"the emitter of XQF is on {qf.nodes[2]}, not LOC")
+        if qr.base.upper() != "LOC":
+            raise BiasError(f"the base of XQR is on {qr.base}, not LOC")
+        if qf.emitter.upper() != "LOC":
+            raise BiasError(f"the emitter of XQF is on {qf.emitter}, not LOC")
         return BiasCell(path, ports, tuple(lines), reference, length(parameters["l"]), qr, qf)
     except BiasError as error:
         raise BiasError(f"{path}: .subckt {CELL}: {error}") from error

@@ -88,7 +88,7 @@ def vectors(cell):
     found = {}
     for index in (0, 1):
         found[f"ic{index}"] = f"@q.xbias{index}.{cell.qf.name.lower()}.qnpn13g2[ic]"
-        for terminal, net in zip(("c", "b", "e"), cell.qr.nodes):
+        for terminal, net in zip(("c", "b", "e"), (cell.qr.collector, cell.qr.base, cell.qr.emitter)):
             found[f"{terminal}{index}"] = node(cell, index, net)
     found["vbn"] = "v(vbn)"
     return found

@@ -178,7 +178,7 @@ def test_figure_that_is_not_finite_fails():
 def test_schematic_names_the_devices_the_bench_reads():
     cell = read_bias(ROOT / "cells" / "csw_bias.cdl")
     assert [port.upper() for port in cell.ports] == ["VBN", "VCC", "VEE"]
-    assert cell.qr.nodes[1].upper() == "LOC" and cell.qf.nodes[2].upper() == "LOC"
+    assert cell.qr.base.upper() == "LOC" and cell.qf.emitter.upper() == "LOC"
     assert cell.lines[cell.reference].split()[0] == "XRREF"
 
 
