@@ -113,7 +113,7 @@ def npn(lines, name):
 
 
 def read_bias(path):
-    """The csw_bias subcircuit, with XRREF, XQR and XQF checked against the nets S and LOC."""
+    """The csw_bias subcircuit, with its reference resistor between VCC and S, and XQR and XQF checked against LOC."""
     path = Path(path)
     if not path.is_file():
         raise BiasError(f"{path} is missing")
@@ -129,13 +129,16 @@ def read_bias(path):
         raise BiasError(f"{path}: .subckt {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
     try:
-        words = instance(lines, "XRREF")
-        if len(words) < 5 or words[4].lower() != "rppd" or {word.upper() for word in words[1:3]} != {"VCC", "S"}:
-            raise BiasError("XRREF is not an rppd between VCC and S")
+        # The reference resistor is found by its nets, because an extraction renumbers resistors but keeps net names.
+        found = [index for index, line in enumerate(lines[1:], 1) if len(line.split()) >= 5
+                 and line.split()[4].lower() == "rppd" and {word.upper() for word in line.split()[1:3]} == {"VCC", "S"}]
+        if len(found) != 1:
+            raise BiasError(f"{len(found) or 'no'} rppd between VCC and S, where the reference resistor XRREF belongs")
+        reference = found[0]
+        words = lines[reference].split()
         parameters = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
         if "l" not in parameters:
-            raise BiasError("XRREF has no length")
-        reference = next(index for index, line in enumerate(lines) if line.split()[:1] == [words[0]])
+            raise BiasError(f"the reference resistor {words[0]} has no length")
         qr, qf = npn(lines, "XQR"), npn(lines, "XQF")
         if qr.base.upper() != "LOC":
             raise BiasError(f"the base of XQR is on {qr.base}, not LOC")

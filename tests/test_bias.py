@@ -182,6 +182,12 @@ def test_schematic_names_the_devices_the_bench_reads():
     assert cell.lines[cell.reference].split()[0] == "XRREF"
 
 
+def test_renamed_reference_resistor_is_found_by_its_nets():
+    cell = read_bias(CASES / "csw_bias_renamed_reference.cdl")
+    assert cell.lines[cell.reference].split()[0] == "XRSENSE"
+    assert cell.reference_length == pytest.approx(24.5e-6)
+
+
 def test_reference_split():
     cell = read_bias(CASES / "csw_bias_core.cdl")
     assert cell.reference_length == pytest.approx(24.5e-6)
@@ -193,7 +199,8 @@ def test_reference_split():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("csw_bias_no_xrref.cdl", "no instance XRREF"),
+    ("csw_bias_no_reference.cdl", "no rppd between VCC and S"),
+    ("csw_bias_two_references.cdl", "2 rppd between VCC and S"),
     ("csw_bias_follower_off_loc.cdl", "emitter of XQF is on LOC2"),
     ("missing.cdl", "is missing"),
 ])
