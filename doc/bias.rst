@@ -159,7 +159,7 @@ We compared two circuits that share the error loop, the reference stack, the fol
 - Widlar, the chosen cell, hangs the band gap from VCC, so the target T is a divider tap of the band gap itself.
 - Brokaw builds the band gap above VEE and translates it to the VCC side. A follower matched to the band-gap driver forces V_BG across an rppd, and that current drops the target across a second rppd under VCC. The deck is study/bias/csw_bias_brokaw.sp.
 
-``.venv/bin/python study/bias/compare.py`` runs the bias bench and the headroom bench on both at both corners and the range ends. The run at commit 88996a0 gave:
+``.venv/bin/python study/bias/compare.py`` runs the bias bench and the headroom bench on both at both corners and the range ends. The run at commit e4b7634 gave:
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Stage times
 
 CI runs the whole library from a clean clone, so its time grows with every cell, corner and bench. The budget is 60 minutes on the smallest CI machine of 2 cores. We log the wall time of every stage of ``.ci/run`` and repeat the run pinned to two cores.
 
-The figures below come from two runs of ``.ci/run`` on clean clones of main at commit 235341c, each with a read-only copy of the shared folder beside it, an empty HOME and no standard input. The library then held csw_buf and csw_ls in three options each. The first run used all 8 cores of the development machine. The second ran the same script under ``taskset -c 0,1``. Both ended SIGNOFF OPEN with exit status 0.
+The figures below come from two runs of ``.ci/run`` on clean clones of main, each with a read-only copy of the shared folder beside it, an empty HOME and no standard input. The first ran at commit 740964f on all 8 cores of the development machine. The second ran at commit e4b7634, which changed only documents, under ``taskset -c 0,1``. The library then held csw_buf and csw_ls in three options each, drawn and extracted, and the schematic of csw_bias. Both ended SIGNOFF OPEN with exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -18,36 +18,40 @@ The figures below come from two runs of ``.ci/run`` on clean clones of main at c
      - 0 s
    * - venv
      - creates .venv and installs gdstk, numpy and pytest
-     - 20 s
-     - 19 s
+     - 16 s
+     - 17 s
    * - devices
      - sizes the rppd bodies in ngspice and exports the device bodies with KLayout
-     - 5 s
+     - 3 s
      - 3 s
    * - views
      - draws the six layouts and writes their LEF views
-     - 4 s
+     - 3 s
      - 4 s
    * - extract
-     - ``signoff extract`` of the six cells
+     - ``signoff extract`` of the six drawn cells
      - 2 s
      - 3 s
    * - characterise
      - 600 transients in 12 ngspice processes, both Liberty files, the Verilog models and the T-unit report
-     - 20 s
+     - 17 s
      - 44 s
-   * - test
-     - 327 unit tests, then ``signoff run signoff/clearswing.toml``
+   * - sharing
+     - ``make sharing``, 36 operating points and 8 load steps of two csw_bias
      - 53 s
-     - 79 s
+     - 173 s
+   * - test
+     - 412 unit tests, then ``signoff run signoff/clearswing.toml``
+     - 392 s
+     - 1025 s
    * - whole run
      -
-     - 104 s
-     - 152 s
+     - 487 s
+     - 1269 s
 
-The characteriser printed 15.7 s of wall time and 0.169 s of ngspice time a transient on 8 cores, and 39.4 s and 0.130 s on 2 cores. The unit tests took 23 s and 20 s, most of it in the second simulations of tests/test_crosscheck.py and tests/test_headroom.py.
+The characteriser printed 13.8 s of wall time and 0.139 s of ngspice time a transient on 8 cores, and 39.8 s and 0.131 s on 2 cores. The unit tests took 126 s and 129 s, most of it in the bias, sharing and hand-check tests, whose ngspice runs use a 0.1 ns step.
 
-The sign-off runs its checks side by side, so the longest check sets the rest of the test stage. The table gives each check's own wall time as signoff printed it in the same two runs.
+The sign-off runs its checks side by side, so the longest check sets the rest of the test stage. The bias bench now dominates. It runs at ten points (both corners at their own temperature and VCC and at the four range ends), and each run holds 9 ngspice processes of power-up transients, 0.4 us or 3 us long at a 0.1 ns step. logic runs it once more for csw_bias, and the follower-sink fault repeats logic in its patched copy. The table gives each check's own wall time as signoff printed it in the same two runs.
 
 .. list-table::
    :header-rows: 1
@@ -55,24 +59,24 @@ The sign-off runs its checks side by side, so the longest check sets the rest of
    * - check
      - 8 cores
      - 2 cores
-   * - drc, six cells in one KLayout run
-     - 16 s
-     - 19 s
-   * - abutment
-     - 22 s
-     - 34 s
-   * - arcs, both corners
-     - 16 s
-     - 48 s
-   * - logic, both corners
-     - 14 s
-     - 42 s
-   * - spec, the headroom bench in eight runs
-     - 14 s
-     - 41 s
+   * - spec, the headroom bench in eight runs and the bias bench in ten
+     - 138 s
+     - 465 s
+   * - logic, both corners and the bias bench for csw_bias
+     - 138 s
+     - 465 s
    * - faults, the follower-sink fault with its logic run
-     - 7 s
-     - 8 s
+     - 126 s
+     - 430 s
+   * - arcs, both corners
+     - 96 s
+     - 449 s
+   * - abutment
+     - 69 s
+     - 30 s
+   * - drc, six cells in one KLayout run
+     - 35 s
+     - 29 s
    * - lvs
      - 2 s
      - 4 s
@@ -80,10 +84,12 @@ The sign-off runs its checks side by side, so the longest check sets the rest of
      - 2 s
      - 4 s
    * - liberty
-     - 2 s
      - 1 s
+     - 2 s
+
+The checks share the cores, so a check's time in this table includes the time it waited for the bias bench. On 2 cores the whole run took 21 minutes of the 60-minute budget.
 
 Projection for the full library
 -------------------------------
 
-The characterisation note works out the full library from the two-core cost of a transient. With the 5 by 5 grid it comes to about 16 minutes on two cores if every arc costs three times the dearest csw_buf transient, and about 32 minutes if every arc also needs a second side state. signoff's arcs check took 48 s on two cores for the 72 arc edges of csw_buf and csw_ls, so the 276 arc edges of the library would take about 3 minutes if it grows in proportion. The routed block and the other faults are not built yet and have no figure here.
+The characterisation note works out the full library from the two-core cost of a transient. With the 5 by 5 grid it comes to about 16 minutes on two cores if every arc costs three times the dearest csw_buf transient, and about 32 minutes if every arc also needs a second side state. signoff's arcs check took 48 s on two cores for the 72 arc edges of csw_buf and csw_ls at commit 235341c, before the bias bench shared the cores, so the 276 arc edges of the library would take about 3 minutes if it grows in proportion. The routed block and the other faults are not built yet and have no figure here.
