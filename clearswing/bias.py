@@ -13,8 +13,8 @@ import numpy as np
 
 from clearswing import template
 from clearswing.characterise import CharacteriseError, read_wrdata
-from clearswing.headroom import Device, subcircuit, workers
-from clearswing.spice import NUMBER, SpiceError, run
+from clearswing.headroom import Device
+from clearswing.spice import NUMBER, SpiceError, run, subcircuit, workers
 
 CELL = "csw_bias"
 PORTS = ("VBN", "VCC", "VEE")
@@ -59,7 +59,7 @@ class BiasCell:
     path: Path
     ports: tuple
     lines: tuple
-    reference: int  # line of XRREF
+    reference: int  # line of the reference resistor
     reference_length: float
     qr: Device
     qf: Device

@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ import numpy as np
 
 from clearswing import build, template
 from clearswing.lef import AbstractError, ports
-from clearswing.spice import SpiceError, cell_settings, level, load_config, run
+from clearswing.spice import SpiceError, cell_settings, level, load_config, run, workers
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
 RAMP_SHARE = (THRESHOLDS["slew_upper_pct"] - THRESHOLDS["slew_lower_pct"]) / 100
@@ -374,10 +373,6 @@ def assemble(cell, corner, pair_results, slews, loads):
         "crossover_ns": crossover,
         "output_levels": settled_levels,
     }
-
-
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loads=template.CHARACTERISE_LOADS, root=Path(".")):

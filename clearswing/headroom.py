@@ -11,7 +11,8 @@ from pathlib import Path
 from time import monotonic
 
 from clearswing.lef import AbstractError, ports
-from clearswing.spice import CONFIG, SpiceError, cell_names, cell_settings, level, load_config, printed, run
+from clearswing.spice import (CONFIG, SpiceError, cell_names, cell_settings, level, load_config, printed, run, subcircuit,
+                              workers)
 
 MODEL = "npn13g2"
 CONDUCTING_SHARE = 0.01
@@ -64,13 +65,6 @@ class Cell:
 
 
 # NETLISTS
-
-def subcircuit(text, name):
-    """The lines of one .subckt, continuation lines joined, or None."""
-    text = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s[^\n]*\n.*?^\.ends\b[^\n]*$", text, re.M | re.I | re.S)
-    return found[0].splitlines() if found else None
-
 
 def instances(lines):
     return [line for line in lines if line.lstrip()[:1].upper() == "X" and MODEL in line.lower().split()]
@@ -373,10 +367,6 @@ def report(figures, worst, cells=()):
 
 
 # BENCH
-
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
 
 def bench(config_path, environment, root=Path(".")):
     missing = [name for name in ENVIRONMENT if not environment.get(name)]

@@ -9,8 +9,7 @@ from time import monotonic
 from clearswing import template
 from clearswing.bias import (CELL, ORDERS, POINT_RUN, TAIL_COLLECTOR_DROP, BiasError, final, read_bias, reorder,
                              settled, source, tails, transient, variants)
-from clearswing.headroom import workers
-from clearswing.spice import CONFIG, SpiceError, load_config
+from clearswing.spice import CONFIG, SpiceError, load_config, workers
 
 NETLIST = Path("cells") / f"{CELL}.cdl"
 FOLDER = Path("build") / "sharing"

@@ -174,3 +174,17 @@ def printed(output, name):
     if len(found) != 1:
         raise SpiceError(f"ngspice printed {len(found)} values of {name}")
     return float(found[0])
+
+
+# NETLISTS AND WORKERS
+
+def subcircuit(text, name):
+    """The lines of one .subckt, continuation lines joined, or None."""
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s[^\n]*\n.*?^\.ends\b[^\n]*$", text, re.M | re.I | re.S)
+    return found[0].splitlines() if found else None
+
+
+def workers():
+    """The cores this process may use, one ngspice run each."""
+    return max(1, len(os.sched_getaffinity(0)))

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from clearswing import bias, headroom, sharing, template
-from clearswing.spice import load_config, printed, run
+from clearswing.spice import load_config, printed, run, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "clearswing.toml"
@@ -126,7 +126,7 @@ def test_tail_current_is_sense_drop_over_reference(bias_bench, sense, option):
 def test_swing_is_tail_current_through_extracted_load(bias_bench, corner, header):
     _, points, _ = bias_bench
     point = points["t1", 50]
-    lines = headroom.subcircuit((EXTRACTED / "csw_buf_50.spice").read_text(), "csw_buf_50")
+    lines = subcircuit((EXTRACTED / "csw_buf_50.spice").read_text(), "csw_buf_50")
     loads = [words for words in (line.split() for line in lines)
              if len(words) > 5 and words[4].lower() == "rppd" and {word.upper() for word in words[1:3]} == {"VCC", "X_N"}]
     assert len(loads) == 1, "csw_buf_50 has no single rppd between VCC and X_N"
