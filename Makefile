@@ -4,7 +4,11 @@ PY := $(VENV)/bin/python
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CONFIG := signoff/clearswing.toml
 LIMITS := signoff/clearswing.limits.toml
-CELLS := csw_buf_50 csw_buf_100 csw_buf_200 csw_ls_50 csw_ls_100 csw_ls_200
+# The drawn cells come from the one list of families in clearswing/cells.
+CELLS := $(shell $(PYTHON) -m clearswing.cells)
+ifeq ($(CELLS),)
+$(error no cells from '$(PYTHON) -m clearswing.cells')
+endif
 CORNERS := typ slow
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/csw_site.lef
@@ -41,16 +45,16 @@ build/devices/devices.json: build/devices/resistors.json scripts/export_devices.
 # LAYOUT
 gds: $(GDS)
 
-build/gds/%.gds: build/devices/devices.json clearswing/*.py $(VENV)/.installed
+build/gds/%.gds: build/devices/devices.json clearswing/*.py clearswing/cells/*.py $(VENV)/.installed
 	$(PY) -m clearswing.build gds $*
 
 # ABSTRACTS
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%.cdl clearswing/lef.py $(VENV)/.installed
+build/lef/%.lef: build/gds/%.gds cells/%.cdl clearswing/views/lef.py $(VENV)/.installed
 	$(PY) -m clearswing.build lef $*
 
-build/lef/csw_site.lef: clearswing/template.py clearswing/lef.py $(VENV)/.installed
+build/lef/csw_site.lef: clearswing/template.py clearswing/views/lef.py $(VENV)/.installed
 	$(PY) -m clearswing.build site
 
 # EXTRACTION
@@ -68,13 +72,13 @@ $(RESULTS) &: $(EXTRACTED) $(LEF) clearswing/characterise.py clearswing/spice.py
 
 lib: $(LIB)
 
-$(LIB) &: $(RESULTS) clearswing/liberty.py
+$(LIB) &: $(RESULTS) clearswing/views/liberty.py
 	$(PY) -m clearswing.build lib
 
 # LOGIC MODELS
 verilog: $(VERILOG)
 
-build/verilog/%.v: cells/%.cdl build/lib/clearswing_typ.lib clearswing/verilog.py $(VENV)/.installed
+build/verilog/%.v: cells/%.cdl build/lib/clearswing_typ.lib clearswing/views/verilog.py $(VENV)/.installed
 	$(PY) -m clearswing.build verilog $*
 
 # T UNITS AND SWING OF CSW_BUF
@@ -87,7 +91,7 @@ windows: $(RESULTS)
 
 # TWO BIAS CELLS ON ONE VBN NET
 sharing: $(VENV)/.installed
-	$(PY) -m clearswing.sharing
+	$(PY) -m clearswing.benches.sharing
 
 # SIGN-OFF
 # The bias bench reads the extracted csw_buf netlists.

@@ -2,13 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from clearswing import buf, lef, liberty, ls, template, verilog
+from clearswing import cells, template
 from clearswing.layout import Devices, LayoutError
 from clearswing.rules import RuleError, load_rules
-
-FAMILIES = {f"{prefix}_{option}": (family, option)
-            for prefix, family in (("csw_buf", buf), ("csw_ls", ls)) for option in template.OPTIONS}
-
+from clearswing.views import lef, liberty, verilog
 
 def reference_entry():
     """The Verilog delays are the typical corner's table entry at the T-unit reference slew and load."""
@@ -24,8 +21,8 @@ def main(argv=None):
     parser.add_argument("--results", default="build/characterise")
     parser.add_argument("--liberty", default="build/lib/clearswing_typ.lib")
     args = parser.parse_args(argv)
-    args.cells = args.cells or sorted(FAMILIES)
-    unknown = [name for name in args.cells if name not in FAMILIES]
+    args.cells = args.cells or sorted(cells.names())
+    unknown = [name for name in args.cells if name not in cells.names()]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
     try:
@@ -33,7 +30,7 @@ def main(argv=None):
             rules, devices = load_rules(), Devices(args.devices)
             out = Path(args.out or "build/gds")
             for name in args.cells:
-                family, option = FAMILIES[name]
+                family, option = cells.family(name)
                 path = family.draw(option, rules, devices).write(out / f"{name}.gds")
                 print(f"wrote {path}")
         elif args.view == "lib":
@@ -46,7 +43,7 @@ def main(argv=None):
         elif args.view == "verilog":
             out = Path(args.out or "build/verilog")
             for name in args.cells:
-                family, _ = FAMILIES[name]
+                family, _ = cells.family(name)
                 path = verilog.write(name, Path(f"cells/{name}.cdl"), family.FUNCTIONS, out / f"{name}.v",
                                      liberty=Path(args.liberty), entry=reference_entry())
                 print(f"wrote {path}")

@@ -9,9 +9,9 @@ from time import monotonic
 
 import numpy as np
 
-from clearswing import build, template
-from clearswing.lef import AbstractError, ports
+from clearswing import cells, template
 from clearswing.spice import SpiceError, cell_settings, level, load_config, run, workers
+from clearswing.views.lef import AbstractError, ports
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
 RAMP_SHARE = (THRESHOLDS["slew_upper_pct"] - THRESHOLDS["slew_lower_pct"]) / 100
@@ -63,9 +63,9 @@ def lef_area(path):
 
 
 def describe(name, config, root=Path(".")):
-    if name not in build.FAMILIES:
+    if name not in cells.names():
         raise CharacteriseError(f"unknown cell {name}")
-    family, option = build.FAMILIES[name]
+    family, option = cells.family(name)
     settings = cell_settings(config, name)
     try:
         order, directions = ports(root / "cells" / f"{name}.cdl", name)
@@ -420,7 +420,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/characterise")
     args = parser.parse_args(argv)
     try:
-        for path in characterise(args.cells or sorted(build.FAMILIES), args.config, args.out):
+        for path in characterise(args.cells or sorted(cells.names()), args.config, args.out):
             print(f"wrote {path}")
     except (CharacteriseError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)

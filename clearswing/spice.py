@@ -11,6 +11,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONFIG = Path("signoff/clearswing.toml")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "clearswing.limits.toml"
 
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
@@ -105,6 +106,17 @@ def load_config(path=CONFIG):
     if not corners:
         raise SpiceError(f"{path} and its include name no corner")
     return {"library": main.get("library", {}), "cells": main.get("cell", []), "corners": corners}
+
+
+def locked_limit(figure, bound, path=LIMITS):
+    """The min or max of the one locked specification row that judges a figure."""
+    rows = [row for row in read_toml(path).get("spec", []) if row.get("figure") == figure]
+    if len(rows) != 1:
+        raise SpiceError(f"{path} has {len(rows)} spec rows on {figure}, expected one")
+    value = rows[0].get(bound)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpiceError(f"{path}: the spec row on {figure} has no numeric {bound}")
+    return float(value)
 
 
 def cell_names(config):

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from clearswing import build, template
+from clearswing import build, cells, template
 from clearswing.characterise import CharacteriseError, describe
 from clearswing.spice import NUMBER, SpiceError, level, load_config, printed, run
 
@@ -28,7 +28,7 @@ def t_unit(results, name, output="X"):
 
 def in_t_units(results, name):
     """Each output pair's crossover delay of a cell over the T of the csw_buf of its option, as (output, worst, rise, fall)."""
-    _, option = build.FAMILIES[name]
+    _, option = cells.family(name)
     reference, _, _ = t_unit(results, f"csw_buf_{option}")
     if not reference > 0:
         raise CharacteriseError(f"csw_buf_{option} has a T of {reference} ns")
@@ -139,7 +139,7 @@ def arc_rows(config_path, results_folder):
     rows = []
     for corner in load_config(config_path)["corners"]:
         results = json.loads((Path(results_folder) / f"{corner.name}.json").read_text())
-        for name in [cell for cell in build.FAMILIES if cell in results["cells"] and not cell.startswith("csw_buf_")]:
+        for name in [cell for cell in cells.names() if cell in results["cells"] and not cell.startswith("csw_buf_")]:
             for output, worst, rise, fall in in_t_units(results, name):
                 rows.append({"corner": corner.name, "cell": name, "output": output, "t": worst, "rise_t": rise, "fall_t": fall})
     return rows

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from clearswing import build
+from clearswing import cells
 
 MARGIN = 0.010
 STEP = 0.005
@@ -69,7 +69,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = read_results(args.results)
-        for name, (family, _) in sorted(build.FAMILIES.items()):
+        for name in sorted(cells.names()):
+            family, _ = cells.family(name)
             windowed = getattr(family, "WINDOWED", ())
             if not windowed:
                 continue

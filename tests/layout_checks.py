@@ -3,12 +3,12 @@ from pathlib import Path
 
 from kit_copy import KIT, copy_kit
 
-from clearswing import build, template
+from clearswing import cells, template
 from clearswing.rules import SOURCES, load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
-CELLS = sorted(build.FAMILIES)
+CELLS = sorted(cells.names())
 TOLERANCE = 0.0005
 STEP = 0.005
 VBN_LOW = template.VBN_Y - template.VBN_WIDTH / 2
@@ -18,7 +18,7 @@ VBN_HIGH = template.VBN_Y + template.VBN_WIDTH / 2
 # CELLS AND RULES
 
 def drawn(name, rules, devices):
-    family, option = build.FAMILIES[name]
+    family, option = cells.family(name)
     return family.draw(option, rules, devices)
 
 

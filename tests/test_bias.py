@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clearswing import bias, template
-from clearswing.bias import (LOADS, BiasError, final, operating_points, prepare, read_bias, reduce, reorder, report, settled,
-                             settling, transient, variants, waveform)
+from clearswing import template
+from clearswing.benches import bias
+from clearswing.benches.bias import (LOADS, BiasError, final, operating_points, prepare, read_bias, reduce, reorder, report, settled,
+                                     settling, transient, variants, waveform)
 from clearswing.spice import kit_root, load_config
 
 ROOT = Path(__file__).resolve().parent.parent

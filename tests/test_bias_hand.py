@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clearswing import bias, headroom, sharing, template
+from clearswing import template
+from clearswing.benches import bias, headroom, sharing
 from clearswing.spice import load_config, printed, run, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent

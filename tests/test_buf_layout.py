@@ -7,10 +7,11 @@ from kit_copy import KIT, copy_kit
 from layout_checks import (CELLS, DEVICES, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes, drawn, edge_intruders, edited_rules,
                            labelled_pin, signal_nets, signal_pairs, template_faults)
 
-from clearswing import buf, template
-from clearswing.lef import ports
+from clearswing import template
+from clearswing.cells import csw_buf
 from clearswing.layout import Devices, LayoutError, check_site
 from clearswing.rules import SOURCES, RuleError, load_rules
+from clearswing.views.lef import ports
 
 SIGNALS = ("A", "A_N", "X", "X_N")
 SUPPLIES = ("VBN", "VCC", "VEE")
@@ -49,17 +50,17 @@ def schematic_signals(name):
 # RULE EDITS MOVE THE SHAPES
 
 def test_fill_tie_bars_follow_metal1_spacing(tmp_path, rules, devices):
-    before = tie_bar_lefts(buf.draw(50, rules, devices), rules)
+    before = tie_bar_lefts(csw_buf.draw(50, rules, devices), rules)
     edited = edited_rules(tmp_path, "M1_e", 0.05)
-    after = tie_bar_lefts(buf.draw(50, edited, devices), edited)
+    after = tie_bar_lefts(csw_buf.draw(50, edited, devices), edited)
     for old, new in zip(before, after):
         assert abs(new - old - 0.05) < 0.001, f"tie bar moved from {old} to {new}"
 
 
 def test_signal_pins_follow_metal2_width(tmp_path, rules, devices):
-    canvas = buf.draw(50, rules, devices)
+    canvas = csw_buf.draw(50, rules, devices)
     edited = edited_rules(tmp_path, "Mn_a", 0.05)
-    changed = buf.draw(50, edited, devices)
+    changed = csw_buf.draw(50, edited, devices)
     for net in SIGNALS:
         old, new = labelled_pin(canvas, rules, "Metal2", net), labelled_pin(changed, edited, "Metal2", net)
         growth = (new[2] - new[0]) - (old[2] - old[0])
@@ -94,7 +95,7 @@ def add_pin(canvas, rules, x, width, length, bottom):
     (0, template.PIN_WIDTH, template.PIN_MIN_LENGTH, VBN_HIGH - STEP),
 ], ids=["off track", "narrow", "wide", "short", "into VBN from below", "into VBN from above"])
 def test_template_check_flags_a_pin_one_step_out(shift, width, length, bottom, rules, devices):
-    canvas = buf.draw(50, rules, devices)
+    canvas = csw_buf.draw(50, rules, devices)
     add_pin(canvas, rules, template.pin_track_x(4) + shift, width, length, bottom)
     faults = template_faults(canvas, rules)
     assert len(faults) == 1, faults
@@ -102,7 +103,7 @@ def test_template_check_flags_a_pin_one_step_out(shift, width, length, bottom, r
 
 @pytest.mark.parametrize("bottom", [VBN_LOW - template.PIN_MIN_LENGTH, VBN_HIGH], ids=["below VBN", "above VBN"])
 def test_template_check_accepts_a_pin_at_its_limits(bottom, rules, devices):
-    canvas = buf.draw(50, rules, devices)
+    canvas = csw_buf.draw(50, rules, devices)
     add_pin(canvas, rules, template.pin_track_x(4), template.PIN_WIDTH, template.PIN_MIN_LENGTH, bottom)
     assert template_faults(canvas, rules) == []
 
@@ -118,7 +119,7 @@ def test_metal_clear_of_side_edges(name, rules, devices):
 @pytest.mark.parametrize("side", ["left", "right"])
 @pytest.mark.parametrize("step, flagged", [(STEP, True), (0, False)])
 def test_edge_check_at_half_spacing(metal, rule, side, step, flagged, rules, devices):
-    canvas = buf.draw(50, rules, devices)
+    canvas = csw_buf.draw(50, rules, devices)
     margin = rules.value(rule) / 2 - step
     left, right = (margin, margin + 1) if side == "left" else (canvas.width - margin - 1, canvas.width - margin)
     number, datatype = rules.layer(metal)
@@ -142,7 +143,7 @@ def test_missing_device_body(tmp_path, rules):
     folder = copy_devices(tmp_path / "devices")
     (folder / "rppd_load_50.gds").unlink()
     with pytest.raises(LayoutError, match="rppd_load_50.gds is missing"):
-        buf.draw(50, rules, Devices(folder))
+        csw_buf.draw(50, rules, Devices(folder))
 
 
 @pytest.mark.parametrize("damage", ["truncated", "binary"])
@@ -165,7 +166,7 @@ def test_device_missing_from_index(device, tmp_path, rules):
     del entries[device]
     index.write_text(json.dumps(entries))
     with pytest.raises(LayoutError, match=f"has no device {device}"):
-        buf.draw(50, rules, Devices(folder))
+        csw_buf.draw(50, rules, Devices(folder))
 
 
 # SITE AGAINST THE METAL2 PITCH

@@ -1,24 +1,22 @@
 import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from clearswing import headroom
-from clearswing.headroom import (LOAD_TAILS, REFERENCE, RUNNING_CURRENT, HeadroomError, Record, describe, parse,
-                                 read_devices, reduce, report, same_subcircuit, simulate, states)
-from clearswing.spice import kit_root, load_config, printed, run
+from clearswing.benches import headroom
+from clearswing.benches.headroom import (LOAD_TAILS, REFERENCE, RUNNING_CURRENT, HeadroomError, Record, describe, parse,
+                                         read_devices, reduce, report, same_subcircuit, simulate, states)
+from clearswing.spice import kit_root, load_config, locked_limit, printed, run
+from clearswing.template import RE_DROP
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TAIL = 50e-6
-RE_DROP = 0.1
 HAND_TOLERANCE = 0.015
 
 
 def limit(figure, bound):
-    limits = tomllib.loads((ROOT / "signoff" / "clearswing.limits.toml").read_text())
-    return next(row[bound] for row in limits["spec"] if row["figure"] == f"headroom.{figure}")
+    return locked_limit(f"headroom.{figure}", bound)
 
 
 def record(device, vce=0.8, vbc=0.0, ic=TAIL, cell="csw_buf_50", state="A high"):

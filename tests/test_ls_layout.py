@@ -5,7 +5,8 @@ import pytest
 from layout_checks import (ROOT, VBN_HIGH, VBN_LOW, boxes, edited_rules, inside, labelled_pin, overlapping,
                            signal_nets, template_faults)
 
-from clearswing import ls, template
+from clearswing import template
+from clearswing.cells import csw_ls
 
 OPTIONS = sorted(template.OPTIONS)
 RESISTOR_ROLES = {"XRH": "rppd_head_{}", "XRS": "rppd_emitter_{}"}
@@ -40,7 +41,7 @@ def expected_bodies(option):
 @pytest.mark.parametrize("option", OPTIONS)
 def test_schematic_bodies_are_placed(option, rules, devices):
     assert schematic_bodies(option) == expected_bodies(option)
-    assert placed_bodies(ls.draw(option, rules, devices)) == expected_bodies(option)
+    assert placed_bodies(csw_ls.draw(option, rules, devices)) == expected_bodies(option)
 
 
 # VBN TAP
@@ -85,21 +86,21 @@ def without(canvas, rules, layer, chosen):
 
 @pytest.mark.parametrize("option", OPTIONS)
 def test_vbn_track_reaches_both_sink_bases(option, rules, devices):
-    canvas = ls.draw(option, rules, devices)
+    canvas = csw_ls.draw(option, rules, devices)
     bases = sink_bases(canvas, rules, devices, option)
     assert len(bases) == 2
     assert [vbn_reaches(canvas, rules, base) for base in bases] == [True, True]
 
 
 def test_vbn_check_misses_a_cut_via2(rules, devices):
-    canvas = ls.draw(50, rules, devices)
+    canvas = csw_ls.draw(50, rules, devices)
     bases = sink_bases(canvas, rules, devices, 50)
     without(canvas, rules, "Via2", lambda box: True)
     assert [vbn_reaches(canvas, rules, base) for base in bases] == [False, False]
 
 
 def test_vbn_check_misses_a_cut_base_strap(rules, devices):
-    canvas = ls.draw(50, rules, devices)
+    canvas = csw_ls.draw(50, rules, devices)
     bases = sink_bases(canvas, rules, devices, 50)
     left, bottom, _, top = bases[1]
     without(canvas, rules, "Metal1", lambda box: box[0] < left and box[1] < (bottom + top) / 2 < box[3])
@@ -109,7 +110,7 @@ def test_vbn_check_misses_a_cut_base_strap(rules, devices):
 # PIN PAIRS
 
 def test_template_check_flags_a_complement_off_its_track(rules, devices):
-    canvas = ls.draw(50, rules, devices)
+    canvas = csw_ls.draw(50, rules, devices)
     left, bottom, right, top = labelled_pin(canvas, rules, "Metal2", "X1_N")
     shift = 2 * template.PIN_TRACK_PITCH
     number, datatype = rules.layer("Metal2", "pin")
@@ -123,9 +124,9 @@ def test_template_check_flags_a_complement_off_its_track(rules, devices):
 # RULE EDITS MOVE THE SHAPES
 
 def test_signal_pins_follow_metal2_width(tmp_path, rules, devices):
-    canvas = ls.draw(50, rules, devices)
+    canvas = csw_ls.draw(50, rules, devices)
     edited = edited_rules(tmp_path, "Mn_a", 0.05)
-    changed = ls.draw(50, edited, devices)
+    changed = csw_ls.draw(50, edited, devices)
     nets = signal_nets(canvas, rules)
     assert nets == ["A", "A_N", "X1", "X1_N", "X2", "X2_N"]
     for net in nets:
@@ -138,9 +139,9 @@ def test_resistor_strip_follows_extension_spacing(tmp_path, rules, devices):
     def strip(canvas):
         return sorted(reference.origin[0] for reference in canvas.cell.references if reference.cell.name.startswith("rppd"))
 
-    before = strip(ls.draw(50, rules, devices))
+    before = strip(csw_ls.draw(50, rules, devices))
     edited = edited_rules(tmp_path, "EXTB_b", 0.05)
-    after = strip(ls.draw(50, edited, devices))
+    after = strip(csw_ls.draw(50, edited, devices))
     assert len(after) == len(before) == 4
     for old, new in zip(before, after):
         assert abs(new - old - 0.05) < 0.001, f"resistor moved from {old} to {new}"

@@ -4,14 +4,15 @@ from pathlib import Path
 
 import pytest
 
-from clearswing import buf, build, template
+from clearswing import cells, template
+from clearswing.cells import csw_buf
 from clearswing.layout import Devices
 from clearswing.rules import load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
 OPTIONS = sorted(template.OPTIONS)
-CELLS = sorted(build.FAMILIES)
+CELLS = sorted(cells.names())
 BODIES = {"csw_buf": {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rppd_emitter_{}"},
           "csw_ls": {"XRH": "rppd_head_{}", "XRHN": "rppd_head_{}", "XRS": "rppd_emitter_{}", "XRSN": "rppd_emitter_{}"}}
 SIZES = {"csw_buf": {"XQT": "tail"},
@@ -39,7 +40,7 @@ def instances(cdl):
 
 
 def schematic_mismatches(cdl, cell, index):
-    family, option = cell.rsplit("_", 1)[0], build.FAMILIES[cell][1]
+    family, option = cell.rsplit("_", 1)[0], cells.family(cell)[1]
     netlist = instances(cdl)
     mismatches = []
     for instance, pattern in BODIES[family].items():
@@ -97,7 +98,7 @@ def test_schematic_matches_bodies(cell, index):
 
 @pytest.mark.parametrize("option", OPTIONS)
 def test_generator_places_the_schematic_bodies(option):
-    canvas = buf.draw(option, load_rules(), Devices(DEVICES))
+    canvas = csw_buf.draw(option, load_rules(), Devices(DEVICES))
     placed = [reference.cell.name for reference in canvas.cell.references]
     assert placed.count(f"rppd_load_{option}") == 2
     assert placed.count(f"rppd_emitter_{option}") == 1

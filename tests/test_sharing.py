@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clearswing import sharing
-from clearswing.bias import read_bias
-from clearswing.sharing import (CONDUCTING, RING_LIMIT, STEPPED, TAILS, VBC_MAX, VCE_MIN, Share, Step, circuit, conditions,
-                                faults, ringing, share_table, step_faults, step_table, vectors)
+from clearswing.benches import sharing
+from clearswing.benches.bias import read_bias
+from clearswing.benches.sharing import (CONDUCTING, RING_LIMIT, STEPPED, TAILS, VBC_MAX, VCE_MIN, Share, Step, circuit, conditions,
+                                        faults, ringing, share_table, step_faults, step_table, vectors)
 from clearswing.spice import load_config
 
 ROOT = Path(__file__).resolve().parent.parent

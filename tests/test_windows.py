@@ -7,13 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from clearswing import build
+from clearswing import cells
 from clearswing.windows import MARGIN, STEP, WindowError, derive, read_results
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "characterise"
 CONFIGURATION = ROOT / "signoff" / "clearswing.toml"
-WINDOWED = sorted(name for name, (family, _) in build.FAMILIES.items() if getattr(family, "WINDOWED", ()))
+WINDOWED = sorted(name for name in cells.names() if getattr(cells.family(name)[0], "WINDOWED", ()))
 CELL, PIN = "csw_ls_50", "X1"
 EXACT = 1e-9
 
@@ -158,7 +158,7 @@ def test_configured_windows_match_the_results(cell, characterised, configured):
     entries = [entry for entry in configured if entry.get("name") == cell]
     assert len(entries) == 1, f"{CONFIGURATION.name} has {len(entries)} [[cell]] entries for {cell}"
     levels = entries[0].get("levels", {})
-    for pin in build.FAMILIES[cell][0].WINDOWED:
+    for pin in cells.family(cell)[0].WINDOWED:
         assert pin in levels, f"{cell} has no window for {pin}"
         stated = tuple(vcc_offset(text) for text in levels[pin])
         derived = derive(characterised, cell, pin)

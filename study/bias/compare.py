@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from clearswing import bias, headroom
+from clearswing.benches import bias, headroom
 from clearswing.spice import load_config
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -7,9 +7,10 @@ from pathlib import Path
 from time import monotonic
 
 from clearswing import template
-from clearswing.bias import (CELL, ORDERS, POINT_RUN, TAIL_COLLECTOR_DROP, BiasError, final, read_bias, reorder,
-                             settled, source, tails, transient, variants)
-from clearswing.spice import CONFIG, SpiceError, load_config, workers
+from clearswing.benches import tail
+from clearswing.benches.bias import (CELL, ORDERS, POINT_RUN, BiasError, final, read_bias, reorder, settled, source,
+                                     transient, variants)
+from clearswing.spice import CONFIG, SpiceError, load_config, locked_limit, workers
 
 NETLIST = Path("cells") / f"{CELL}.cdl"
 FOLDER = Path("build") / "sharing"
@@ -20,8 +21,8 @@ STEPPED = 64
 
 # JUDGEMENTS
 CONDUCTING = 1e-6
-VCE_MIN = 0.3
-VBC_MAX = 0.4
+VCE_MIN = locked_limit("headroom.vce_min_v", "min")
+VBC_MAX = locked_limit("headroom.vbc_max_v", "max")
 
 # LOAD STEP
 STEP_OFF = 1.0  # emitter resistors' common end, holding the stepped tails off
@@ -102,15 +103,15 @@ def circuit(cell, header, step=False):
     for index in (0, 1):
         nets = {"VBN": "vbn", "VCC": "vcc", "VEE": f"vee{index}"}
         lines.append(f"xbias{index} {' '.join(nets[port.upper()] for port in cell.ports)} {CELL}_{index}")
-    collector = f"vdd - {TAIL_COLLECTOR_DROP:g}"
+    collector = tail.COLLECTOR
     lines += [source("vtail", "tc", collector), source("vprobe", "pc", collector)]
-    lines += tails("p", "vbn", "pc", "0", 1)
-    lines += tails("s", "vbn", "tc", "0", TAILS - STEPPED - 1)
+    lines += tail.tails("p", "vbn", "pc", "0", 1)
+    lines += tail.tails("s", "vbn", "tc", "0", TAILS - STEPPED - 1)
     if step:
         lines.append(f"vstep es 0 pwl(0 {STEP_OFF:g} {STEP_AT:g} {STEP_OFF:g} {STEP_AT + STEP_FALL:g} 0)")
     else:
         lines.append("vstep es 0 0")
-    lines += tails("k", "vbn", "tc", "es", STEPPED)
+    lines += tail.tails("k", "vbn", "tc", "es", STEPPED)
     return lines
 
 
@@ -243,7 +244,7 @@ def bench(netlist, corners, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m clearswing.sharing",
+    parser = argparse.ArgumentParser(prog="python -m clearswing.benches.sharing",
                                      description=f"two {CELL} on one VBN net with {TAILS} tails")
     parser.add_argument("--netlist", default=str(NETLIST), help=f"a netlist holding .subckt {CELL} (default: the schematic)")
     parser.add_argument("--config", default=str(CONFIG))

@@ -10,9 +10,10 @@ from itertools import product
 from pathlib import Path
 from time import monotonic
 
-from clearswing.lef import AbstractError, ports
+from clearswing.benches import tail
 from clearswing.spice import (CONFIG, SpiceError, cell_names, cell_settings, level, load_config, printed, run, subcircuit,
                               workers)
+from clearswing.views.lef import AbstractError, ports
 
 MODEL = "npn13g2"
 CONDUCTING_SHARE = 0.01
@@ -22,9 +23,6 @@ PRINT_WIDTH = 8
 
 # BIAS CELLS
 LOAD_TAILS = (1, 64)
-LOAD_DEVICE = "npn13G2 Nx=4"
-LOAD_EMITTER = "rppd w=0.5u l=0.709u"
-LOAD_COLLECTOR = "vdd - 2.3"
 REFERENCE = "XQR"
 RUNNING_CURRENT = 20e-6
 
@@ -215,9 +213,7 @@ def vectors(cell):
 def load(tails):
     # One instance with a multiplier stands for the tails, because 64 separate instances took ngspice ten
     # seconds to converge at slow, 125 C and 3.135 V. Both gave the same VBN within 10 nV.
-    return [f"vload load_c 0 {{{LOAD_COLLECTOR}}}",
-            f"xqload load_c vbn load_e vee {LOAD_DEVICE} m={tails}",
-            f"xreload load_e vee vee {LOAD_EMITTER} m={tails}"]
+    return [f"vload load_c 0 {{{tail.COLLECTOR}}}", *tail.tails("load", "vbn", "load_c", "vee", tails)]
 
 
 def deck(cell, header, states, tails=0):
@@ -402,7 +398,7 @@ def bench(config_path, environment, root=Path(".")):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m clearswing.headroom")
+    parser = argparse.ArgumentParser(prog="python -m clearswing.benches.headroom")
     parser.add_argument("--config", default=str(CONFIG))
     args = parser.parse_args(argv)
     started = monotonic()

@@ -12,8 +12,9 @@ from time import monotonic
 import numpy as np
 
 from clearswing import template
+from clearswing.benches import tail
+from clearswing.benches.headroom import Device
 from clearswing.characterise import CharacteriseError, read_wrdata
-from clearswing.headroom import Device
 from clearswing.spice import NUMBER, SpiceError, run, subcircuit, workers
 
 CELL = "csw_bias"
@@ -22,12 +23,6 @@ BUF_PORTS = ("A", "A_N", "X", "X_N", "VBN", "VCC", "VEE")
 OPTIONS = (50, 100, 200)
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
-# EXTRA TAILS
-TAIL_DEVICE = "npn13G2 Nx=4"
-TAIL_EMITTER = "rppd w=0.5u l=0.709u"
-# The extra tails' collectors sit 2.3 V below VCC. At VCC they would see 2.5 V, and at 125 C their
-# negative avalanche base current would lift VBN.
-TAIL_COLLECTOR_DROP = 2.3
 REFERENCE_SPLIT = 0.01  # between the XRREF lengths of two cells on one VBN net
 
 # POWER-UP RAMP
@@ -200,13 +195,6 @@ def source(name, plus, volts):
     return f"{name} {plus} 0 pwl(0 0 {RAMP:g} {{{volts}}})"
 
 
-def tails(prefix, vbn, collector, emitter_end, count):
-    """Identical tails in parallel as one instance pair with a multiplier. At slow 125 C 3.465 V, 63 tails
-    drawn this way gave the same VBN and tail current as 63 separate instances to 1e-8, in under half the time."""
-    return [f"xq{prefix} {collector} {vbn} e{prefix} 0 {TAIL_DEVICE} m={count}",
-            f"xr{prefix} e{prefix} {emitter_end} 0 {TAIL_EMITTER} m={count}"]
-
-
 def circuit(bench, option, load):
     """One csw_buf with its own VCC source, the extra tails and the bias cells, all on VBN."""
     buf, (netlist, buf_order) = f"csw_buf_{option}", bench.bufs[option]
@@ -224,8 +212,8 @@ def circuit(bench, option, load):
     nets = {"A": "a", "A_N": "a_n", "X": "x", "X_N": "x_n", "VBN": "vbn", "VCC": "vccbuf", "VEE": "0"}
     lines.append(call("xbuf", buf_order, nets, buf))
     if load.extra:
-        lines.append(source("vtail", "tc", f"vdd - {TAIL_COLLECTOR_DROP:g}"))
-        lines += tails("t", "vbn", "tc", "0", load.extra)
+        lines.append(source("vtail", "tc", tail.COLLECTOR))
+        lines += tail.tails("t", "vbn", "tc", "0", load.extra)
     return lines
 
 
@@ -424,7 +412,7 @@ def bench(environment, root=Path(".")):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m clearswing.bias")
+    parser = argparse.ArgumentParser(prog="python -m clearswing.benches.bias")
     parser.parse_args(argv)
     started = monotonic()
     try:

@@ -1,0 +1,3 @@
+from clearswing.cells import names
+
+print(" ".join(names()))
