@@ -10,6 +10,8 @@ from clearswing.rules import RuleError
 
 CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 CUT_SIZES = {"Via1": "V1_a", "Via2": "Vn_a"}
+BANDED = ("Metal2", "Metal3")
+EPSILON = 1e-6
 
 
 class LayoutError(Exception):
@@ -89,6 +91,7 @@ class Canvas:
         self.grid = rules.grid
         self.cell = gdstk.Cell(name)
         self.subcells = {}
+        self.pads = []
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
@@ -120,6 +123,7 @@ class Canvas:
         pads = {}
         for metal, (side, cap) in ((lower, enclosures.enclosure_below), (upper, enclosures.enclosure_above)):
             pads[metal] = self.rect(metal, x - half - cap, y - half - side, x + half + cap, y + half + side)
+            self.pads.append((metal, pads[metal]))
         return pads
 
     def label(self, layer, text, x, y):
@@ -127,8 +131,13 @@ class Canvas:
         self.cell.add(gdstk.Label(text, (self.snap(x), self.snap(y)), layer=number, texttype=datatype))
 
     def pin(self, layer, net, left, bottom, right, top):
+        """A labelled pin shape, which also covers the whole pad of every via already drawn under it, so the
+        abstract has no obstruction sliver beside the pin."""
         box = self.rect(layer, left, bottom, right, top)
         self.rect(layer, left, bottom, right, top, "pin")
+        for metal, pad in self.pads:
+            if metal == layer and pad.left < box.right and box.left < pad.right and pad.bottom < box.top and box.bottom < pad.top:
+                self.rect(layer, pad.left, pad.bottom, pad.right, pad.top, "pin")
         self.label(layer, net, box.x, box.y)
         return box
 
@@ -158,6 +167,9 @@ class Canvas:
     # OUTPUT
 
     def boundary(self):
+        intruders = band_intruders(self.cell, self.rules, self.height)
+        if intruders:
+            raise LayoutError(f"{self.name}: {', '.join(f'{metal} {box}' for metal, box in intruders)} inside a rail band")
         number, datatype = self.rules.layer("prBoundary")
         self.cell.add(gdstk.rectangle((0, 0), (self.width, self.height), layer=number, datatype=datatype))
 
@@ -167,6 +179,19 @@ class Canvas:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         library.write_gds(str(path))
         return Path(path)
+
+
+def band_intruders(cell, rules, height=template.SITE_HEIGHT):
+    """Metal2 and Metal3 shapes, the device bodies' included, that reach into the band at either rail edge."""
+    band = rules.rail_band()
+    flat = cell.copy(cell.name + "_flat").flatten()
+    found = []
+    for metal in BANDED:
+        for polygon in flat.get_polygons(layer=rules.layer(metal)[0], datatype=rules.layer(metal)[1]):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            if bottom < band - EPSILON or top > height - band + EPSILON:
+                found.append((metal, tuple(round(value, 4) for value in (left, bottom, right, top))))
+    return found
 
 
 def check_site(rules):

@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from clearswing import template
+
 SOURCES = {
     "drc": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
@@ -171,6 +173,11 @@ class Rules:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise RuleError(f"{path}: rule {rule!r} is not a number: {value!r}")
         return _number(value, path, f"rule {rule!r}")
+
+    def rail_band(self):
+        """The height at each rail edge that a cell keeps free of Metal2 and Metal3. A strap's via stack can land
+        anywhere on a rail, and its Metal2 pad is wider than Mn_e_w, so the wide-metal space Mn_e applies."""
+        return round(template.RAIL_WIDTH / 2 + self.value("Mn_e"), 6)
 
     def layer(self, name, purpose="drawing"):
         """(GDS layer, datatype) for an EDI layer name and purpose."""

@@ -1,9 +1,11 @@
 import json
 from pathlib import Path
 
+import gdstk
 from kit_copy import KIT, copy_kit
 
 from clearswing import cells, template
+from clearswing.layout import CUTS
 from clearswing.rules import SOURCES, load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,7 +95,12 @@ def template_faults(canvas, rules):
         if labelled_pin(canvas, rules, metal, net) != expected or expected not in boxes(canvas.cell, rules.layer(metal)):
             faults.append(f"{net} is not the {metal} track {expected}")
 
+    nets = signal_nets(canvas, rules)
+    strips = {net: labelled_pin(canvas, rules, "Metal2", net) for net in nets}
+    pads = via_pads(canvas.cell, rules, "Via1")
     for box in boxes(canvas.cell, rules.layer("Metal2", "pin")):
+        if box not in strips.values() and box in pads and any(overlapping(box, strip) for strip in strips.values()):
+            continue
         left, bottom, right, top = box
         if abs(track((left + right) / 2) - round(track((left + right) / 2))) > 1e-6:
             faults.append(f"Metal2 pin {box} is off the pin tracks")
@@ -104,12 +111,36 @@ def template_faults(canvas, rules):
         if bottom < VBN_HIGH - TOLERANCE and top > VBN_LOW + TOLERANCE:
             faults.append(f"Metal2 pin {box} reaches into the VBN track")
 
-    nets = signal_nets(canvas, rules)
-    tracks = {net: round(track(sum(labelled_pin(canvas, rules, "Metal2", net)[0::2]) / 2)) for net in nets}
+    tracks = {net: round(track(sum(strips[net][0::2]) / 2)) for net in nets}
     for true, complement in signal_pairs(nets):
         if tracks[complement] != tracks[true] + 1:
             faults.append(f"{complement} is on track {tracks[complement]}, not next to {true} on track {tracks[true]}")
     return faults
+
+
+def via_pads(cell, rules, cut):
+    """The upper metal pad of every cut on the cut layer, as Canvas.via draws it."""
+    _, upper = CUTS[cut]
+    side, cap = rules.cut(cut).enclosure_above
+    found = []
+    for left, bottom, right, top in boxes(cell.copy(cell.name + "_flat").flatten(), rules.layer(cut)):
+        found.append(tuple(round(value, 4) for value in (left - cap, bottom - side, right + cap, top + side)))
+    return found
+
+
+def uncovered_pads(canvas, rules):
+    """Pads of vias under a pin strip that the pin shapes of that metal do not cover whole."""
+    flat = canvas.cell.copy(canvas.name + "_pads").flatten()
+    found = []
+    for cut, (_, metal) in CUTS.items():
+        pins = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == rules.layer(metal, "pin")]
+        for pad in via_pads(canvas.cell, rules, cut):
+            if not any(overlapping(pad, pin.bounding_box()[0] + pin.bounding_box()[1]) for pin in pins):
+                continue
+            left = gdstk.boolean(gdstk.rectangle(pad[:2], pad[2:]), pins, "not", precision=1e-4)
+            if sum(polygon.area() for polygon in left) > TOLERANCE ** 2:
+                found.append((metal, pad))
+    return found
 
 
 def edge_intruders(canvas, rules):

@@ -21,14 +21,11 @@ MULTIPLES = {50: 1, 100: 2, 200: 4}  # of the reference current, by option
 EXTRA_TAILS = 63
 TAIL_CURRENT = 200e-6
 BALLAST_DROP = 1e-3  # across XRBAL alone, about its drop under 64 tails
-SETTLE_BAND = 0.01
-HALVED_WINDOW = 0.4e-6
 
 # TOLERANCES
 TAIL_TOLERANCE = 0.03
 SWING_TOLERANCE = 0.03
 DROOP_FACTOR = 2.0
-SETTLE_TOLERANCE = 0.10
 VCE_TOLERANCE = 0.015
 SHARE_TOLERANCE = 0.10
 BAND_GAP_TOLERANCE = 0.02
@@ -85,7 +82,11 @@ def header(corner, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def bias_bench(header):
-    """The bias bench's own points of the three lone buffers and of 64 tails, with their settling times."""
+    """The bias bench's own points of the three lone buffers and of 64 tails, with their settling times.
+
+    The settling figure is not compared. It is taken on the buffer's supply current, which carries its own
+    charging current until the 100 ns ramp ends, so a second run reads the end of the ramp as well and could
+    not catch a factor of 2."""
     setup = bias.prepare(header, CELL, header.parent / "bias", root=ROOT)
     points, settling = {}, {}
     for option, load in ((50, "t1"), (100, "t1"), (200, "t1"), (200, "t64")):
@@ -166,25 +167,6 @@ echo "beta = $&beta"
     assert hand / DROOP_FACTOR < droop < hand * DROOP_FACTOR, (
         f"droop {droop * 1e3:.3f} mV against {hand * 1e3:.3f} mV of extra base current through XRBAL, judged within "
         f"a factor of {DROOP_FACTOR:g} because the follower's own output resistance is left out of the hand figure")
-
-
-def test_settling_holds_with_the_step_halved(bias_bench, header):
-    setup, points, settling = bias_bench
-    step = bias.MAX_STEP / 2
-    folder = header.parent / "halved"
-    deck = ["* csw_buf_200 alone on one bias cell, step halved", *bias.circuit(setup, 200, LOADS["t1"]), "",
-            f".options {bias.TRAN_OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=9", "save i(vbuf)", f"tran {step:g} {HALVED_WINDOW:g} 0 {step:g}", "wrdata halved.txt i(vbuf)",
-            "quit", ".endc", ".end", ""]
-    run("\n".join(deck), folder)
-    table = np.loadtxt(folder / "halved.txt", skiprows=1)
-    time, current = table[:, 0], -table[:, 1]
-
-    # The halved run stops well short of the bench's, so its final current must match the bench's first.
-    assert current[-1] == pytest.approx(points["t1", 200]["tail"], rel=1e-4)
-    outside = np.flatnonzero(np.abs(current - current[-1]) > SETTLE_BAND * current[-1])
-    settle = time[outside[-1] + 1]
-    assert settling["t1"] == pytest.approx(settle, rel=SETTLE_TOLERANCE)
 
 
 # HEADROOM BENCH

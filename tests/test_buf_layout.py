@@ -5,11 +5,11 @@ import gdstk
 import pytest
 from kit_copy import KIT, copy_kit
 from layout_checks import (CELLS, DEVICES, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes, drawn, edge_intruders, edited_rules,
-                           labelled_pin, signal_nets, signal_pairs, template_faults)
+                           labelled_pin, signal_nets, signal_pairs, template_faults, uncovered_pads)
 
 from clearswing import template
 from clearswing.cells import csw_buf
-from clearswing.layout import Devices, LayoutError, check_site
+from clearswing.layout import Devices, LayoutError, band_intruders, check_site
 from clearswing.rules import SOURCES, RuleError, load_rules
 from clearswing.views.lef import ports
 
@@ -125,6 +125,52 @@ def test_edge_check_at_half_spacing(metal, rule, side, step, flagged, rules, dev
     number, datatype = rules.layer(metal)
     canvas.cell.add(gdstk.rectangle((left, 5), (right, 6), layer=number, datatype=datatype))
     assert bool(edge_intruders(canvas, rules)) == flagged
+
+
+# RAIL BANDS
+
+@pytest.mark.parametrize("name", CELLS)
+def test_metal_clear_of_rail_bands(name, rules, devices):
+    assert band_intruders(drawn(name, rules, devices).cell, rules) == []
+
+
+def test_rail_band_is_half_rail_and_wide_metal_space(rules):
+    assert rules.rail_band() == pytest.approx(template.RAIL_WIDTH / 2 + rules.value("Mn_e"))
+    assert rules.rail_band() == pytest.approx(1.24)
+
+
+@pytest.mark.parametrize("metal", ["Metal2", "Metal3"])
+@pytest.mark.parametrize("edge", ["VEE", "VCC"])
+@pytest.mark.parametrize("step, flagged", [(STEP, True), (0, False)], ids=["just inside", "just outside"])
+def test_band_check_at_the_band_edge(metal, edge, step, flagged, rules, devices):
+    canvas = csw_buf.draw(50, rules, devices)
+    band = rules.rail_band()
+    bottom, top = (band - step, band - step + 1) if edge == "VEE" else (canvas.height - band + step - 1, canvas.height - band + step)
+    number, datatype = rules.layer(metal)
+    canvas.cell.add(gdstk.rectangle((5, bottom), (5.3, top), layer=number, datatype=datatype))
+    assert bool(band_intruders(canvas.cell, rules)) == flagged
+
+
+def test_generator_refuses_metal_in_a_band(rules, devices):
+    canvas = csw_buf.draw(50, rules, devices)
+    canvas.rect("Metal2", 5, canvas.height - rules.rail_band() + STEP - 1, 5.3, canvas.height - rules.rail_band() + STEP)
+    with pytest.raises(LayoutError, match="inside a rail band"):
+        canvas.boundary()
+
+
+# PIN PADS
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pins_cover_their_via_pads(name, rules, devices):
+    assert uncovered_pads(drawn(name, rules, devices), rules) == []
+
+
+def test_pad_check_flags_a_via_drawn_after_its_pin(rules, devices):
+    canvas = csw_buf.draw(50, rules, devices)
+    x = template.pin_track_x(4)
+    canvas.pin("Metal2", "SPARE", x - template.PIN_WIDTH / 2, 3, x + template.PIN_WIDTH / 2, 3 + template.PIN_MIN_LENGTH)
+    canvas.via("Via1", x, 3.5)
+    assert len(uncovered_pads(canvas, rules)) == 1
 
 
 # BAD DEVICE BODIES

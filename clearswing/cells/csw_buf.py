@@ -113,9 +113,11 @@ def draw(option_ua, rules, devices):
 
     # SUPPLY TIES OF THE LOADS
     canvas.rect("Metal1", upper_vcc.left, upper_vcc.bottom, upper_vcc.right, height - rail + overlap)
+    # The jumper comes back down to Metal1 at the edge of the rail band, which keeps its Metal2 out from under a strap's via pad.
     jumper_low = canvas.via("Via1", lower_vcc.x, lower_vcc.y)
-    jumper_high = canvas.via("Via1", lower_vcc.x, height - rail + template.CLEARANCE)
+    jumper_high = canvas.via("Via1", lower_vcc.x, height - rules.rail_band() - cut / 2 - side)
     canvas.rect("Metal2", jumper_low["Metal2"].left, jumper_low["Metal2"].bottom, jumper_low["Metal2"].right, jumper_high["Metal2"].top)
+    canvas.rect("Metal1", jumper_high["Metal1"].left, jumper_high["Metal1"].bottom, jumper_high["Metal1"].right, height - rail + overlap)
 
     # SUBSTRATE TIES
     substrate_ties(canvas, rules, sites)

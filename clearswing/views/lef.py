@@ -7,6 +7,7 @@ from clearswing import template
 METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VCC": "POWER", "VEE": "GROUND", "VBN": "ANALOG"}
+OPENING = 0.001
 
 
 class AbstractError(Exception):
@@ -74,7 +75,8 @@ def write(gds, name, cdl, rules, target):
     pins, covered = {}, {metal: [] for metal in METALS}
     for metal in METALS:
         label_layer, pin_layer = rules.layer(metal, "label"), rules.layer(metal, "pin")
-        pin_shapes = [p for p in cell.polygons if (p.layer, p.datatype) == pin_layer]
+        # A pin shape and the via pads it covers are drawn apart, so they are joined before the label picks one.
+        pin_shapes = gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == pin_layer], [], "or", precision=1e-4)
         for label in cells[name].labels:
             if (label.layer, label.texttype) != label_layer:
                 continue
@@ -106,6 +108,9 @@ def write(gds, name, cdl, rules, target):
     for metal in METALS:
         drawn = [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer(metal)]
         rest = gdstk.boolean(drawn, covered[metal], "not", precision=1e-4) if covered[metal] else gdstk.boolean(drawn, [], "or", precision=1e-4)
+        # Pieces that meet only along a pin's edge come back as one polygon with a zero-width bridge, so a
+        # small opening parts them again. No drawn shape is narrower than twice the opening.
+        rest = gdstk.offset(gdstk.offset(rest, -OPENING, join="miter", precision=1e-4), OPENING, join="miter", precision=1e-4)
         if rest:
             lines += shapes_lines(metal, rest, "    ")
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
