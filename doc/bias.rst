@@ -40,17 +40,19 @@ Every npn13G2 sink in the cell, the band-gap feed included, hangs from LOC, so a
 
 The pull-up XRG on the loop output also turns the source XQS on at power-up, so the branch is a second way out of the low state rather than the only one.
 
+This start-up holds on every 100 ns ramp but not on slow supplies. On a 1 ms ramp at 0 C the cell stays starved until VCC is close to the bottom of its range (the design review note, section Third review of the plan, R16). The branch is being redesigned to act on the core and the loop together, and the startup bench for the rows vbn_settle and vbn_startup comes with it.
+
 Parallel use
 ------------
 
-Each cell closes its loop on LOC and reaches the VBN pin through the ballast XRBAL, about 50 ohm, so two cells on one net are not two stiff sources in parallel. A VEE offset between two cells drives a current from one LOC into the other through both ballasts, and the follower's own sink XRFS is sized to stay above it, so the lower cell's follower keeps conducting. The rule for several cells on one net is in the cell note under Parallel use.
+Each cell closes its loop on LOC and reaches the VBN pin through the ballast XRBAL, about 50 ohm, so two cells on one net are not two stiff sources in parallel. A VEE offset between two cells drives a current from one LOC into the other through both ballasts, and the follower's own sink XRFS is sized to stay above it, so the lower cell's follower keeps conducting. The rule for several cells on one net is in the cells note, section Parallel use.
 
 Figures
 -------
 
-The bias bench is the signoff [[bench]] bias. While the cell has no layout (``layout = ""`` in its [[cell]] entry), ``signoff run`` holds the schematic to the bias rows through it, and ``signoff sim signoff/clearswing.toml bias --schematic`` runs it alone. Each option's csw_buf is taken from its extraction, held with A high, and fed from its own VCC source, so its supply current is its tail current and V(X) - V(X_N) is its swing. The loads are the buffer alone (1 tail), the buffer with 63 more tails of 200 uA, and two bias cells with their XRREF 1% apart in both orders carrying the buffer and 127 more tails. Every operating point is the settled end of a 100 ns supply ramp, because the DC solution of this cell needed gmin stepping and stalled in some loads.
+The bias bench is the signoff [[bench]] bias, ``python -m clearswing.benches.bias``. While the cell has no layout (``layout = ""`` in its [[cell]] entry), ``signoff run`` holds the schematic to the bias rows through it, and ``signoff sim signoff/clearswing.toml bias --schematic`` runs it alone. Each option's csw_buf is taken from its extraction, held with A high, and fed from its own VCC source, so its supply current is its tail current and V(X) - V(X_N) is its swing. The loads are the buffer alone (1 tail), the buffer with 63 more tails of 200 uA, and two bias cells with their XRREF 1% apart in both orders carrying the buffer and 127 more tails. Every operating point is the settled end of a 100 ns supply ramp, because the DC solution of this cell needed gmin stepping and stalled in some loads.
 
-The table gives the judged figures at each corner and combination, from the CI run at commit 740964f, on the schematic. Tail error is judged at typ only.
+The table gives the bench's figures at each corner and combination, from the CI run at commit 740964f on 8 cores, on the schematic. Tail error is judged at typ only.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +118,23 @@ The table gives the judged figures at each corner and combination, from the CI r
      - 100.0
      - 627
 
-- The limits are 5% of tail error at typ, 10% of swing error, 10 mV of droop and 1000 ns of settling, from the specification's bias rows.
+- The limits are 5% of tail error at typ, 10% of swing error and 10 mV of droop, from the specification's bias rows. The bench still prints its settling figure, but no row judges it. The row vbn_settle now takes startup.settle_ns from the startup bench, which is not built yet.
 - The worst swing is 262.4 mV, csw_buf_200 alone at slow, 125 C and 3.465 V. The single tail reads higher than the loaded ones because the ballast drops the base current of the extra tails.
 - The tail current at slow runs 7% to 9% under nominal, because the reference follows rppd so that the swing holds.
-- Settling is taken on the supply current of a csw_buf_200, which also carries the charging current of its own capacitance while VCC rises. It therefore reads about 100 ns, the end of the ramp, wherever the loop settles faster than that.
+- Settling is taken on the supply current of a csw_buf_200, which carries the charging current of its own capacitance until the 100 ns ramp ends. It therefore reads the end of the ramp wherever the loop settles faster, and it cannot tell loop settling from the end of the ramp.
 - Supply is the current that the bias cell draws from VCC with the buffer alone.
 
-Each kind of bench figure is compared once with a hand figure or a second simulation at typ in tests/test_bias_hand.py:
+tests/test_bias_hand.py compares each kind of bench figure except settling once with a hand figure at typ:
 
 - the tail current of each option with the drop across XRREF over its resistance, times the option's multiple, within 3%;
 - the swing of csw_buf_50 with its tail current through the extracted load resistor, within 3%;
 - the droop with the base current of 63 tails through XRBAL, within a factor of 2 (the follower's own output resistance is left out of the hand figure);
-- the settling time with a second run at half the time step, within 10%;
 - the Vce of XQR from the headroom bench with Vbe(XQF) + Vbe(XQR) - Vbe(XQD) from separate diodes at the same currents, within 15 mV;
 - the difference of the two follower currents in the sharing bench with the LOC difference over two ballasts plus the difference of the two sinks, within 10%.
 
-The sharing bench, ``make sharing``, puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset, at both corners and the range ends. The CI run at commit 740964f gave:
+The settling figure is not compared. The earlier comparison, a second run at half the time step, read the end of the ramp in both runs and could not catch a factor of 2, so that test is removed.
+
+The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset, at both corners and the range ends. The CI run at commit 740964f on 8 cores gave:
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +153,8 @@ The sharing bench, ``make sharing``, puts two cells with XRREF 1% apart on one V
      - 2.1 ns to 3.6 ns
    * - VBN peak to peak over the last quarter of the step window
      - 0 uV
+
+``make sharing`` runs outside signoff, so no row judges these figures yet. They become rows of the configuration with the csw_bias layout (the design review note, section Third review of the plan, R24).
 
 Candidates
 ----------
@@ -199,3 +204,5 @@ We compared two circuits that share the error loop, the reference stack, the fol
      - 0.401
 
 The Brokaw core follows VCC. Its amplifier has little gain on resistor loads, so at typ and 125 C its swing error moves from 6.98% at 3.135 V to 11.60% at 3.465 V, over the 10% limit, where the Widlar cell moves from 2.84% to 3.95%. Its band-gap driver also sits at 0.40 V of Vbc at 0 C and 3.135 V. In the Widlar cell VCC reaches V_BG only through the Vbe of the shunt XQB3. It also needs 14 fewer npn13G2 and draws less current, so it is the cell.
+
+The settling row reads the end of the supply ramp for both circuits, as explained under Figures, so it does not tell them apart.

@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell sits on the CswSite row template. The Metal1 rails run along the top and bottom edges, the VBN track crosses the cell on Metal3 at mid-height, and the npn13G2 bodies stand in four tiers from VEE upwards (tail, level 1, level 2, level 3) with the load resistors in a band under VCC. The generators place each body with its substrate ring at least 0.2 um inside the cell edge, so the rings of abutting cells never touch.
+Every cell sits on the CswSite row template. The Metal1 rails run along the top and bottom edges, the VBN track crosses the cell on Metal3 at mid-height, and the npn13G2 bodies stand in four tiers from VEE upwards (tail, level 1, level 2, level 3) with the load resistors in a band under VCC. The generators place each body with its substrate ring at least 0.2 um inside the cell edge, so the rings of abutting cells never touch. No cell draws Metal2 or Metal3 in the rail bands along the top and bottom edges, where the power grid drops its via stacks, and every pin shape covers the whole Metal2 pad of the via under it (the design review note, section Third review of the plan, R18).
 
 A row of ptap1 ties, one a site, runs along the VEE edge under the rail. The ties are centred on the edge, so a flipped neighbour row lays its ties exactly on ours and the strip continues from cell to cell.
 
@@ -124,7 +124,7 @@ Output windows
 
 The level 2 and level 1 outputs sit one and two Vbe under VCC, and Vbe depends on the option current and the corner. Each csw_ls option therefore has its own ``levels`` windows in its [[cell]] entry of the sign-off configuration. ``make windows`` derives them from the settled output levels that the characteriser records over the whole grid at both corners. A window's highest 0 lies at least 10 mV above the highest simulated 0, and its lowest 1 at least 10 mV below the lowest simulated 1, both rounded outward to 5 mV. tests/test_windows.py fails when the configured windows differ from a fresh derivation.
 
-The table gives the windows in volts under VCC. The signoff logic check passes on all three options at both corners with them.
+The table gives the windows in volts under VCC. The signoff logic check passes on all three options at both corners with them, and on csw_buf with its level 3 windows, in both CI runs at commit 235341c (8 cores and 2 cores).
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The table gives the windows in volts under VCC. The signoff logic check passes o
      - 1.685
      - 1.635
 
-The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.541 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.587 V under VCC. These levels come from the characterisation of the CI run named in the stage time note.
+The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.541 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.587 V under VCC. These levels come from the characterise stage of the CI run at commit 235341c.
 
 csw_bias
 --------
@@ -227,7 +227,7 @@ A VBN net carries one csw_bias for every 64 tails or part of them, and the cells
 - the VEE of any two bias cells on one net within 10 mV of each other, counting the rail drop between them;
 - the reference resistors of the cells within 1% of each other, which the matching of two drawn XRREF already gives.
 
-``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation. The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
+``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation (the bias cell note, section Figures). signoff does not judge these figures yet (the design review note, section Third review of the plan, R24). The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
 
 Parts not built yet
 -------------------
@@ -239,8 +239,10 @@ The parts below are planned and listed in the pending list. Where a study has al
 
    * - part
      - rule it must keep
+   * - csw_bias start-up
+     - The start-up branch must act on the band-gap core and the loop together, so that the cell starts on slow supply ramps and after a dip, with one or two cells on a net. The startup bench judges it through the rows vbn_settle and vbn_startup (the design review note, section Third review of the plan, R16 and R23).
    * - csw_bias layout
-     - The drawn cell must keep the schematic's parallel-use rule below, and its extraction must pass the bias bench before any fixture takes VBN from it.
+     - The drawn cell must keep the schematic's parallel-use rule above, and its extraction must pass the bias bench before any fixture takes VBN from it. A fixture that takes VBN from it feeds its VCC pin from a supply of its own.
    * - csw_bias and the power grid
      - The routed check has to count tails and bias cells on every VBN net, one bias cell for every 64 tails or part of them.
    * - csw_buf_oc
@@ -248,4 +250,4 @@ The parts below are planned and listed in the pending list. Where a study has al
    * - csw_term
      - A terminator loads only the output of csw_buf_oc of the same option. Spare outputs of ordinary gates stay unterminated, because a terminator beside a gate's own R_L halves the swing.
 
-The studies behind these rules are in the section Second review of the plan of the design review note.
+The studies behind these rules are in the design review note, sections Second review of the plan and Third review of the plan.

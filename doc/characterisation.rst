@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections, VBN fixture and input levels that signoff's own arcs check uses. ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
+Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections, VBN fixture and input levels that signoff's own arcs check uses. Until csw_bias is drawn, the fixture is a plain reference (an rppd into a diode-connected npn13G2 with the Re of a 50 uA tail) on a supply of its own. ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
 
 Method
 ------
@@ -62,13 +62,13 @@ Before we chose these steps we compared them with a fixed 0.5 ps step (csw_buf_5
 Agreement with signoff
 ----------------------
 
-In the eight-core run named in the stage time note, signoff's arcs check simulated every delay and slew table of csw_buf and csw_ls again at one grid point and at the bends it picked, 438 items in all. Every item passed and used at most 36% of its allowance of 5% or 2 ps. The largest error was 1.8%, on a rising transition of csw_buf_50 at slow and 0.36 ns input transition, and the largest of csw_ls was 1.6%, on the A to X1 transition of csw_ls_200 at slow. The input capacitances agreed within 5.7%, against the check's factor of 1.35, and the energy items pass.
+In the CI run at commit 235341c on 8 cores, signoff's arcs check simulated every delay and slew table of csw_buf and csw_ls again at one grid point and at the bends it picked, 438 items in all. Every item passed and used at most 36% of its allowance of 5% or 2 ps. The largest error was 1.8%, on a rising transition of csw_buf_50 at slow and 0.36 ns input transition, and the largest of csw_ls was 1.6%, on the A to X1 transition of csw_ls_200 at slow. The input capacitances agreed within 5.7%, against the check's factor of 1.35, and the energy items pass.
 
-The leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stay open with a 'tool:' reason in signoff/pending. The item sums the power of every source in the deck, so the VBN fixture's own reference of about 48 uA from VCC is charged to the cell. It reads 330 uW for csw_buf_50 at typ, where the cell draws 164.5 uW. csw_buf_200, csw_ls_100 and csw_ls_200 pass only because the fixture's share is small beside their own power. In its place tests/test_crosscheck.py holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
+signoff's leakage item sums the power of every source on the cell's own ports and inputs. While the fixture's reference of about 48 uA hung from the cell's VCC node, the item charged it to the cell and read 330 uW for csw_buf_50 at typ, so the leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stood open with a 'tool:' reason. The fixture now draws from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), the three 'tool:' rows are removed, and every leakage item of csw_buf and csw_ls passes in the CI run at commit @RUN@. The Liberty as committed at 235341c gives csw_buf_50 164.5 uW and csw_ls_50, with its two sinks, 328 uW at typ. tests/test_crosscheck.py also holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
 
 Cost and the full library
 -------------------------
 
-The characterisation of csw_buf and csw_ls in three options at both corners is 12 processes and 600 transients. In the run pinned to two cores named in the stage time note it took 39.4 s, 0.130 s of ngspice time a transient. Earlier pinned runs of the three csw_buf cells alone gave 0.160 s to 0.183 s a transient, which is the figure the projection below uses.
+The characterisation of csw_buf and csw_ls in three options at both corners is 12 processes and 600 transients. In the CI run at commit 235341c pinned to two cores it took 39.4 s, 0.130 s of ngspice time a transient. Earlier pinned runs of the three csw_buf cells alone gave 0.160 s to 0.183 s a transient (0.174 s at commit d329cbc and 0.160 s at commit b860c5a), which is the figure the projection below uses.
 
 For the whole library we count the 276 arc edges of the design review over three options and two corners. One transient gives an edge of the true arc and the opposite edge of the complement arc, so a 5 by 5 grid needs about 3,450 transients. We take the cost of a transient to grow with the number of npn13G2 in the cell, which is three times that of csw_buf for csw_mux4 and less for the other cells. At three times the highest of these costs for every arc, the library takes about 16 minutes on two cores, and twice that if every arc needs a second side state simulated. A 6 by 6 grid would take 1.44 times as long, which leaves too little of the 60 minutes for the routed block and the faults, so we chose 5 by 5.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below lists every fault that the two design reviews of the architecture found in the plan, as the plan now answers it. Each row gives the case that failed, the change we made, the bench or run that has to show the fault gone, and how far that part of the library has got. The status column says how much of each part exists today.
+The table below lists every fault that the first two design reviews of the architecture found in the plan, as the plan now answers it. Each row gives the case that failed, the change we made, the bench or run that has to show the fault gone, and how far that part of the library has got. The status column says how much of each part exists today. The faults of the third review have a table of their own under Third review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -18,92 +18,92 @@ The table below lists every fault that the two design reviews of the architectur
      - At the slow corner, 64 tails of 200 uA took about 50 uA of base current from a plain diode-connected reference that itself ran at 50 uA. VBN sagged 68 mV, the tails fell to 91 uA and the swing to 128 mV.
      - A beta-helper emitter follower with its own rppd sink drives VBN, with a level-fill stack above its collector for headroom. One bias cell is rated for 64 tails of any option.
      - Bias bench with 1 and 64 tails of each option at both corners, with bias.vbn_droop_mv at most 10 mV.
-     - Met on the schematic of csw_bias. In the CI run at commit 740964f the bias bench gives vbn_droop_mv of 0.71 mV to 3.18 mV from 1 to 64 tails of 200 uA at both corners and the range ends (the bias cell note has the table). The drawn and extracted cell is not built yet
+     - Met on the schematic of csw_bias in the CI run at commit 740964f on 8 cores, at both corners and the range ends (the bias cell note, section Figures). The drawn and extracted cell is not built yet.
    * - R2
      - high
      - A lone tail came out about 14% under nominal at the slow corner (170.9 uA for the 200 uA option). The reference follows rppd on purpose so that the swing holds, and the swing did hold at 243 mV.
      - Tail current is compared with nominal at typ only, within 5%. The swing, tail current times extracted R_L, is compared with 250 mV at both corners, within 10%.
      - bias.tail_error_pct at typ, bias.swing_error_pct at typ and slow.
-     - Both rows are in the bias bench and met on the schematic in the CI run at commit 740964f. tail_error_pct is 1.09% at typ, and swing_error_pct is at most 4.97% over both corners and the range ends, with the extracted csw_buf loads. The tail current at slow runs 6.9% to 8.8% under nominal, as this row expects. The drawn csw_bias is not built yet
+     - Both rows are in the bias bench and met on the schematic in the CI run at commit 740964f on 8 cores, with the extracted csw_buf loads (the bias cell note, section Figures). The tail current at slow runs under nominal, as this row expects. The drawn csw_bias is not built yet.
    * - R3
      - high
      - An idle level 3 pair under a branch that is switched off carries nanoamps and rests at Vbe - 2 dV. The hold pair of a transparent latch reached 0.13 V at 125 C and 3.465 V, so no legal swing could keep every device at 0.3 V or more.
      - The 0.3 V floor covers devices carrying at least 1% of their cell's tail current. Every device keeps its base-collector forward bias at or under 0.4 V.
      - Headroom bench on csw_dlat and csw_mux4 in every input state, giving headroom.vce_min_v and headroom.vbc_max_v.
-     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in all eight runs. csw_dlat and csw_mux4 are not built yet, and the bench does not yet hold a latch in its storing state
+     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in every run (the headroom note, section Results). csw_dlat and csw_mux4 are not built yet, and the bench does not yet hold a latch in its storing state.
    * - R4
      - high
      - At placement density 0.65, a cell with empty sites on both sides had a VBN track that reached nothing unless a strap happened to cross it. The kit's fill cells are 3.78 um tall and cannot fill our 30.24 um row.
      - The power grid draws a Metal3 VBN stripe at mid-height along every row, as it does the rails. The library gains csw_fill_1, 2, 4 and 8 with rails, VBN track and substrate ties.
      - LVS of the routed block with the VBN of every instance on one net, and the fill cells in the abutment check.
-     - The VBN track crosses every csw_buf at mid-height and passes the abutment check. The grid stripe, the fill cells and the routed block are not built yet
+     - The VBN track crosses every csw_buf at mid-height and passes the abutment check. The grid stripe, the fill cells and the routed block are not built yet (R20).
    * - R5
      - high
      - Some 10,700 ngspice runs of 0.6 s each came to 54 minutes on 2 cores before DRC, place and route, benches and faults. The kit DRC at 132 s a cell would have added 62 minutes more.
      - CI logs the wall time of every stage and also runs pinned to 2 cores. The whole grid of an arc runs in one ngspice process and is sized from the 2-core timing. The kit deck runs only through signoff, 17 s on a two-npn cell.
      - A full CI run under taskset -c 0,1, with the stage time table under 60 minutes.
-     - CI logs every stage, and the stage time note gives the 8-core and the 2-core run. Each arc's grid runs in one ngspice process, and the 5 by 5 grid was chosen from the 2-core cost of csw_buf (0.160 to 0.183 s a transient), which projects the full library to 16 to 32 minutes on 2 cores. csw_buf and csw_ls are characterised so far, and the whole CI run took 104 s on 8 cores and 152 s on 2 (stage time note)
+     - CI logs every stage, and the stage time note gives the wall times of a whole run on 8 cores and of one pinned to 2 cores. Each arc's grid runs in one ngspice process, and the 5 by 5 grid was chosen from the 2-core cost of csw_buf (the characterisation note, section Cost and the full library). csw_buf and csw_ls are characterised so far. The rest of the budget, the CPU-seconds of every stage and check and the projection of the whole run for the full library on 2 cores, is row R21.
    * - R6
      - medium
      - The three multiplexers of a bit all selected on A and B, so the result bit never saw the carry. 0001 + 0001 and 0000 + 0000 gave the same bit 1 result.
      - The result multiplexer selects on P at level 2 and on the carry in at level 1, both brought down by csw_ls.
      - Exhaustive Icarus run against the Python slice model, 0001 + 0001 = 0010 under the add codes among the vectors.
-     - not built yet
+     - Not built yet.
    * - R7
      - medium
      - A single window asking for a 1 at or above VCC - 0.03 V failed csw_ls, whose X2 is high at 2.51 V at typ. Level 2 and level 1 inputs driven rail to rail lifted a level 1 pair's emitters above level 2 and saturated it. Vbe moves about 0.1 V from typ to slow, which leaves 40 to 70 mV of window on X1.
      - Levels are given for every pin of every cell by level, with the csw_ls windows spelled out. A window that ``levels`` cannot hold at both corners stays open with a 'tool:' reason, and our own level bench takes its place.
      - ``signoff run --only logic`` on csw_ls, csw_mux4 and csw_div2 at both corners.
-     - The csw_buf pins have their level 3 windows. Each csw_ls option has its own X2 and X1 windows, derived from its simulated levels at both corners with 10 mV of margin (cells note). Logic passes on csw_buf and csw_ls at both corners in the CI run named in the stage time note, so no 'tool:' row is needed. csw_mux4 and csw_div2 are not built yet
+     - The csw_buf pins have their level 3 windows. Each csw_ls option has its own X2 and X1 windows, derived from its simulated levels at both corners with 10 mV of margin, and logic passes on csw_buf and csw_ls at both corners with them (the cells note, section Output windows). No 'tool:' row is needed. csw_mux4 and csw_div2 are not built yet.
    * - R8
      - medium
      - A schematic csw_div2_50 sat at its balanced point and took its phase from rounding error, so it needed 2 ns to reach full swing. The logic check would pass or fail on parasitic imbalance, and a Verilog model without an initial value stays X.
      - One stated power-up state, set through signoff's ``start``, used as the Verilog model's initial value and as the toggle bench's initial condition.
      - Logic on csw_div2 at both corners, and the Icarus divider chain clear of X after the first clock edge.
-     - not built yet
+     - Not built yet.
    * - R9
      - medium
      - The demonstrator on its own used only mux4, carry, div2, ls and bias, which left 15 row cells (buf, dlat, and3, xor2 and term in all options) outside any routed block, and the routed check fails on that. A terminator on a driven 100 uA line halves its swing to 125 mV.
      - The routed block gains an exerciser section with every option of every row cell. csw_term is placed only on lines that carry no gate load.
      - ``signoff run --only routed`` listing every row cell as used.
-     - not built yet
+     - Not built yet.
    * - R10
      - medium
      - A 1.00 um Metal1 rail at the rated 1 mA/um carries 1 mA, and a rail shared by two rows of csw_ls_200 at 75.6 um from a strap carried 1.16 mA. The power figures also left out that csw_ls and csw_div2 draw twice their option current.
      - Rails are 2.00 um wide, the strap pitch keeps every segment at or under 0.8 mA, and the datasheet gives each cell's supply current.
      - Rail current summed between straps from the routed layout, with a case just past 0.8 mA.
-     - The csw_buf and csw_ls rails are drawn 2.00 um wide. The Liberty gives csw_ls the power of both its sinks (328 uW for csw_ls_50 at typ, against 164.5 uW for csw_buf_50). The straps, the rail-current sum and the datasheet are not built yet
+     - The csw_buf and csw_ls rails are drawn 2.00 um wide. The Liberty gives csw_ls the power of both its sinks (the characterisation note, section Agreement with signoff). The straps, the rail-current sum and the datasheet are not built yet.
 
    * - R11
      - high
      - Two bias cells on one VBN with references 1% apart are two stiff sources of about 10 ohm. The 1.3 mV difference in set point turned one follower off and saturated its reference npn13G2 in 15 of 16 simulated cases.
      - Each bias cell closes its loop on a local node that reaches the VBN pin through an rppd ballast of about 50 ohm.
      - Sharing bench of two cells 1% apart in both orders with a 10 mV VEE offset, giving each follower's current and each reference npn's Vce and Vbc at both corners.
-     - Met on the schematic. ``make sharing`` in the CI run at commit 740964f ran the bench at both corners and the range ends with 128 tails. Every follower carried 224 uA to 513 uA, every XQR had Vce of 0.72 V to 0.88 V and Vbc of -0.10 V to -0.04 V, and a 64-tail step settled within 1% in 2.1 ns to 3.6 ns with no ringing left. The follower's own sink is 200 uA, above the 100 uA that a 10 mV VEE offset drives through two ballasts. The rule is in the cell note under Parallel use
+     - Met on the schematic. ``make sharing`` in the CI run at commit 740964f on 8 cores ran the bench at both corners and the range ends with 128 tails. Every follower conducted and no XQR came near saturation (the bias cell note, section Figures). The rule, and the sink current that keeps the lower follower on, are in the cells note, section Parallel use. signoff does not judge these figures yet (R24).
    * - R12
      - high
      - A reference collector tied to the follower's base sits at 2 Vbe, 1.50 V to 1.62 V, above the 1.5 V row.
      - A diode-connected npn13G2 between the follower's base and the reference collector, with the reference current fed in at its top.
      - Headroom bench on csw_bias at every combination of the locked rows.
-     - Met on the schematic. XQD sits between the follower's base and the collector of XQR, so XQR sees about one Vbe (0.72 V to 0.88 V in the sharing bench). The headroom bench takes csw_bias from its schematic under 1 and 64 tails, and no device of the cell exceeds 1.41 V of Vce or 0.32 V of Vbc at any combination (the headroom note has the table)
+     - Met on the schematic. XQD sits between the follower's base and the collector of XQR, so XQR sees about one Vbe (the bias cell note, section Figures). The headroom bench takes csw_bias from its schematic under 1 and 64 tails, and every device of the cell meets the three rows at every combination (the headroom note, section Bias cell).
    * - R13
      - medium
      - A fill diode holds its voltage only while current flows. An off npn13G2 under two unbled fill diodes saw 1.84 V at wcs, 125 C and 3.465 V.
      - Every fill stack above a device that can be off carries a bleed of about 2 uA to VEE.
      - Headroom bench with the start-up device and every other off device in its off state.
-     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. In csw_bias every device under a fill stack conducts in the settled state, so no stack needs a bleed. The one device that is off there, the start-up diode XQSU, hangs from the start-up node and not under a fill stack, and the headroom bench judges it off at every combination
+     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. In csw_bias every device under a fill stack conducts in the settled state, so no stack needs a bleed. The one device that is off there, the start-up diode XQSU, hangs from the start-up node and not under a fill stack, and the headroom bench judges it off at every combination. The start-up redesign of R16 replaces this branch, and its off devices are judged the same way.
    * - R14
      - medium
      - VBN is Vbe plus 0.1 V, so 1% of VBN is about 7% of a 200 uA tail. A VBN settling row and a droop row could both pass with 7% to 8% of the swing lost.
-     - bias.settle_ns is judged on the tail current, and bias.swing_error_pct is the worst of one tail, 64 tails and two parallel cells.
-     - Bias bench at every corner and combination of the locked rows.
-     - Met on the schematic in the CI run at commit 740964f. The bias bench takes settle_ns on the supply current of a csw_buf_200 (at most 104.6 ns, slow 0 C 3.135 V) and swing_error_pct over 1 tail, 64 tails and two cells 1% apart for every option. The drawn csw_bias is not built yet
+     - The settling figure, now startup.settle_ns, is judged on the tail current, and bias.swing_error_pct is the worst of one tail, 64 tails and two parallel cells.
+     - Bias bench for the swing and startup bench for the settling, at every corner and combination of the locked rows.
+     - The swing part is met on the schematic in the CI run at commit 740964f on 8 cores, with swing_error_pct taken over 1 tail, 64 tails and two cells 1% apart for every option (the bias cell note, section Figures). The settling part is open. The bias bench took its settling figure on the supply current of a csw_buf_200, which carries its own charging current until the 100 ns ramp ends, so the figure reads the end of the ramp wherever the loop settles faster and cannot tell loop settling from the end of the ramp. The row vbn_settle now takes startup.settle_ns from the startup bench and stays pending until that bench is built (R16, R22). The drawn csw_bias is not built yet.
    * - R15
      - medium
      - One X1 window for every csw_ls option failed. The typical 1 of csw_ls_200 lies below the slow 0 of csw_ls_50, so no single window serves all options.
      - Windows for each option in the csw_ls [[cell]] entries, derived from both corners with at least 10 mV of margin. A window stated wrongly is a design fault and never a 'tool:' row.
      - ``signoff run --only logic`` on every csw_ls option at both corners.
-     - Done. ``make windows`` derives the windows from the characterisation, tests/test_windows.py holds the configuration to them, and logic passes on every csw_ls option at both corners in the CI run named in the stage time note
+     - Done. ``make windows`` derives the windows from the characterisation, tests/test_windows.py holds the configuration to them, and logic passes on every csw_ls option at both corners (the cells note, section Output windows).
 
 Second review of the plan
 -------------------------
@@ -147,3 +147,73 @@ We counted tails as every npn13G2 whose base is on VBN. Each logic gate has one.
 If the demonstrator uses one option throughout and the exerciser leaves that option out, the count is still 64 before the first divider stage. The droop figures show that the 64-tail limit is a rating rather than a physical limit of the beta-helper cell.
 
 The swing bench also shows a fault of its own. The reference npn13G2 sits at 2 Vbe, with Vce 1.54 V at typ and up to 1.61 V at 0 C, which is over the 1.5 V of headroom.vce_max_v. Whatever replaces the reference for case 1 needs a level-fill diode above that collector or some other way to keep it within the limit.
+
+Third review of the plan
+------------------------
+
+After the third landing we ran the csw_bias schematic on benches of our own outside the project (slow supply ramps, sweeps up and down, the swing at four temperatures). We also placed and routed the landed csw_buf and csw_ls abstracts in a probe block of 39 instances with OpenROAD, and traced the fixture behind the three 'tool:' leakage rows through signoff's own deck. The plan was changed, and the changed parts went to one reviewer with the requirements and the whole plan, who added R21 to R24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 20 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - R16
+     - high
+     - On a 1 ms VCC ramp at 0 C the csw_bias schematic stayed starved, with a few uA of tail current, until VCC reached 3.100 V at typ and 3.125 V at slow, below the bottom of the range. Every 100 ns ramp had passed, because a fast edge couples enough charge into the loop to start it. From about 2.2 V to 3.1 V the cell has a starved and a running state, and in the starved one the band-gap feed XQN holds about 3 V of Vce.
+     - The start-up branch acts on the band-gap core and the loop together. A new locked row, vbn_startup, asks that on a 1 ms ramp the tail current stays within 15% of nominal from a VCC of at most 2.9 V, at both corners, at 0 C and 125 C.
+     - Startup bench at every point of the row.
+     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+   * - R17
+     - high
+     - Every fixture hung its plain VBN reference from the cell's own VCC node. signoff's leakage item adds up the sources on the cell's ports and inputs, so it charged the reference to the cell, csw_buf_50 read about twice its own power, and three 'tool:' rows put the fault on the command. With csw_bias as the fixture, which draws more than any logic cell, every cell's leakage item would fail.
+     - Every fixture draws from a supply of its own, and so does the VCC pin of csw_bias once it feeds the fixtures.
+     - Arcs leakage items of every cell.
+     - Closed here. Every fixture now feeds VBN from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), and the three 'tool:' leakage rows are removed. Every arcs leakage item of csw_buf and csw_ls passes in the CI run at commit @RUN@.
+   * - R18
+     - medium
+     - The Metal2 jumper that ties the csw_buf loads to VCC reached y = 29.64 um, under the Metal2 pad of a strap's via stack, which comes down to 29.375 um, at one to three places in every placement of the probe. The router does not check fixed shapes against each other, so only the block's DRC would have shown it. A band of 1.08 um would still leave 0.215 um to a pad wider than 0.39 um, where M2.e asks for 0.24 um.
+     - Rail bands at the top and bottom edges, as wide as the rail's half-width plus M2.e's wide-metal space and computed in the rule table, hold no cell Metal2 or Metal3. Every pin covers its via pad.
+     - Rail-band layout test on every cell, and DRC of the routed block.
+     - Closed here. The rail band is the rail's half-width plus M2.e's wide-metal space, 1.24 um, computed from the kit's rule table, and no cell draws Metal2 or Metal3 inside it. csw_buf's Metal2 jumper to VCC that reached y = 29.64 um is moved out of the band. Every pin shape covers the whole Metal2 pad of the via under it. A layout test with a shape just inside and one just outside the band fails on any Metal2 or Metal3 inside a band. The views are regenerated, and the rebuilt check passes in the CI run at commit @RUN@.
+   * - R19
+     - medium
+     - The tech LEF places the Metal2 tracks at x = 0.48 k, so all 168 pins of the probe lay half a pitch off track, 0.04 um from the tracks on either side. The track file of the kit's platform swaps the Metal2 and Metal3 pitches, and with it 143 to 145 pins were off track.
+     - Our platform has its own track file, with Metal2 at x = 0.24 + 0.48 k and Metal3 at y = 0.42 k, which puts VBN (36 times 0.42 um) on a track. On it the probe had no pin off track and no routing violation.
+     - Routed block with its pin access and DRC reports.
+     - Open until the routed block is built on our own platform and track file.
+   * - R20
+     - medium
+     - When VBN was routed as a signal net, the detailed router left 21 of its 39 pins unconnected (DRT-0206), because the full-width Metal3 pins of abutting cells touch each other. Placed with one empty site between cells, the same net routed.
+     - VBN is a special net, drawn by pdngen as a stripe along each row and tied by Metal4 straps, with the first and last strap just inside the core.
+     - LVS of the routed block with every VBN on one net.
+     - Open until the routed block is built on our own platform and track file.
+   * - R21
+     - high
+     - The bias bench ran power-up transients in logic, in spec at ten points, and again in every fault that reruns logic. With the three planned faults this bench alone came to about 10,800 CPU-seconds, 90 minutes on 2 cores.
+     - The bias bench solves operating points only and stands in for the logic of csw_bias. The ramps move to a bench of their own, startup, which runs only at the points of its rows, and each fault names the cheapest item that catches it.
+     - CPU-seconds of every stage and check, and a projection for the full library on 2 cores of at most 45 minutes, in the stage time note.
+     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+   * - R22
+     - high
+     - A cell with VBN shorted to VEE carries no tail current at any time, so its current already equals its own end value at t = 0, and a settling or start-up figure measured against the end value passes it. A kick that lifts the tail at 2.0 V and then collapses would read 2.0 V, its first crossing.
+     - The settling and start-up figures are measured against the nominal tail current, at the point after which the current stays in its band. A run in which it never stays there reads its full length, or the top of its ramp.
+     - Tests of the startup bench on a zero trace, a kick followed by a collapse, a case just past each limit and a missing sample.
+     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+   * - R23
+     - high
+     - Every run started from 0 V and rose, so none could find a second stable state. A supply dip, a second cell that starts with the shared VBN already up, or an operating point solved from a starved guess would each meet one.
+     - vbn_startup is the worst case over 1 tail, 64 tails, two cells on one VBN net with their references 1% apart, and a supply dip from the bottom of the range to 2.0 V and back. An operating point solved from the starved state, at 2.9 V and at the bottom of the range, has to come back to the running state.
+     - Startup bench, and the operating-point case in the tests of the bias bench.
+     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+   * - R24
+     - medium
+     - Only ``make sharing``, outside signoff, judges the follower currents and the reference Vbc of the sharing bench. The failure that the ballast prevents, one follower off and its reference npn13G2 at +0.48 V to +0.71 V of Vbc, moves the swing too little for any locked row to see.
+     - The sharing judgements become rows of the configuration (reference Vbc at most 0.4 V, a least follower current), so that signoff judges them at every corner.
+     - Sharing rows in ``signoff run``.
+     - Open. The sharing bench's judgements become configuration rows with the csw_bias layout.

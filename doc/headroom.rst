@@ -6,7 +6,7 @@ Every npn13G2 of the library must keep its collector-emitter voltage at or under
 The bench
 ---------
 
-The headroom bench is ``python -m clearswing.headroom``. signoff runs it as a command bench at the typical and the slow corner, each at 0 C and 125 C with VCC at 3.135 V and 3.465 V, which makes eight runs.
+The headroom bench is ``python -m clearswing.benches.headroom``. signoff runs it as a command bench at the typical and the slow corner, each at 0 C and 125 C with VCC at 3.135 V and 3.465 V, which makes eight runs.
 
 In each run the bench reads every cell of the sign-off configuration, the [library] list and every [[cell]] entry, so a new cell joins it without any change to the bench. For every cell with a layout it takes the extracted netlist from build/extracted, and a cell with no layout yet is taken from its schematic. The report names the source of each cell. For every logic cell the bench builds one ngspice deck. The deck holds the corner's model header from signoff, the cell, VCC at the run's supply and the cell's own VBN fixture. The deck solves one operating point for every input state. Each legal input pair is driven true high and true low at the input levels of the configuration, and every combination of the pairs is one state. The cells run side by side, one ngspice process and one thread each, in their own run folders.
 
@@ -26,12 +26,12 @@ From each operating point the bench reads the terminal voltages and the collecto
 
 A cell's tail current in a state is the largest collector current of any of its npn13G2 in that state, which is the tail of a gate and a follower sink of csw_ls. Devices that are off in a steady state are judged in that state, because each state is an operating point of its own. The figures are rounded away from their limits, so rounding never passes a figure. For each cell the bench also prints its worst device for each figure, with the input state, so a failing row names its transistor.
 
-signoff hands a command bench the netlist of its one named cell only. The bench compares that netlist with its own copy in build/extracted and stops when they differ, so it never runs on a stale extraction. It also stops when a netlist holds no npn13G2, when a value is missing from the ngspice output or cannot be read, and when a cell carries no current in some state.
+signoff hands a command bench the netlist of its one named cell only, which for this bench is csw_buf_50. The bench compares that netlist with its own copy in build/extracted and stops when they differ. The extractions of the other cells are read from build/extracted as found, so a stale extraction of another cell would not be caught. The bench also stops when a netlist holds no npn13G2, when a value is missing from the ngspice output or cannot be read, and when a cell carries no current in some state.
 
 Results
 -------
 
-The table comes from the bench's eight runs in the spec check of the eight-core CI run named in the stage time note, with csw_buf and csw_ls in all three options. Every row is met in all eight runs.
+The table comes from the bench's eight runs in the spec check of the CI run at commit 235341c on 8 cores, with csw_buf and csw_ls in all three options. Every row is met in all eight runs.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +169,11 @@ Every row is met. The closest are the kill transistor XQKILL at 1.4063 V, 94 mV 
 Hand check
 ----------
 
-tests/test_headroom.py runs the bench's own simulation of csw_buf_50 at typ, 27 C and 3.3 V and compares the tail's Vce with VCC - 3 Vbe - 0.1 V, where Vbe comes from a separate ngspice run of one diode-connected npn13G2 at the tail's collector current. On the extracted netlist of the commit named in the stage time note the bench gave 0.88912 V and the hand figure 0.88914 V, with Vbe 0.77029 V at 49.89 uA, against a tolerance of 15 mV.
+tests/test_headroom.py runs the bench's own simulation of csw_buf_50 at typ, 27 C and 3.3 V and compares the tail's Vce with VCC - 3 Vbe - 0.1 V, where Vbe comes from a separate ngspice run of one diode-connected npn13G2 at the tail's collector current. On the extracted netlist of commit 235341c the bench gave 0.88912 V and the hand figure 0.88914 V, with Vbe 0.77029 V at 49.89 uA, against a tolerance of 15 mV.
 
 Limits of the bench
 -------------------
 
 - A sequential cell has states that the inputs alone do not set. The bench solves one operating point per input state and does not yet hold a latch in its storing state.
 - A cell with inputs that are neither in a legal pair nor VBN is refused, so such a cell needs the bench extended before it can join.
-- A bias cell is judged at its settled operating point only. Its start-up transient is judged by the bias bench (vbn_settle).
+- A bias cell is judged at its settled operating point only. Its start-up will be judged by the startup bench through the rows vbn_settle and vbn_startup, and that bench is not built yet.

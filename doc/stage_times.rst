@@ -51,7 +51,7 @@ The figures below come from two runs of ``.ci/run`` on clean clones of main, eac
 
 The characteriser printed 13.8 s of wall time and 0.139 s of ngspice time a transient on 8 cores, and 39.8 s and 0.131 s on 2 cores. The unit tests took 126 s and 129 s, most of it in the bias, sharing and hand-check tests, whose ngspice runs use a 0.1 ns step.
 
-The sign-off runs its checks side by side, so the longest check sets the rest of the test stage. The bias bench now dominates. It runs at ten points (both corners at their own temperature and VCC and at the four range ends), and each run holds 9 ngspice processes of power-up transients, 0.4 us or 3 us long at a 0.1 ns step. logic runs it once more for csw_bias, and the follower-sink fault repeats logic in its patched copy. The table gives each check's own wall time as signoff printed it in the same two runs.
+The sign-off runs its checks side by side, so the longest check sets the rest of the test stage. In these runs the bias bench dominated. It ran at ten points (both corners at their own temperature and VCC and at the four range ends), and each run held 9 ngspice processes of power-up transients, 0.4 us or 3 us long at a 0.1 ns step. logic ran it once more for csw_bias, and the follower-sink fault repeated logic in its patched copy. The table gives each check's own wall time as signoff printed it in the same two runs.
 
 .. list-table::
    :header-rows: 1
@@ -92,4 +92,4 @@ The checks share the cores, so a check's time in this table includes the time it
 Projection for the full library
 -------------------------------
 
-The characterisation note works out the full library from the two-core cost of a transient. With the 5 by 5 grid it comes to about 16 minutes on two cores if every arc costs three times the dearest csw_buf transient, and about 32 minutes if every arc also needs a second side state. signoff's arcs check took 48 s on two cores for the 72 arc edges of csw_buf and csw_ls at commit 235341c, before the bias bench shared the cores, so the 276 arc edges of the library would take about 3 minutes if it grows in proportion. The routed block and the other faults are not built yet and have no figure here.
+The characterisation note, section Cost and the full library, projects the characterisation of the full library from the two-core cost of a transient. signoff's arcs check took 48 s on two cores for the 72 arc edges of csw_buf and csw_ls at commit 235341c, before the bias bench shared the cores, so the 276 arc edges of the library would take about 3 minutes if it grows in proportion. The routed block and the other faults are not built yet and have no figure here. The CPU-seconds of every stage and check, and a projection of the whole run for the full library on 2 cores, are not measured yet (the design review note, section Third review of the plan, R21).

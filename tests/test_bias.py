@@ -1,5 +1,4 @@
 import shutil
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -7,9 +6,9 @@ import pytest
 
 from clearswing import template
 from clearswing.benches import bias
-from clearswing.benches.bias import (LOADS, BiasError, final, operating_points, prepare, read_bias, reduce, reorder, report, settled,
-                                     settling, transient, variants, waveform)
-from clearswing.spice import kit_root, load_config
+from clearswing.benches.bias import (LOADS, BiasError, final, operating_points, prepare, read_bias, reduce, reorder, report,
+                                     settled, settling, transient, variants, waveform)
+from clearswing.spice import kit_root, load_config, locked_limit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
@@ -17,8 +16,9 @@ FINAL = 200e-6
 
 
 def limit(figure):
-    limits = tomllib.loads((ROOT / "signoff" / "clearswing.limits.toml").read_text())
-    return next(row["max"] for row in limits["spec"] if row["figure"] == f"bias.{figure}")
+    """The locked bound of a figure that the bias bench prints. The lock now judges settling on the startup
+    bench, and the bias bench's own settling figure is held to the same bound here."""
+    return locked_limit(f"startup.{figure}" if figure == "settle_ns" else f"bias.{figure}", "max")
 
 
 def ramp(bump_at=None, bump=0.0, stop=3e-6, step=1e-9):

@@ -48,7 +48,10 @@ The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are gener
 
 | folder | contents |
 |---|---|
-| clearswing | rule table, row template, drawing primitives, cell generators, characteriser, abstract, Liberty and model writers |
+| clearswing | rule table, row template, drawing primitives, sizing, the build command, characteriser, T-unit and window reports |
+| clearswing/cells | one generator module per cell family and the list of families |
+| clearswing/views | the LEF, Liberty and Verilog writers |
+| clearswing/benches | the project's own benches: headroom, bias, sharing and the test tail they share |
 | lef, lib, verilog | the generated views |
 | cells | the hand-written CDL schematic of every cell |
 | scripts | the KLayout device export |
@@ -56,3 +59,20 @@ The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are gener
 | doc | design review, stage times, cell notes, bias cell, headroom, characterisation and T units |
 | study | benches of studies that are not part of the sign-off |
 | tests | unit tests, with our own inputs in tests/cases and the planted faults of the sign-off in tests/faults |
+
+## Cell families
+
+A family module in clearswing/cells is named after its cell (`csw_buf.py` draws csw_buf_50, csw_buf_100 and csw_buf_200) and provides:
+
+| name | what it is |
+|---|---|
+| `draw(option, rules, devices)` | the layout of one tail current option on the row template, as a `Canvas` |
+| `FUNCTIONS` | each output's function of the inputs, for the Verilog model and the characteriser |
+| `WINDOWED` | optional, the outputs whose `levels` windows are derived per option by `make windows` |
+
+A new family touches these files:
+
+- its module in clearswing/cells, and its name in `FAMILIES` in clearswing/cells/__init__.py, which the Makefile, the build and the tests read
+- one schematic for each option, cells/FAMILY_OPTION.cdl
+- its [[cell]] entries in signoff/clearswing.toml, with the levels of every pin
+- the regenerated views in lef/, lib/ and verilog/
