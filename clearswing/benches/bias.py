@@ -20,7 +20,7 @@ from clearswing.spice import NUMBER, SpiceError, run, subcircuit, workers
 CELL = "csw_bias"
 PORTS = ("VBN", "VCC", "VEE")
 BUF_PORTS = ("A", "A_N", "X", "X_N", "VBN", "VCC", "VEE")
-OPTIONS = (50, 100, 200)
+OPTIONS = tuple(template.OPTIONS)
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 REFERENCE_SPLIT = 0.01  # between the XRREF lengths of two cells on one VBN net
