@@ -40,7 +40,7 @@ One ngspice process runs every grid point of one cell, corner and input pair. It
 
 The thresholds are 50% for input and output and 20% and 80% for transitions, written into the Liberty header. A ramp of transition s runs for s / 0.6 from level to level. The true input of each pair carries ``complementary_pin``, and VBN is an analog input with no timing.
 
-A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power. Its supplies give within 1 fJ of the static power over an edge anywhere on the grid, because the load charge of a rising output comes from the tail current that the falling side gives up. A power tool adds C VDD^2 / 2 for every transition of an output net, as for a rail-to-rail net. The internal energy in the Liberty is therefore the supply energy less that amount for every output, which makes it negative (-86.9 fJ for a rising A of csw_buf_50 at 8 fF and typ, where the supplies give 0.25 fJ) and the tool's total right. The whole event is booked on the first true output, with the load taken as equal on every output net. csw_ls has four outputs and books four transitions on X2.
+A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power. Its supplies give within 1 fJ of the static power over an edge anywhere on the grid, because the load charge of a rising output comes from the tail current that the falling side gives up. A power tool adds C VDD^2 / 2 for every transition of an output net, as for a rail-to-rail net. The internal energy in the Liberty is therefore the supply energy less that amount for every output, which makes it negative (-86.9 fJ for a rising A of csw_buf_50 at 0.04 ns and 8 fF at typ, in the Liberty of the CI run at commit aa59641) and the tool's total right. The whole event is booked on the first true output, with the load taken as equal on every output net. csw_ls has four outputs and books four transitions on X2.
 
 Grid and time steps
 -------------------
@@ -64,7 +64,7 @@ Agreement with signoff
 
 In the CI run at commit 235341c on 8 cores, signoff's arcs check simulated every delay and slew table of csw_buf and csw_ls again at one grid point and at the bends it picked, 438 items in all. Every item passed and used at most 36% of its allowance of 5% or 2 ps. The largest error was 1.8%, on a rising transition of csw_buf_50 at slow and 0.36 ns input transition, and the largest of csw_ls was 1.6%, on the A to X1 transition of csw_ls_200 at slow. The input capacitances agreed within 5.7%, against the check's factor of 1.35, and the energy items pass.
 
-signoff's leakage item sums the power of every source on the cell's own ports and inputs. While the fixture's reference of about 48 uA hung from the cell's VCC node, the item charged it to the cell and read 330 uW for csw_buf_50 at typ, so the leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stood open with a 'tool:' reason. The fixture now draws from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), the three 'tool:' rows are removed, and every leakage item of csw_buf and csw_ls passes in the CI run at commit @RUN@. The Liberty as committed at 235341c gives csw_buf_50 164.5 uW and csw_ls_50, with its two sinks, 328 uW at typ. tests/test_crosscheck.py also holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
+signoff's leakage item sums the power of every source on the cell's own ports and inputs. While the fixture's reference of about 48 uA hung from the cell's VCC node, the item charged it to the cell and read 330 uW for csw_buf_50 at typ in the CI run at commit a539f8d on 8 cores, so the leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stood open with a 'tool:' reason. The fixture now draws from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), the three 'tool:' rows are removed, and every leakage item of csw_buf and csw_ls passes in the CI run at commit aa59641 on 8 cores. The Liberty as committed at 235341c gives csw_buf_50 164.5 uW and csw_ls_50, with its two sinks, 328 uW at typ. tests/test_crosscheck.py also holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
 
 Cost and the full library
 -------------------------

@@ -174,13 +174,13 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - Every fixture hung its plain VBN reference from the cell's own VCC node. signoff's leakage item adds up the sources on the cell's ports and inputs, so it charged the reference to the cell, csw_buf_50 read about twice its own power, and three 'tool:' rows put the fault on the command. With csw_bias as the fixture, which draws more than any logic cell, every cell's leakage item would fail.
      - Every fixture draws from a supply of its own, and so does the VCC pin of csw_bias once it feeds the fixtures.
      - Arcs leakage items of every cell.
-     - Closed here. Every fixture now feeds VBN from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), and the three 'tool:' leakage rows are removed. Every arcs leakage item of csw_buf and csw_ls passes in the CI run at commit @RUN@.
+     - Closed here. Every fixture now feeds VBN from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), and the three 'tool:' leakage rows are removed. Every arcs leakage item of csw_buf and csw_ls passes in the CI run at commit aa59641 on 8 cores.
    * - R18
      - medium
      - The Metal2 jumper that ties the csw_buf loads to VCC reached y = 29.64 um, under the Metal2 pad of a strap's via stack, which comes down to 29.375 um, at one to three places in every placement of the probe. The router does not check fixed shapes against each other, so only the block's DRC would have shown it. A band of 1.08 um would still leave 0.215 um to a pad wider than 0.39 um, where M2.e asks for 0.24 um.
      - Rail bands at the top and bottom edges, as wide as the rail's half-width plus M2.e's wide-metal space and computed in the rule table, hold no cell Metal2 or Metal3. Every pin covers its via pad.
      - Rail-band layout test on every cell, and DRC of the routed block.
-     - Closed here. The rail band is the rail's half-width plus M2.e's wide-metal space, 1.24 um, computed from the kit's rule table, and no cell draws Metal2 or Metal3 inside it. csw_buf's Metal2 jumper to VCC, which reached y = 29.64 um, now comes back down to Metal1 at the band edge (y = 29.0 um), and the generators refuse any Metal2 or Metal3 in a band. Every pin shape covers the whole Metal2 pad of the via under it. A layout test with a shape just inside and one just outside the band fails on any Metal2 or Metal3 inside a band. The views are regenerated, and the rebuilt check passes in the CI run at commit @RUN@. DRC of a routed block comes with the block itself (R19, R20).
+     - Closed here. The rail band is the rail's half-width plus M2.e's wide-metal space, 1.24 um, computed from the kit's rule table, and no cell draws Metal2 or Metal3 inside it. csw_buf's Metal2 jumper to VCC, which reached y = 29.64 um, now comes back down to Metal1 at the band edge (y = 29.0 um), and the generators refuse any Metal2 or Metal3 in a band. Every pin shape covers the whole Metal2 pad of the via under it. A layout test with a shape just inside and one just outside the band fails on any Metal2 or Metal3 inside a band. The views are regenerated, and the rebuilt check passes in the CI run at commit aa59641 on 8 cores. DRC of a routed block comes with the block itself (R19, R20).
    * - R19
      - medium
      - The tech LEF places the Metal2 tracks at x = 0.48 k, so all 168 pins of the probe lay half a pitch off track, 0.04 um from the tracks on either side. The track file of the kit's platform swaps the Metal2 and Metal3 pitches, and with it 143 to 145 pins were off track.

@@ -16,7 +16,7 @@ As in the paper, T is taken between differential crossovers, from the point wher
    * - input drive
      - A and A_N as opposite straight ramps between VCC - 0.25 V and VCC, 40 ps from 20% to 80%
    * - load
-     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ, 8.4 fF to 8.7 fF at slow)
+     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ and 8.4 fF to 8.7 fF at slow in the Liberty of the CI run at commit aa59641)
    * - T
      - the slower of the rising and the falling input
 
@@ -174,7 +174,7 @@ Checks
 ``tests/test_crosscheck.py`` holds these figures to a second simulation and to the hand figures. It runs its own ngspice deck at the reference point with a fixed 0.2 ps step and finds every time with ngspice's own ``meas`` statements.
 
 - The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps.
-- The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 2.8 ps to 8.7 ps apart at typ.
+- The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 4.5 ps to 8.0 ps apart at typ in the run at commit b860c5a (the table under Crossover and single-ended delays).
 - I times R_L agrees with the output levels within 1% and with 250 mV within 2% at typ, and the extracted R_L with its nominal value within 1%.
 
 A factor of two in T or in the swing fails these checks. The rising and falling crossovers differ by less than 2%, so an edge swapped between them would not show, and it would not change T by more than that either. The single-ended delays are checked by signoff's arcs check.
