@@ -190,6 +190,54 @@ def printed(output, name):
 
 # NETLISTS AND WORKERS
 
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def length(text):
+    """A SPICE length such as 9.57u, in metres."""
+    found = re.fullmatch(rf"({NUMBER})([munp]?)", text.strip().lower())
+    if not found:
+        raise SpiceError(f"unreadable length {text!r}")
+    return float(found[1]) * SCALE[found[2]]
+
+
+def instances(netlist):
+    """The words of every subcircuit instance line of a netlist, continuation lines joined."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"{netlist} is missing; run 'make extract' first")
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    return [line.split() for line in text.splitlines() if line[:1].upper() == "X"]
+
+
+def load_resistors(netlist, outputs):
+    """The rppd body from VCC to each output, as width and length in metres."""
+    found = {}
+    for fields in instances(netlist):
+        if len(fields) < 5 or fields[4].lower() != "rppd":
+            continue
+        nodes = {fields[1], fields[2]}
+        parameters = dict(item.split("=", 1) for item in fields[5:] if "=" in item)
+        for pin in outputs:
+            if nodes == {"VCC", pin}:
+                if pin in found:
+                    raise SpiceError(f"{netlist} has two rppd bodies from VCC to {pin}")
+                found[pin] = (length(parameters["w"]), length(parameters["l"]))
+    missing = [pin for pin in outputs if pin not in found]
+    if missing:
+        raise SpiceError(f"{netlist} has no rppd body from VCC to {' '.join(missing)}")
+    return found
+
+
+def tail_device(netlist):
+    """The instance name of the one npn13G2 whose base is on VBN."""
+    tails = [fields[0].lower() for fields in instances(netlist)
+             if len(fields) >= 6 and fields[5].lower() == "npn13g2" and fields[2] == "VBN"]
+    if len(tails) != 1:
+        raise SpiceError(f"{netlist} has {len(tails)} npn13G2 with its base on VBN, not one")
+    return tails[0]
+
+
 def subcircuit(text, name):
     """The lines of one .subckt, continuation lines joined, or None."""
     text = re.sub(r"\n\+", " ", text)

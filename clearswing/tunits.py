@@ -1,17 +1,14 @@
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
 from clearswing import build, cells, template
 from clearswing.characterise import CharacteriseError, describe
-from clearswing.spice import NUMBER, SpiceError, level, load_config, printed, run
+from clearswing.spice import SpiceError, level, load_config, load_resistors, printed, run, tail_device
 
 # Table 1 of the source paper: DBUF3 delay in ns and R_L in ohm for each gate current in uA
 PAPER = {50: (0.811, 3200), 100: (0.580, 1600), 200: (0.508, 800)}
-
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
 
 
 def t_unit(results, name, output="X"):
@@ -41,49 +38,6 @@ def in_t_units(results, name):
     return found
 
 
-# EXTRACTED DEVICES
-
-def length(text):
-    found = re.fullmatch(rf"({NUMBER})([unmp]?)", text.strip().lower())
-    if not found:
-        raise CharacteriseError(f"unreadable length {text!r}")
-    return float(found[1]) * SCALE[found[2]]
-
-
-def devices(netlist):
-    if not netlist.is_file():
-        raise CharacteriseError(f"{netlist} is missing; run 'make extract' first")
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    return [line.split() for line in text.splitlines() if line[:1].upper() == "X"]
-
-
-def load_resistors(netlist, outputs):
-    """The rppd body from VCC to each output, as width and length in metres."""
-    found = {}
-    for fields in devices(netlist):
-        if len(fields) < 5 or fields[4].lower() != "rppd":
-            continue
-        nodes = {fields[1], fields[2]}
-        parameters = dict(item.split("=", 1) for item in fields[5:] if "=" in item)
-        for pin in outputs:
-            if nodes == {"VCC", pin}:
-                if pin in found:
-                    raise CharacteriseError(f"{netlist} has two rppd bodies from VCC to {pin}")
-                found[pin] = (length(parameters["w"]), length(parameters["l"]))
-    missing = [pin for pin in outputs if pin not in found]
-    if missing:
-        raise CharacteriseError(f"{netlist} has no rppd body from VCC to {' '.join(missing)}")
-    return found
-
-
-def tail_device(netlist):
-    tails = [fields[0].lower() for fields in devices(netlist)
-             if len(fields) >= 6 and fields[5].lower() == "npn13g2" and fields[2] == "VBN"]
-    if len(tails) != 1:
-        raise CharacteriseError(f"{netlist} has {len(tails)} npn13G2 with its base on VBN, not one")
-    return tails[0]
-
-
 # SWING
 
 def swing_deck(cell, corner, netlist, resistors, tail):
@@ -105,9 +59,9 @@ def swing_deck(cell, corner, netlist, resistors, tail):
 
 
 def swing(cell, corner, netlist, folder):
-    resistors = load_resistors(netlist, cell.outputs)
-    tail = tail_device(netlist)
     try:
+        resistors = load_resistors(netlist, cell.outputs)
+        tail = tail_device(netlist)
         output = run(swing_deck(cell, corner, netlist, resistors, tail), folder, "swing.sp")
         current = printed(output, f"@q.xdut.{tail}.qnpn13g2[ic]")
         loads = [-1 / printed(output, f"i(vload_{pin.lower()})") for pin in resistors]

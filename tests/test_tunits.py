@@ -4,7 +4,7 @@ import pytest
 
 from clearswing import build, tunits
 from clearswing.characterise import CharacteriseError
-from clearswing.spice import SpiceError, printed
+from clearswing.spice import SpiceError, load_resistors, printed, tail_device
 
 CASE = Path(__file__).resolve().parent / "cases" / "tunits_buffer.spice"
 
@@ -76,38 +76,38 @@ def test_arcs_in_t_units_need_a_crossover():
 # EXTRACTED LOADS AND TAIL
 
 def test_load_resistors_in_either_orientation():
-    found = tunits.load_resistors(CASE, ["X", "X_N"])
+    found = load_resistors(CASE, ["X", "X_N"])
     assert found["X"] == pytest.approx((0.5e-6, 9.57e-6))
     assert found["X_N"] == pytest.approx((0.5e-6, 9.6e-6))
 
 
 def test_missing_load_resistor(tmp_path):
-    with pytest.raises(CharacteriseError, match="X_N"):
-        tunits.load_resistors(doctored(tmp_path, "X2 X_N VCC", "X2 X_N VEE"), ["X", "X_N"])
+    with pytest.raises(SpiceError, match="X_N"):
+        load_resistors(doctored(tmp_path, "X2 X_N VCC", "X2 X_N VEE"), ["X", "X_N"])
 
 
 def test_two_load_resistors(tmp_path):
-    with pytest.raises(CharacteriseError, match="two rppd"):
-        tunits.load_resistors(doctored(tmp_path, "X0 VEE et", "X0 VCC X"), ["X", "X_N"])
+    with pytest.raises(SpiceError, match="two rppd"):
+        load_resistors(doctored(tmp_path, "X0 VEE et", "X0 VCC X"), ["X", "X_N"])
 
 
 def test_garbled_length(tmp_path):
-    with pytest.raises(CharacteriseError, match="unreadable"):
-        tunits.load_resistors(doctored(tmp_path, "l=9.57u", "l=9.5.7u"), ["X", "X_N"])
+    with pytest.raises(SpiceError, match="unreadable"):
+        load_resistors(doctored(tmp_path, "l=9.57u", "l=9.5.7u"), ["X", "X_N"])
 
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(CharacteriseError, match="missing"):
-        tunits.load_resistors(tmp_path / "none.spice", ["X"])
+    with pytest.raises(SpiceError, match="missing"):
+        load_resistors(tmp_path / "none.spice", ["X"])
 
 
 def test_tail_device():
-    assert tunits.tail_device(CASE) == "xqt"
+    assert tail_device(CASE) == "xqt"
 
 
 def test_two_tails(tmp_path):
-    with pytest.raises(CharacteriseError, match="2 npn13G2"):
-        tunits.tail_device(doctored(tmp_path, "XQA X_N A e3", "XQA X_N VBN e3"))
+    with pytest.raises(SpiceError, match="2 npn13G2"):
+        tail_device(doctored(tmp_path, "XQA X_N A e3", "XQA X_N VBN e3"))
 
 
 def test_printed_value_missing_or_twice():

@@ -318,8 +318,8 @@ def reduce(found):
     for record in found:
         key = (record.cell, record.state)
         tails[key] = max(tails.get(key, -math.inf), record.ic)
-    for (cell, state), tail in tails.items():
-        if not tail > 0:
+    for (cell, state), largest in tails.items():
+        if not largest > 0:
             raise HeadroomError(f"{cell} carries no collector current with {state}")
     conducting = [record for record in found if record.ic >= CONDUCTING_SHARE * tails[(record.cell, record.state)]]
 
