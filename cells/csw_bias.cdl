@@ -9,7 +9,8 @@ XRB2 VCC C2 VEE rppd w=0.5u l=33u
 XQB3 VCC C2 N VEE npn13G2 Nx=1
 XRT1 VCC T VEE rppd w=0.5u l=25.3u
 XRT2 T N VEE rppd w=0.5u l=21.4u
-XRN N NS VEE rppd w=0.5u l=10.6u
+XRN1 N NM VEE rppd w=0.5u l=4.65u
+XRN2 NM NS VEE rppd w=0.5u l=5.67u
 XQN NS LOC EN VEE npn13G2 Nx=4
 XREN EN VEE VEE rppd w=0.5u l=0.709u
 * SENSE AND INPUT FOLLOWERS
@@ -50,7 +51,7 @@ XQSF VCC VCC SF VEE npn13G2 Nx=1
 XRSU SF K VEE rppd w=0.5u l=59u
 XQK1 K K K1 VEE npn13G2 Nx=1
 XQK2 K1 K1 VEE VEE npn13G2 Nx=1
-XQSU K K LOC VEE npn13G2 Nx=1
+XQSU NM K LOC VEE npn13G2 Nx=1
 XQKILL K LOC EKILL VEE npn13G2 Nx=1
 XRKILL EKILL VEE VEE rppd w=0.5u l=7.6u
 .ENDS
