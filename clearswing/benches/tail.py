@@ -14,3 +14,12 @@ def tails(prefix, vbn, collector, emitter_end, count):
     drawn this way gave the same VBN and tail current as 63 separate instances to 1e-8, in under half the time."""
     return [f"xq{prefix} {collector} {vbn} e{prefix} 0 {DEVICE} m={count}",
             f"xr{prefix} e{prefix} {emitter_end} 0 {EMITTER} m={count}"]
+
+
+def stacked(prefix, vbn, top, count):
+    """Tails whose collectors hang from top through three diode-connected npn13G2, as in a gate, so they start
+    conducting with VCC the way a gate's tail does."""
+    lines = []
+    for level, (upper, lower) in enumerate(((top, f"{prefix}d1"), (f"{prefix}d1", f"{prefix}d2"), (f"{prefix}d2", f"{prefix}c"))):
+        lines.append(f"xd{level}{prefix} {upper} {upper} {lower} 0 {DEVICE} m={count}")
+    return lines + tails(prefix, vbn, f"{prefix}c", "0", count)
