@@ -1,111 +1,50 @@
+import math
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from clearswing import template
 from clearswing.benches import bias
-from clearswing.benches.bias import (LOADS, BiasError, final, operating_points, prepare, read_bias, reduce, reorder, report,
-                                     settled, settling, transient, variants, waveform)
+from clearswing.benches.bias import (LOADS, BiasError, circuit, deck, operating_points, parse, prepare, read_bias,
+                                     read_buffer, reduce, reorder, report, variants, vectors, waveform)
 from clearswing.spice import kit_root, load_config, locked_limit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
-FINAL = 200e-6
+OUTPUT = CASES / "op_t128.out"
+NAMES = ("@q.xbuf.xqt.qnpn13g2[ic]", "v(x)", "v(x_n)", "v(vbn)", "i(vvcc)", "i(vrl0)", "i(vrl1)")
 
 
 def limit(figure):
-    """The locked bound of a figure that the bias bench prints. The lock now judges settling on the startup
-    bench, and the bias bench's own settling figure is held to the same bound here."""
-    return locked_limit(f"startup.{figure}" if figure == "settle_ns" else f"bias.{figure}", "max")
-
-
-def ramp(bump_at=None, bump=0.0, stop=3e-6, step=1e-9):
-    """A tail current that rises with the supply and stays at FINAL, with one sample lifted by a share."""
-    time = np.arange(0, stop + step / 2, step)
-    values = FINAL * np.minimum(time / 100e-9, 1.0)
-    if bump_at is not None:
-        values[np.argmin(np.abs(time - bump_at))] *= 1 + bump
-    return time, values
-
-
-# SETTLING
-
-@pytest.mark.parametrize("bump, expected", [(0.0099, 99e-9), (0.0101, 400e-9)])
-def test_settling_just_inside_and_just_past_one_percent(bump, expected):
-    time, values = ramp(400e-9, bump)
-    assert settling(time, values) == pytest.approx(expected, abs=1e-9)
-    assert settled(time, values) == pytest.approx(expected, abs=1e-9)
-
-
-@pytest.mark.parametrize("bump", [0.0101, -0.0101])
-def test_settling_below_the_band_too(bump):
-    time, values = ramp(400e-9, bump)
-    assert settling(time, values) == pytest.approx(400e-9, abs=1e-9)
-
-
-def test_settling_is_interpolated():
-    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
-    values = FINAL * np.array([0.0, 0.97, 1.0, 1.0])
-    assert settling(time, values) == pytest.approx(1e-9 + 1e-9 * 2 / 3)
-
-
-def test_settling_from_a_later_start():
-    time, values = ramp(1.2e-6, 0.02)
-    assert settled(time, values, start=1e-6) == pytest.approx(0.2e-6, abs=1e-9)
-
-
-def test_late_settling_fails():
-    time, values = ramp(1.6e-6, 0.02)
-    with pytest.raises(BiasError, match="outside 1%"):
-        settled(time, values)
-
-
-def test_drift_fails():
-    time, values = ramp()
-    values = values * (1 + 0.005 * np.clip((time - 1.5e-6) / 1.5e-6, 0, 1))
-    with pytest.raises(BiasError, match="drifts"):
-        settled(time, values)
-
-
-def test_current_that_never_rises_fails():
-    time, values = ramp()
-    with pytest.raises(BiasError, match="final current"):
-        settling(time, -values)
-
-
-# OPERATING POINTS FROM A RAMP
-
-def test_final_values_once_quiet():
-    time = np.linspace(0, 400e-9, 401)
-    rise = np.minimum(time / 100e-9, 1.0)
-    found = {"time": time, "i(vbuf)": -FINAL * rise, "v(vbn)": 0.87 * rise}
-    assert final(found, ["i(vbuf)", "v(vbn)"]) == {"i(vbuf)": -FINAL, "v(vbn)": pytest.approx(0.87)}
-    found["v(vbn)"] = found["v(vbn)"] + 1e-4 * time / 400e-9
-    with pytest.raises(BiasError, match="v\\(vbn\\) still moves"):
-        final(found, ["i(vbuf)", "v(vbn)"])
+    return locked_limit(f"bias.{figure}", "max")
 
 
 # FIGURES
 
-def points(tails=None, swings=None, vbn=(0.8719, 0.8710)):
+def points(tails=None, loads=None, outputs=None, vbn=(0.8719, 0.8710)):
     """Operating points of every load and option, at nominal unless given."""
     names = [name for load in LOADS for name in bias.point_names(load)]
     found = {}
     for name in names:
         for option in bias.OPTIONS:
-            found[name, option] = {"tail": template.OPTIONS[option].tail_a, "swing": template.SWING,
-                                   "vbn": vbn[0] if name == "t1" else vbn[1], "icc": 665e-6}
+            found[name, option] = {"tail": template.OPTIONS[option].tail_a, "load": template.OPTIONS[option].load_ohm,
+                                   "outputs": template.SWING, "vbn": vbn[0] if name == "t1" else vbn[1], "icc": 665e-6}
     for key, value in (tails or {}).items():
         found[key]["tail"] = value
-    for key, value in (swings or {}).items():
-        found[key]["swing"] = value
+    for key, value in (loads or {}).items():
+        found[key]["load"] = value
+    for key, value in (outputs or {}).items():
+        found[key]["outputs"] = value
     return found
 
 
-def figures(found, settling_times):
-    return {name: value for name, value, judged in reduce(found, settling_times) if judged}
+def figures(found):
+    return {name: value for name, value, judged in reduce(found) if judged}
+
+
+def printed(found):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in report(reduce(found))}
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -113,65 +52,78 @@ def test_worst_tail_error(flip):
     found = points({("t1", 50): 51e-6, ("t1", 200): 194e-6})
     if flip:
         found = dict(reversed(found.items()))
-    assert figures(found, {"t1": 1e-7, "t64": 1e-7})["tail_error_pct"] == pytest.approx(3.0)
+    assert figures(found)["tail_error_pct"] == pytest.approx(3.0)
 
 
 def test_tail_error_reads_the_lone_buffer_only():
     found = points({("t64", 100): 90e-6, ("t1", 100): 101e-6})
-    assert figures(found, {"t1": 1e-7, "t64": 1e-7})["tail_error_pct"] == pytest.approx(1.0)
+    assert figures(found)["tail_error_pct"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("flip", [False, True])
 def test_worst_swing_error(flip):
-    swings = {("t128a", 50): 0.2475, ("t64", 200): 0.2560, ("t128b", 100): 0.2450}
-    found = points(swings=swings)
+    loads = {("t128a", 50): 5000 * 0.99, ("t64", 200): 1250 * 1.024, ("t128b", 100): 2500 * 0.98}
+    found = points(loads=loads)
     if flip:
         found = dict(reversed(found.items()))
-    assert figures(found, {"t1": 1e-7, "t64": 1e-7})["swing_error_pct"] == pytest.approx(2.4)
+    assert figures(found)["swing_error_pct"] == pytest.approx(2.4)
 
 
 @pytest.mark.parametrize("flip", [False, True])
-def test_worst_settling(flip):
-    settling_times = {"t1": 120e-9, "t64": 340e-9}
-    if flip:
-        settling_times = {"t1": 340e-9, "t64": 120e-9}
-    assert figures(points(), settling_times)["settle_ns"] == pytest.approx(340)
+def test_worst_swing_error_of_the_two_orders(flip):
+    first, second = (("t128a", 200), ("t128b", 200))[::-1 if flip else 1]
+    found = points({first: 200e-6 * 1.03, second: 200e-6 * 1.01}, {first: 1250 * 0.99, second: 1250 * 1.02})
+    assert figures(found)["swing_error_pct"] == pytest.approx(3.02)
+
+
+def test_swing_is_tail_current_times_load_not_the_outputs():
+    found = points({("t64", 50): 52e-6}, {("t64", 50): 5000 / 1.04 * 0.98}, {("t1", 100): 0.20, ("t64", 50): 0.30})
+    assert figures(found)["swing_error_pct"] == pytest.approx(2.0)
+    lines = printed(found)
+    assert lines["swing_050_t64_mv"] == pytest.approx(245.0) and lines["outputs_050_t64_mv"] == pytest.approx(300.0)
+    assert lines["load_050_ohm"] == pytest.approx(5000.0)
 
 
 @pytest.mark.parametrize("vbn", [(0.8719, 0.8710), (0.8710, 0.8719)])
 def test_droop_is_the_absolute_shift(vbn):
-    assert figures(points(vbn=vbn), {"t1": 1e-7, "t64": 1e-7})["vbn_droop_mv"] == pytest.approx(0.9)
+    assert figures(points(vbn=vbn))["vbn_droop_mv"] == pytest.approx(0.9)
 
 
-def test_buffer_without_current_fails():
+@pytest.mark.parametrize("current", [0.0, -1e-9])
+def test_buffer_without_current_fails(current):
     with pytest.raises(BiasError, match="csw_buf_100 with load t64"):
-        reduce(points({("t64", 100): -1e-9}), {"t1": 1e-7, "t64": 1e-7})
+        reduce(points({("t64", 100): current}))
 
 
 def test_just_past_each_limit():
-    tail_max, swing_max, droop_max, settle_max = (limit(name) for name in
-                                                  ("tail_error_pct", "swing_error_pct", "vbn_droop_mv", "settle_ns"))
-    found = points({("t1", 50): 50e-6 * (1 + tail_max / 100 + 1e-7)}, {("t64", 200): 0.25 * (1 - swing_max / 100 - 1e-7)},
+    tail_max, swing_max, droop_max = (limit(name) for name in ("tail_error_pct", "swing_error_pct", "vbn_droop_mv"))
+    found = points({("t1", 50): 50e-6 * (1 + tail_max / 100 + 1e-7)}, {("t64", 200): 1250 * (1 - swing_max / 100 - 1e-7)},
                    vbn=(0.87, 0.87 - droop_max / 1e3 - 1e-9))
-    lines = report(reduce(found, {"t1": 1e-7, "t64": settle_max * 1e-9 + 1e-14}))
-    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-    assert printed["tail_error_pct"] > tail_max and printed["swing_error_pct"] > swing_max
-    assert printed["vbn_droop_mv"] > droop_max and printed["settle_ns"] > settle_max
+    lines = printed(found)
+    assert lines["tail_error_pct"] > tail_max and lines["swing_error_pct"] > swing_max
+    assert lines["vbn_droop_mv"] > droop_max
+
+
+def test_swing_just_past_its_limit_from_above():
+    swing_max = limit("swing_error_pct")
+    found = points({("t128b", 100): 100e-6 * (1 + swing_max / 100 + 1e-7)})
+    assert printed(found)["swing_error_pct"] > swing_max
 
 
 def test_figure_lines():
-    lines = report(reduce(points(), {"t1": 1e-7, "t64": 1.2e-7}))
+    lines = report(reduce(points()))
     names = [line.split(" = ")[0] for line in lines]
-    assert names[:4] == ["tail_error_pct", "swing_error_pct", "vbn_droop_mv", "settle_ns"]
+    assert names[:3] == ["tail_error_pct", "swing_error_pct", "vbn_droop_mv"]
     assert all(line.count("=") == 1 for line in lines)
-    assert all(name == name.lower() and name.rsplit("_", 1)[1] in ("pct", "mv", "ns", "ua") for name in names)
-    assert {"tail_050_t1_ua", "swing_200_t128b_mv", "vbn_t64_mv", "icc_ua", "settle_t64_ns"} <= set(names)
+    assert all(name == name.lower() and name.rsplit("_", 1)[1] in ("pct", "mv", "ua", "ohm") for name in names)
+    assert {"tail_050_t1_ua", "swing_200_t128b_mv", "outputs_200_t1_mv", "load_050_ohm", "vbn_t64_mv", "icc_ua"} <= set(names)
+    assert not any("settle" in name for name in names)
     assert len(names) == len(set(names))
 
 
 def test_figure_that_is_not_finite_fails():
     with pytest.raises(BiasError, match="nan"):
-        report([("settle_ns", float("nan"), True)])
+        report([("swing_error_pct", float("nan"), True)])
 
 
 # NETLISTS
@@ -224,20 +176,119 @@ def test_missing_extracted_buffer_fails(tmp_path):
         prepare(header, CASES / "csw_bias_core.cdl", tmp_path / "run", root=tmp_path)
 
 
+def test_buffer_tail_and_loads():
+    buffer = read_buffer(CASES / "csw_buf_50.spice", "csw_buf_50")
+    assert buffer.tail == "xqt"
+    assert [words[:3] for words in buffer.loads] == [["X1", "VCC", "X"], ["X2", "X_N", "VCC"]]
+    assert buffer.loads[1][5:] == ["l=9.57u", "w=0.5u", "b=0"]
+    assert vectors(buffer)["tail"] == "@q.xbuf.xqt.qnpn13g2[ic]"
+
+
+def doctored(tmp_path, old, new):
+    text = (CASES / "csw_buf_50.spice").read_text()
+    assert old in text
+    path = tmp_path / "csw_buf_50.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X0 VEE et VEE", "X0 VCC X_N VEE", "2 rppd between VCC and X_N"),
+    ("X1 VCC X VEE", "X1 VEE X VEE", "no rppd between VCC and X,"),
+    ("XQT f1 VBN", "XQT f1 VB", "0 npn13G2 with its base on VBN"),
+    ("XQA X_N A e3", "XQA X_N VBN e3", "2 npn13G2 with its base on VBN"),
+])
+def test_buffer_without_one_load_or_one_tail_fails(tmp_path, old, new, message):
+    with pytest.raises(BiasError, match=message):
+        read_buffer(doctored(tmp_path, old, new), "csw_buf_50")
+
+
+# DECKS
+
+@pytest.fixture
+def setup(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return prepare(header, CASES / "csw_bias_core.cdl", tmp_path / "run", root=ROOT)
+
+
+def test_load_copies_sit_on_their_own_sources(setup):
+    lines = circuit(setup, 50, LOADS[0])
+    words = {line.split()[0]: line.split() for line in lines if line.split()}
+    assert words["xrl0"][1:4] == ["rl0_vcc", "rl0_out", "0"] and words["xrl1"][1:4] == ["rl1_out", "rl1_vcc", "0"]
+    assert words["xrl1"][4:] == setup.bufs[50].loads[1][4:]
+    assert words["vrl0"][1:] == ["rl0_vcc", "0", "{vdd}"] and words["vrl1_out"][1:] == ["rl1_out", "0", "{vdd", "-", "0.25}"]
+    assert words["vbuf"][1:] == ["vccbuf", "0", "{vdd}"] and not any("pwl" in line for line in lines)
+
+
+def test_every_order_in_one_process(setup):
+    lines = deck(setup, 200, LOADS[2]).splitlines()
+    control = lines[lines.index(".control"):]
+    assert control.count("op") == 2 and control.count("reset") == 2
+    assert [line for line in control if line.startswith("echo")] == ["echo bias point t128a", "echo bias point t128b"]
+    assert control.index("alterparam lref_0=2.43775e-05") < control.index("echo bias point t128a")
+    assert not any(line.startswith("tran") for line in lines)
+
+
 # NGSPICE OUTPUT
+
+def test_printed_points_are_read_in_order():
+    found = parse(OUTPUT.read_text(), NAMES, ["t128a", "t128b"])
+    assert list(found) == ["t128a", "t128b"]
+    assert found["t128b"]["@q.xbuf.xqt.qnpn13g2[ic]"] == pytest.approx(5.025364407e-05)
+    assert found["t128a"]["i(vrl1)"] == pytest.approx(-5.00018160e-05)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("v(vbn) = 8.710031594e-01\ni(vvcc)", "i(vvcc)", "point t128a: ngspice printed 0 values of v\\(vbn\\)"),
+    ("v(x) = 3.299978848e+00\nv(x_n)", "v(x) = nan\nv(x_n)", "point t128a: ngspice printed 0 values of v\\(x\\)"),
+    ("i(vrl0) = -5.00018160e-05\ni(vrl1) = -5.00018160e-05\nngspice",
+     "i(vrl0) = -1e999\ni(vrl1) = -5.00018160e-05\nngspice", "point t128b: i\\(vrl0\\) = -inf is not finite"),
+    ("bias point t128b\n", "", "reported points t128a, expected t128a t128b"),
+    ("bias point t128a\n", "bias point t128b\n", "reported points t128b t128b"),
+])
+def test_garbled_or_missing_output_fails(old, new, message):
+    text = OUTPUT.read_text()
+    assert old in text
+    with pytest.raises(BiasError, match=message):
+        parse(text.replace(old, new, 1), NAMES, ["t128a", "t128b"])
+
+
+def test_output_cut_short_fails():
+    text = OUTPUT.read_text()
+    with pytest.raises(BiasError, match="point t128b: ngspice printed 0 values of i\\(vrl1\\)"):
+        parse(text[:text.rindex("i(vrl1)")], NAMES, ["t128a", "t128b"])
+
+
+def test_failure_names_the_load_and_its_folder(setup, monkeypatch):
+    text = OUTPUT.read_text().replace("v(vbn) = 8.710031594e-01\ni(vvcc)", "i(vvcc)")
+    monkeypatch.setattr(bias, "run", lambda deck, folder, name: text)
+    with pytest.raises(BiasError) as error:
+        operating_points(setup, 100, LOADS[2])
+    message = str(error.value)
+    assert "csw_buf_100 with the buffer and 127 extra tails on two bias cells" in message
+    assert str(setup.folder / "t128_100" / "ngspice.out") in message and "v(vbn)" in message
+
+
+def test_load_copy_without_current_fails(setup, monkeypatch):
+    text = OUTPUT.read_text().replace("i(vrl1) = -5.00018160e-05", "i(vrl1) = 1.00000000e-06")
+    monkeypatch.setattr(bias, "run", lambda deck, folder, name: text)
+    with pytest.raises(BiasError, match="point t128a: the copy of the load resistor to X_N carries -1e-06 A"):
+        operating_points(setup, 50, LOADS[2])
+
+
+def test_ngspice_error_fails(setup):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    with pytest.raises(BiasError, match="csw_buf_50 with the buffer alone on one bias cell: ngspice") as error:
+        operating_points(setup, 50, LOADS[0])
+    assert str(setup.folder / "t1_50" / "ngspice.out") in str(error.value)
+
 
 @pytest.mark.parametrize("name, message", [("point_nan.txt", "not finite"), ("point_cut.txt", "2 values"),
                                            ("point_missing.txt", "is missing")])
 def test_garbled_or_missing_waveform_fails(name, message):
     with pytest.raises(BiasError, match=message):
         waveform(CASES / name, ["i(vbuf)", "v(vbn)"])
-
-
-def test_ngspice_error_fails(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    lines = ["* a deck with an unknown subcircuit", "vvcc vcc 0 1", "xbias vbn vcc 0 csw_bias_unknown"]
-    with pytest.raises(BiasError, match="ngspice"):
-        transient(lines, [[]], ["v(vbn)"], 1e-9, tmp_path, "broken.sp")
 
 
 def test_main_without_signoff_fails(monkeypatch, capsys):
@@ -258,7 +309,7 @@ def test_main_with_one_variable_missing_fails(monkeypatch, capsys, tmp_path):
 
 # END TO END
 
-def test_lone_buffer_powers_up_at_typ(tmp_path):
+def test_lone_buffer_operating_point_at_typ(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     kit_root()
     corners = load_config(ROOT / "signoff" / "clearswing.toml")["corners"]
@@ -267,9 +318,9 @@ def test_lone_buffer_powers_up_at_typ(tmp_path):
     header.write_text("\n".join(typical.header("typ")) + "\n")
     setup = prepare(header, ROOT / "cells" / "csw_bias.cdl", tmp_path / "run", root=ROOT)
 
-    found, settle = operating_points(setup, 200, LOADS[0])
-    point = found["t1", 200]
+    point = operating_points(setup, 200, LOADS[0])["t1", 200]
     assert point["tail"] == pytest.approx(200e-6, rel=limit("tail_error_pct") / 100)
-    assert point["swing"] == pytest.approx(template.SWING, rel=limit("swing_error_pct") / 100)
-    assert 0.7 < point["vbn"] < 1.0
-    assert 0 < settle < limit("settle_ns") * 1e-9
+    assert point["load"] == pytest.approx(template.OPTIONS[200].load_ohm, rel=0.1)
+    assert point["tail"] * point["load"] == pytest.approx(template.SWING, rel=limit("swing_error_pct") / 100)
+    assert point["outputs"] == pytest.approx(template.SWING, rel=limit("swing_error_pct") / 100)
+    assert 0.7 < point["vbn"] < 1.0 and math.isfinite(point["icc"])

@@ -23,7 +23,7 @@ BALLAST_DROP = 1e-3  # across XRBAL alone, about its drop under 64 tails
 
 # TOLERANCES
 TAIL_TOLERANCE = 0.03
-SWING_TOLERANCE = 0.03
+SWING_TOLERANCE = 0.01
 DROOP_FACTOR = 2.0
 VCE_TOLERANCE = 0.015
 SHARE_TOLERANCE = 0.10
@@ -81,19 +81,12 @@ def header(corner, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def bias_bench(header):
-    """The bias bench's own points of the three lone buffers and of 64 tails, with their settling times.
-
-    The settling figure is not compared. It is taken on the buffer's supply current, which carries its own
-    charging current until the 100 ns ramp ends, so a second run reads the end of the ramp as well and could
-    not catch a factor of 2."""
+    """The bias bench's own points of the three lone buffers and of 64 tails."""
     setup = bias.prepare(header, CELL, header.parent / "bias", root=ROOT)
-    points, settling = {}, {}
+    points = {}
     for option, load in ((50, "t1"), (100, "t1"), (200, "t1"), (200, "t64")):
-        found, settle = bias.operating_points(setup, option, LOADS[load])
-        points.update(found)
-        if settle is not None:
-            settling[load] = settle
-    return setup, points, settling
+        points.update(bias.operating_points(setup, option, LOADS[load]))
+    return setup, points
 
 
 @pytest.fixture(scope="module")
@@ -117,28 +110,33 @@ def shares(tmp_path_factory):
 
 @pytest.mark.parametrize("option", [50, 100, 200])
 def test_tail_current_is_sense_drop_over_reference(bias_bench, sense, option):
-    _, points, _ = bias_bench
+    _, points = bias_bench
     drop, reference = sense
     hand = MULTIPLES[option] * drop / reference
     assert 0.5 < drop < 0.7
     assert points["t1", option]["tail"] == pytest.approx(hand, rel=TAIL_TOLERANCE)
 
 
-def test_swing_is_tail_current_through_extracted_load(bias_bench, corner, header):
-    _, points, _ = bias_bench
-    point = points["t1", 50]
-    lines = subcircuit((EXTRACTED / "csw_buf_50.spice").read_text(), "csw_buf_50")
+@pytest.mark.parametrize("option", [50, 100, 200])
+def test_swing_against_a_separate_load_and_the_outputs(bias_bench, corner, header, option):
+    _, points = bias_bench
+    point = points["t1", option]
+    swing = point["tail"] * point["load"]
+    name = f"csw_buf_{option}"
+    lines = subcircuit((EXTRACTED / f"{name}.spice").read_text(), name)
     loads = [words for words in (line.split() for line in lines)
              if len(words) > 5 and words[4].lower() == "rppd" and {word.upper() for word in words[1:3]} == {"VCC", "X_N"}]
-    assert len(loads) == 1, "csw_buf_50 has no single rppd between VCC and X_N"
+    assert len(loads) == 1, f"{name} has no single rppd between VCC and X_N"
     words = loads[0]
     ends = {"VCC": corner.vdd, "X_N": corner.vdd - template.SWING}
-    load = resistance(header, header.parent / "load", " ".join(words[5:]), ends[words[1].upper()], ends[words[2].upper()])
-    assert point["swing"] == pytest.approx(point["tail"] * load, rel=SWING_TOLERANCE)
+    load = resistance(header, header.parent / f"load_{option}", " ".join(words[5:]), ends[words[1].upper()],
+                      ends[words[2].upper()])
+    assert swing == pytest.approx(point["tail"] * load, rel=SWING_TOLERANCE)
+    assert swing == pytest.approx(point["outputs"], rel=SWING_TOLERANCE)
 
 
 def test_droop_within_a_factor_of_two_of_ballast_drop(bias_bench, header):
-    _, points, _ = bias_bench
+    _, points = bias_bench
     lone, loaded = points["t1", 200]["vbn"], points["t64", 200]["vbn"]
     assert loaded < lone, "VBN rises under load"
 
@@ -202,7 +200,7 @@ def test_follower_split_is_loc_difference_over_ballasts(shares, header):
     assert set(loc) <= set(names.values())
 
     # Each case's LOC nodes come from the waveforms the bench wrote for it.
-    values = [bias.final(bias.waveform(folder / f"point{index}.txt", list(names.values())), names.values())
+    values = [sharing.final(bias.waveform(folder / f"point{index}.txt", list(names.values())), names.values())
               for index in range(len(found))]
     for case, value in zip(found, values):
         assert [value[name] for name in followers] == pytest.approx(case.follower_ic, rel=1e-9)

@@ -1,4 +1,5 @@
 import re
+import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -6,13 +7,15 @@ import numpy as np
 import pytest
 
 from clearswing.benches import sharing
-from clearswing.benches.bias import read_bias
+from clearswing.benches.bias import BiasError, read_bias
 from clearswing.benches.sharing import (CONDUCTING, RING_LIMIT, STEPPED, TAILS, VBC_MAX, VCE_MIN, Share, Step, circuit, conditions,
-                                        faults, ringing, share_table, step_faults, step_table, vectors)
+                                        faults, final, ringing, settled, settling, share_table, step_faults, step_table,
+                                        transient, vectors)
 from clearswing.spice import load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
+FINAL = 200e-6
 
 
 def share(**changes):
@@ -22,6 +25,79 @@ def share(**changes):
 
 def pair(index, value, other):
     return (value, other) if index == 0 else (other, value)
+
+
+def ramp(bump_at=None, bump=0.0, stop=3e-6, step=1e-9):
+    """A tail current that rises with the supply and stays at FINAL, with one sample lifted by a share."""
+    time = np.arange(0, stop + step / 2, step)
+    values = FINAL * np.minimum(time / 100e-9, 1.0)
+    if bump_at is not None:
+        values[np.argmin(np.abs(time - bump_at))] *= 1 + bump
+    return time, values
+
+
+# SETTLING
+
+@pytest.mark.parametrize("bump, expected", [(0.0099, 99e-9), (0.0101, 400e-9)])
+def test_settling_just_inside_and_just_past_one_percent(bump, expected):
+    time, values = ramp(400e-9, bump)
+    assert settling(time, values) == pytest.approx(expected, abs=1e-9)
+    assert settled(time, values) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("bump", [0.0101, -0.0101])
+def test_settling_below_the_band_too(bump):
+    time, values = ramp(400e-9, bump)
+    assert settling(time, values) == pytest.approx(400e-9, abs=1e-9)
+
+
+def test_settling_is_interpolated():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    values = FINAL * np.array([0.0, 0.97, 1.0, 1.0])
+    assert settling(time, values) == pytest.approx(1e-9 + 1e-9 * 2 / 3)
+
+
+def test_settling_from_a_later_start():
+    time, values = ramp(1.2e-6, 0.02)
+    assert settled(time, values, start=1e-6) == pytest.approx(0.2e-6, abs=1e-9)
+
+
+def test_late_settling_fails():
+    time, values = ramp(1.6e-6, 0.02)
+    with pytest.raises(BiasError, match="outside 1%"):
+        settled(time, values)
+
+
+def test_drift_fails():
+    time, values = ramp()
+    values = values * (1 + 0.005 * np.clip((time - 1.5e-6) / 1.5e-6, 0, 1))
+    with pytest.raises(BiasError, match="drifts"):
+        settled(time, values)
+
+
+def test_current_that_never_rises_fails():
+    time, values = ramp()
+    with pytest.raises(BiasError, match="final current"):
+        settling(time, -values)
+
+
+# OPERATING POINTS FROM A RAMP
+
+def test_final_values_once_quiet():
+    time = np.linspace(0, 400e-9, 401)
+    rise = np.minimum(time / 100e-9, 1.0)
+    found = {"time": time, "i(vbuf)": -FINAL * rise, "v(vbn)": 0.87 * rise}
+    assert final(found, ["i(vbuf)", "v(vbn)"]) == {"i(vbuf)": -FINAL, "v(vbn)": pytest.approx(0.87)}
+    found["v(vbn)"] = found["v(vbn)"] + 1e-4 * time / 400e-9
+    with pytest.raises(BiasError, match="v\\(vbn\\) still moves"):
+        final(found, ["i(vbuf)", "v(vbn)"])
+
+
+def test_ngspice_error_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    lines = ["* a deck with an unknown subcircuit", "vvcc vcc 0 1", "xbias vbn vcc 0 csw_bias_unknown"]
+    with pytest.raises(BiasError, match="ngspice"):
+        transient(lines, [[]], ["v(vbn)"], 1e-9, tmp_path, "broken.sp")
 
 
 # JUDGEMENTS

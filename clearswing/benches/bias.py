@@ -9,40 +9,28 @@ from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 from time import monotonic
 
-import numpy as np
-
 from clearswing import template
 from clearswing.benches import tail
 from clearswing.benches.headroom import Device
 from clearswing.characterise import CharacteriseError, read_wrdata
-from clearswing.spice import NUMBER, SpiceError, run, subcircuit, workers
+from clearswing.spice import SpiceError, length, printed, run, subcircuit, tail_device, workers
 
 CELL = "csw_bias"
 PORTS = ("VBN", "VCC", "VEE")
 BUF_PORTS = ("A", "A_N", "X", "X_N", "VBN", "VCC", "VEE")
+OUTPUTS = ("X", "X_N")
 OPTIONS = tuple(template.OPTIONS)
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 REFERENCE_SPLIT = 0.01  # between the XRREF lengths of two cells on one VBN net
 
-# POWER-UP RAMP
-RAMP = 100e-9
-RUN = 3e-6
-# The step is held at 0.1 ns. Larger steps met 'timestep too small' after a self-heating NaN while the
-# band gap starts: 1 ns and 0.5 ns in the power-up ramps, 0.2 ns and 0.25 ns with two cells at typ 0 C 3.465 V.
-MAX_STEP = 0.1e-9
-TRAN_OPTIONS = "method=gear reltol=1e-4"
-SETTLE_BAND = 0.01
-SETTLED_SHARE = 0.5  # of the run, by which the current must have entered its band for good
-DRIFT = 0.002  # of the final current, over the rest of the run
-
-# OPERATING POINTS
-# The DC operating point needed gmin stepping in most loads, stalled with Sparse 1.3 and failed with KLU in
-# others, so every point is instead the end of a power-up ramp, taken once it has stopped moving.
-POINT_RUN = 0.4e-6
-QUIET_SHARE = 0.2  # of the run, over which no vector may move
-QUIET = 1e-5
-QUIET_FLOOR = 1e-12
+# SIMULATOR OPTIONS
+TRAN_OPTIONS = "method=gear reltol=1e-4"  # of the transients in the startup and sharing benches
+# The operating points keep ngspice's default reltol. With the 1e-4 of the transients, gmin stepping met a
+# self-heating NaN at typ 125 C 3.135 V and csw_buf_200 on two cells had no solution. With 1e-3 every load
+# solved at 33 supply and temperature points of both corners, and no printed value moved by more than 2e-8.
+OP_OPTIONS = "reltol=1e-3"
+MARKER = "bias point"
 
 
 class BiasError(Exception):
@@ -76,21 +64,10 @@ LOADS = (
 # XRREF of each cell on the net as a share of the drawn length, the shorter first and then the longer first
 SHORTER, LONGER = 1 - REFERENCE_SPLIT / 2, 1 + REFERENCE_SPLIT / 2
 ORDERS = {"a": (SHORTER, LONGER), "b": (LONGER, SHORTER)}
-RAMPED = ("t1", "t64")
-SETTLE_OPTION = 200
+DROOP_OPTION = 200
 
 
 # NETLISTS
-
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
-def length(text):
-    found = re.fullmatch(rf"({NUMBER})([munp]?)", text.strip().lower())
-    if not found:
-        raise BiasError(f"unreadable length {text!r}")
-    return float(found[1]) * SCALE[found[2]]
-
 
 def instance(lines, name):
     """The words of the one instance line with this name."""
@@ -140,11 +117,21 @@ def read_bias(path):
         if qf.emitter.upper() != "LOC":
             raise BiasError(f"the emitter of XQF is on {qf.emitter}, not LOC")
         return BiasCell(path, ports, tuple(lines), reference, length(parameters["l"]), qr, qf)
-    except BiasError as error:
+    except (BiasError, SpiceError) as error:
         raise BiasError(f"{path}: .subckt {CELL}: {error}") from error
 
 
-def buf_ports(path, name):
+@dataclass(frozen=True)
+class Buffer:
+    path: Path
+    name: str
+    ports: tuple
+    tail: str  # instance name of the tail npn13G2
+    loads: tuple  # words of the rppd instance from VCC to each of OUTPUTS
+
+
+def read_buffer(path, name):
+    """An extracted csw_buf with its port order, its tail device and its two load resistors."""
     path = Path(path)
     if not path.is_file():
         raise BiasError(f"{path} is missing; run 'make extract' first")
@@ -154,7 +141,21 @@ def buf_ports(path, name):
     ports = tuple(word for word in lines[0].split()[2:] if "=" not in word)
     if sorted(port.upper() for port in ports) != sorted(BUF_PORTS):
         raise BiasError(f"{path}: .subckt {name} has ports {' '.join(ports)}, expected {' '.join(BUF_PORTS)}")
-    return ports
+
+    loads = {pin: [] for pin in OUTPUTS}
+    for words in (line.split() for line in lines[1:-1]):
+        if len(words) >= 5 and words[4].lower() == "rppd":
+            for pin in OUTPUTS:
+                if sorted(word.upper() for word in words[1:3]) == sorted(("VCC", pin)):
+                    loads[pin].append(words)
+    for pin, found in loads.items():
+        if len(found) != 1:
+            raise BiasError(f"{path}: .subckt {name} has {len(found) or 'no'} rppd between VCC and {pin}, expected one")
+    try:
+        device = tail_device(path)
+    except SpiceError as error:
+        raise BiasError(str(error)) from error
+    return Buffer(path, name, ports, device, tuple(loads[pin][0] for pin in OUTPUTS))
 
 
 def call(name, ports, nets, subckt):
@@ -190,68 +191,62 @@ def reorder(cell, shares):
 
 # CIRCUITS
 
-def source(name, plus, volts):
-    """A supply from ground, ramped from 0 V over RAMP."""
-    return f"{name} {plus} 0 pwl(0 0 {RAMP:g} {{{volts}}})"
+def load_copies(buffer):
+    """Each load resistor of the buffer alone, its VCC end on vdd, its output end one swing lower and its third
+    terminal on 0, with the sources whose currents give its resistance."""
+    lines = []
+    for index, words in enumerate(buffer.loads):
+        top, bottom = f"rl{index}_vcc", f"rl{index}_out"
+        nets = [top if word.upper() == "VCC" else bottom for word in words[1:3]]
+        lines += [f"vrl{index} {top} 0 {{vdd}}",
+                  f"vrl{index}_out {bottom} 0 {{vdd - {template.SWING:g}}}",
+                  f"xrl{index} {' '.join(nets)} 0 {' '.join(words[4:])}"]
+    return lines
 
 
 def circuit(bench, option, load):
-    """One csw_buf with its own VCC source, the extra tails and the bias cells, all on VBN."""
-    buf, (netlist, buf_order) = f"csw_buf_{option}", bench.bufs[option]
-    lines = [f".include {path.resolve()}" for path in (bench.header, bench.cell.path, netlist)]
+    """One csw_buf with its own VCC source, the extra tails and the bias cells, all on VBN, and beside them the
+    buffer's two load resistors alone."""
+    buffer = bench.bufs[option]
+    lines = [f".include {path.resolve()}" for path in (bench.header, bench.cell.path, buffer.path)]
     if load.cells > 1:
         lines += ["", *variants(bench.cell, load.cells)]
     lines += ["",
-              source("vvcc", "vcc", "vdd"),
-              source("vbuf", "vccbuf", "vdd"),
-              source("va", "a", "vdd"),
-              source("van", "a_n", f"vdd - {template.SWING:g}")]
+              "vvcc vcc 0 {vdd}",
+              "vbuf vccbuf 0 {vdd}",
+              "va a 0 {vdd}",
+              f"van a_n 0 {{vdd - {template.SWING:g}}}"]
     for index in range(load.cells):
         subckt = CELL if load.cells == 1 else f"{CELL}_{index}"
         lines.append(call(f"xbias{index}", bench.cell.ports, {"VBN": "vbn", "VCC": "vcc", "VEE": "0"}, subckt))
     nets = {"A": "a", "A_N": "a_n", "X": "x", "X_N": "x_n", "VBN": "vbn", "VCC": "vccbuf", "VEE": "0"}
-    lines.append(call("xbuf", buf_order, nets, buf))
+    lines.append(call("xbuf", buffer.ports, nets, buffer.name))
     if load.extra:
-        lines.append(source("vtail", "tc", tail.COLLECTOR))
+        lines.append(f"vtail tc 0 {{{tail.COLLECTOR}}}")
         lines += tail.tails("t", "vbn", "tc", "0", load.extra)
-    return lines
+    return [*lines, "", *load_copies(buffer)]
 
 
-# TRANSIENTS
-
-def transient(lines, points, vectors, stop, folder, name):
-    """Each point's control lines and then a transient, all in one ngspice process, and each point's waveforms."""
-    deck = [*lines, "", f".options {TRAN_OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=9"]
-    for index, commands in enumerate(points):
-        # A reset empties the save list, so each point saves its vectors again.
-        deck += [*commands, f"save {' '.join(vectors)}", f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-                 f"wrdata point{index}.txt {' '.join(vectors)}", "destroy all"]
-    deck += ["quit", ".endc", ".end", ""]
-    folder = Path(folder)
-    for stale in folder.glob("point*.txt"):
-        stale.unlink()
-    try:
-        run("\n".join(deck), folder, name)
-        return [waveform(folder / f"point{index}.txt", vectors) for index in range(len(points))]
-    except (BiasError, SpiceError) as error:
-        raise BiasError(f"{error} (see {folder / 'ngspice.out'})") from error
+def vectors(buffer):
+    found = {"tail": f"@q.xbuf.{buffer.tail}.qnpn13g2[ic]", "x": "v(x)", "x_n": "v(x_n)",
+             "vbn": "v(vbn)", "icc": "i(vvcc)"}
+    found.update({f"rl{index}": f"i(vrl{index})" for index in range(len(buffer.loads))})
+    return found
 
 
-def final(found, vectors):
-    """The last value of every vector, once none has moved over the late part of the run."""
-    time = found["time"]
-    late = time >= time[-1] - QUIET_SHARE * (time[-1] - time[0])
-    values = {}
-    for name in vectors:
-        wave = found[name][late]
-        end = float(wave[-1])
-        if wave.max() - wave.min() > QUIET * abs(end) + QUIET_FLOOR:
-            raise BiasError(f"{name} still moves by {wave.max() - wave.min():.3g} over the last "
-                            f"{QUIET_SHARE * (time[-1] - time[0]) * 1e9:.0f} ns")
-        values[name] = end
-    return values
+def deck(bench, option, load):
+    """Every XRREF order of one load in one ngspice process, each solved as a DC operating point."""
+    names = list(vectors(bench.bufs[option]).values())
+    lines = [f"* csw_buf_{option} with {load.about}", *circuit(bench, option, load), "",
+             f".options {OP_OPTIONS}", ".control", "set num_threads=1", "option numdgt=9"]
+    for name, shares in point_names(load).items():
+        lines += [] if shares is None else reorder(bench.cell, shares)
+        lines += ["op", f"echo {MARKER} {name}", f"print {' '.join(names)}", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
+
+# OUTPUT
 
 def waveform(path, names):
     try:
@@ -260,37 +255,37 @@ def waveform(path, names):
         raise BiasError(str(error)) from error
 
 
-def settling(time, values, band=SETTLE_BAND):
-    """The last time at which the waveform lies outside a band about its final value, by linear interpolation."""
-    end = float(values[-1])
-    if not end > 0:
-        raise BiasError(f"the final current is {end:.4g} A")
-    deviation = values - end
-    outside = np.nonzero(np.abs(deviation) > band * end)[0]
-    if not len(outside):
-        return float(time[0])
-    index = outside[-1]
-    edge = math.copysign(band * end, deviation[index])
-    share = (deviation[index] - edge) / (deviation[index] - deviation[index + 1])
-    return float(time[index] + share * (time[index + 1] - time[index]))
+def parse(output, names, points):
+    """The printed values of every point, each name exactly once a point and finite."""
+    blocks = re.split(rf"^{MARKER} (\S+)\s*$", output, flags=re.M)
+    found = blocks[1::2]
+    if found != list(points):
+        raise BiasError(f"ngspice reported points {' '.join(found) or 'none'}, expected {' '.join(points)}")
+    values = {}
+    for label, block in zip(points, blocks[2::2]):
+        values[label] = {}
+        for name in names:
+            try:
+                value = printed(block, name)
+            except SpiceError as error:
+                raise BiasError(f"point {label}: {error}") from error
+            if not math.isfinite(value):
+                raise BiasError(f"point {label}: {name} = {value} is not finite")
+            values[label][name] = value
+    return values
 
 
-def settled(time, values, start=None):
-    """The settling time from the start, once the current has entered its band within the first part of the
-    window and stopped drifting over the rest."""
-    start = time[0] if start is None else start
-    keep = time >= start
-    time, values = time[keep], values[keep]
-    found = settling(time, values)
-    stop = start + SETTLED_SHARE * (time[-1] - start)
-    if found > stop:
-        raise BiasError(f"the current is outside {SETTLE_BAND:.0%} of its final value until {found * 1e9:.1f} ns, "
-                        f"past {stop * 1e9:.0f} ns of a window ending at {time[-1] * 1e9:.0f} ns")
-    late = values[time >= stop]
-    if late.max() - late.min() > DRIFT * values[-1]:
-        raise BiasError(f"the current still drifts by {(late.max() - late.min()) / values[-1]:.2%} "
-                        f"after {stop * 1e9:.0f} ns")
-    return found - start
+def measure(label, value, names):
+    """Tail current, R_L as the mean of both load resistors, output difference, VBN and the bias supply current."""
+    resistors = []
+    for index, pin in enumerate(OUTPUTS):
+        current = -value[names[f"rl{index}"]]
+        if not current > 0:
+            raise BiasError(f"point {label}: the copy of the load resistor to {pin} carries {current:.4g} A")
+        resistors.append(template.SWING / current)
+    return {"tail": value[names["tail"]], "load": sum(resistors) / len(resistors),
+            "outputs": value[names["x"]] - value[names["x_n"]], "vbn": value[names["vbn"]],
+            "icc": -value[names["icc"]]}
 
 
 # SIMULATIONS
@@ -299,7 +294,7 @@ def settled(time, values, start=None):
 class Bench:
     header: Path
     cell: BiasCell
-    bufs: dict  # extracted netlist and port order of each option
+    bufs: dict  # extracted csw_buf of each option
     folder: Path
 
 
@@ -308,10 +303,8 @@ def prepare(header, netlist, folder, root=Path(".")):
     if not header.is_file():
         raise BiasError(f"{header} is missing")
     cell = read_bias(netlist)
-    bufs = {}
-    for option in OPTIONS:
-        path = Path(root) / "build" / "extracted" / f"csw_buf_{option}.spice"
-        bufs[option] = (path, buf_ports(path, f"csw_buf_{option}"))
+    bufs = {option: read_buffer(Path(root) / "build" / "extracted" / f"csw_buf_{option}.spice", f"csw_buf_{option}")
+            for option in OPTIONS}
     return Bench(header, cell, bufs, Path(folder))
 
 
@@ -322,57 +315,44 @@ def point_names(load):
     return {f"{load.name}{order}": shares for order, shares in ORDERS.items()}
 
 
-VECTORS = {"tail": "i(vbuf)", "x": "v(x)", "x_n": "v(x_n)", "vbn": "v(vbn)", "icc": "i(vvcc)"}
-
-
 def operating_points(bench, option, load):
-    """Every XRREF order of one load with one option, each at the end of its own ramp, in one ngspice process,
-    and the settling time of the tail current where the load is one of RAMPED."""
-    points = point_names(load)
-    commands = [[] if shares is None else reorder(bench.cell, shares) for shares in points.values()]
-    timed = load.name in RAMPED and option == SETTLE_OPTION
+    """Every XRREF order of one load with one option, in one ngspice process of its own."""
     folder = bench.folder / f"{load.name}_{option}"
-    lines = [f"* csw_buf_{option} with {load.about}", *circuit(bench, option, load)]
-    waves = transient(lines, commands, list(VECTORS.values()), RUN if timed else POINT_RUN, folder, "load.sp")
-    found = {}
-    for name, wave in zip(points, waves):
-        try:
-            value = final(wave, VECTORS.values())
-        except BiasError as error:
-            raise BiasError(f"csw_buf_{option} with {load.about}: {error} (see {folder})") from error
-        found[name, option] = {"tail": -value[VECTORS["tail"]], "swing": value[VECTORS["x"]] - value[VECTORS["x_n"]],
-                               "vbn": value[VECTORS["vbn"]], "icc": -value[VECTORS["icc"]]}
-    if not timed:
-        return found, None
+    names = vectors(bench.bufs[option])
     try:
-        return found, settled(waves[0]["time"], -waves[0][VECTORS["tail"]])
-    except BiasError as error:
-        raise BiasError(f"power-up of csw_buf_{option} with {load.about}: {error} (see {folder})") from error
+        output = run(deck(bench, option, load), folder, "load.sp")
+        values = parse(output, names.values(), point_names(load))
+        return {(label, option): measure(label, value, names) for label, value in values.items()}
+    except (BiasError, SpiceError) as error:
+        raise BiasError(f"csw_buf_{option} with {load.about}: {error} (see {folder / 'ngspice.out'})") from error
 
 
 # FIGURES
 
-def reduce(points, settling_times):
+def reduce(points):
     """The judged figures, then those quoted in the documentation, each as (name, value, judged)."""
     for (name, option), point in points.items():
         if not point["tail"] > 0:
             raise BiasError(f"csw_buf_{option} with load {name} carries {point['tail']:.4g} A")
     tail_errors = {option: abs(points["t1", option]["tail"] / template.OPTIONS[option].tail_a - 1) * 100
                    for option in OPTIONS}
-    swing_errors = {key: abs(point["swing"] / template.SWING - 1) * 100 for key, point in points.items()}
+    swing_errors = {key: abs(point["tail"] * point["load"] / template.SWING - 1) * 100 for key, point in points.items()}
+    droop = abs(points["t1", DROOP_OPTION]["vbn"] - points["t64", DROOP_OPTION]["vbn"]) * 1e3
     figures = [
         ("tail_error_pct", max(tail_errors.values()), True),
         ("swing_error_pct", max(swing_errors.values()), True),
-        ("vbn_droop_mv", abs(points["t1", SETTLE_OPTION]["vbn"] - points["t64", SETTLE_OPTION]["vbn"]) * 1e3, True),
-        ("settle_ns", max(settling_times[name] for name in RAMPED) * 1e9, True),
+        ("vbn_droop_mv", droop, True),
     ]
     names = [name for load in LOADS for name in point_names(load)]
     for option in OPTIONS:
-        figures += [(f"tail_{option:03d}_{name}_ua", points[name, option]["tail"] * 1e6, False) for name in names]
-        figures += [(f"swing_{option:03d}_{name}_mv", points[name, option]["swing"] * 1e3, False) for name in names]
-    figures += [(f"vbn_{name}_mv", points[name, SETTLE_OPTION]["vbn"] * 1e3, False) for name in names]
-    figures.append(("icc_ua", points["t1", SETTLE_OPTION]["icc"] * 1e6, False))
-    figures += [(f"settle_{name}_ns", settling_times[name] * 1e9, False) for name in RAMPED]
+        figures.append((f"load_{option:03d}_ohm", points["t1", option]["load"], False))
+        for name in names:
+            point = points[name, option]
+            figures += [(f"tail_{option:03d}_{name}_ua", point["tail"] * 1e6, False),
+                        (f"swing_{option:03d}_{name}_mv", point["tail"] * point["load"] * 1e3, False),
+                        (f"outputs_{option:03d}_{name}_mv", point["outputs"] * 1e3, False)]
+    figures += [(f"vbn_{name}_mv", points[name, DROOP_OPTION]["vbn"] * 1e3, False) for name in names]
+    figures.append(("icc_ua", points["t1", DROOP_OPTION]["icc"] * 1e6, False))
     return figures
 
 
@@ -397,18 +377,14 @@ def bench(environment, root=Path(".")):
         raise BiasError(f"{', '.join(missing)} not set; the bench runs under 'signoff sim'")
     setup = prepare(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_DIR"], root)
 
-    # The longest runs start first.
-    jobs = sorted(((load, option) for load in LOADS for option in OPTIONS),
-                  key=lambda job: (job[0].name not in RAMPED or job[1] != SETTLE_OPTION, -job[0].extra))
+    # The largest loads start first.
+    jobs = sorted(((load, option) for load in LOADS for option in OPTIONS), key=lambda job: -job[0].extra)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [(load, pool.submit(operating_points, setup, option, load)) for load, option in jobs]
-        points, settling_times = {}, {}
-        for load, future in futures:
-            found, settle = future.result()
-            points.update(found)
-            if settle is not None:
-                settling_times[load.name] = settle
-    return reduce(points, settling_times)
+        futures = [pool.submit(operating_points, setup, option, load) for load, option in jobs]
+        points = {}
+        for future in futures:
+            points.update(future.result())
+    return reduce(points)
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -6,11 +7,12 @@ from itertools import product
 from pathlib import Path
 from time import monotonic
 
+import numpy as np
+
 from clearswing import template
 from clearswing.benches import tail
-from clearswing.benches.bias import (CELL, ORDERS, POINT_RUN, BiasError, final, read_bias, reorder, settled, source,
-                                     transient, variants)
-from clearswing.spice import CONFIG, SpiceError, load_config, locked_limit, workers
+from clearswing.benches.bias import CELL, ORDERS, TRAN_OPTIONS, BiasError, read_bias, reorder, variants, waveform
+from clearswing.spice import CONFIG, SpiceError, load_config, locked_limit, run, workers
 
 NETLIST = Path("cells") / f"{CELL}.cdl"
 FOLDER = Path("build") / "sharing"
@@ -23,6 +25,25 @@ STEPPED = 64
 CONDUCTING = 1e-6
 VCE_MIN = locked_limit("headroom.vce_min_v", "min")
 VBC_MAX = locked_limit("headroom.vbc_max_v", "max")
+
+# POWER-UP RAMP
+RAMP = 100e-9
+# The step is held at 0.1 ns. Larger steps met 'timestep too small' after a self-heating NaN while the
+# band gap starts: 1 ns and 0.5 ns in the power-up ramps, 0.2 ns and 0.25 ns with two cells at typ 0 C 3.465 V.
+MAX_STEP = 0.1e-9
+
+# OPERATING POINTS
+# Every case is the end of a power-up ramp, taken once it has stopped moving. With the first csw_bias schematic
+# the DC operating point needed gmin stepping in most loads, stalled with Sparse 1.3 and failed with KLU in others.
+POINT_RUN = 0.4e-6
+QUIET_SHARE = 0.2  # of the run, over which no vector may move
+QUIET = 1e-5
+QUIET_FLOOR = 1e-12
+
+# SETTLING
+SETTLE_BAND = 0.01
+SETTLED_SHARE = 0.5  # of the window, by which the current must have entered its band for good
+DRIFT = 0.002  # of the final current, over the rest of the window
 
 # LOAD STEP
 STEP_OFF = 1.0  # emitter resistors' common end, holding the stepped tails off
@@ -78,6 +99,11 @@ def conditions(corners):
 
 # CIRCUIT
 
+def source(name, plus, volts):
+    """A supply from ground, ramped from 0 V over RAMP."""
+    return f"{name} {plus} 0 pwl(0 0 {RAMP:g} {{{volts}}})"
+
+
 def node(cell, index, net):
     """The top-level vector of a net inside one of the two cells."""
     ports = {"VBN": "v(vbn)", "VCC": "v(vcc)", "VEE": f"v(vee{index})"}
@@ -121,6 +147,75 @@ def write_header(condition, folder):
     path = folder / "header.spice"
     path.write_text("\n".join(condition.corner.header(condition.label)) + "\n")
     return path
+
+
+# TRANSIENTS
+
+def transient(lines, points, vectors, stop, folder, name):
+    """Each point's control lines and then a transient, all in one ngspice process, and each point's waveforms."""
+    deck = [*lines, "", f".options {TRAN_OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=9"]
+    for index, commands in enumerate(points):
+        # A reset empties the save list, so each point saves its vectors again.
+        deck += [*commands, f"save {' '.join(vectors)}", f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+                 f"wrdata point{index}.txt {' '.join(vectors)}", "destroy all"]
+    deck += ["quit", ".endc", ".end", ""]
+    folder = Path(folder)
+    for stale in folder.glob("point*.txt"):
+        stale.unlink()
+    try:
+        run("\n".join(deck), folder, name)
+        return [waveform(folder / f"point{index}.txt", vectors) for index in range(len(points))]
+    except (BiasError, SpiceError) as error:
+        raise BiasError(f"{error} (see {folder / 'ngspice.out'})") from error
+
+
+def final(found, vectors):
+    """The last value of every vector, once none has moved over the late part of the run."""
+    time = found["time"]
+    late = time >= time[-1] - QUIET_SHARE * (time[-1] - time[0])
+    values = {}
+    for name in vectors:
+        wave = found[name][late]
+        end = float(wave[-1])
+        if wave.max() - wave.min() > QUIET * abs(end) + QUIET_FLOOR:
+            raise BiasError(f"{name} still moves by {wave.max() - wave.min():.3g} over the last "
+                            f"{QUIET_SHARE * (time[-1] - time[0]) * 1e9:.0f} ns")
+        values[name] = end
+    return values
+
+
+def settling(time, values, band=SETTLE_BAND):
+    """The last time at which the waveform lies outside a band about its final value, by linear interpolation."""
+    end = float(values[-1])
+    if not end > 0:
+        raise BiasError(f"the final current is {end:.4g} A")
+    deviation = values - end
+    outside = np.nonzero(np.abs(deviation) > band * end)[0]
+    if not len(outside):
+        return float(time[0])
+    index = outside[-1]
+    edge = math.copysign(band * end, deviation[index])
+    share = (deviation[index] - edge) / (deviation[index] - deviation[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def settled(time, values, start=None):
+    """The settling time from the start, once the current has entered its band within the first part of the
+    window and stopped drifting over the rest."""
+    start = time[0] if start is None else start
+    keep = time >= start
+    time, values = time[keep], values[keep]
+    found = settling(time, values)
+    stop = start + SETTLED_SHARE * (time[-1] - start)
+    if found > stop:
+        raise BiasError(f"the current is outside {SETTLE_BAND:.0%} of its final value until {found * 1e9:.1f} ns, "
+                        f"past {stop * 1e9:.0f} ns of a window ending at {time[-1] * 1e9:.0f} ns")
+    late = values[time >= stop]
+    if late.max() - late.min() > DRIFT * values[-1]:
+        raise BiasError(f"the current still drifts by {(late.max() - late.min()) / values[-1]:.2%} "
+                        f"after {stop * 1e9:.0f} ns")
+    return found - start
 
 
 # OPERATING POINTS

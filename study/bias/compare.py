@@ -67,7 +67,6 @@ def summary(results, candidate):
         "supply at typ (uA)": f"{next(f for n, l, f in results if n == candidate and l == 'typ')['icc_ua']:.0f}",
         "swing error (%)": f"{max(f['swing_error_pct'] for f in mine):.2f}",
         "tail error at typ (%)": f"{next(f for n, l, f in results if n == candidate and l == 'typ')['tail_error_pct']:.2f}",
-        "settling (ns)": f"{max(f['settle_ns'] for f in mine):.1f}",
         "VBN droop (mV)": f"{max(f['vbn_droop_mv'] for f in mine):.2f}",
         "highest Vce (V)": f"{max(f['vce_max_v'] for f in mine):.3f}",
         "lowest Vce (V)": f"{min(f['vce_min_v'] for f in mine):.3f}",
@@ -88,7 +87,7 @@ def main(argv=None):
 
     for candidate, label, figures in results:
         print(f"{candidate:7s} {label:20s} swing error {figures['swing_error_pct']:6.2f} %  "
-              f"settling {figures['settle_ns']:7.1f} ns  vce {figures['vce_min_v']:.3f} to {figures['vce_max_v']:.3f} V  "
+              f"vce {figures['vce_min_v']:.3f} to {figures['vce_max_v']:.3f} V  "
               f"vbc {figures['vbc_max_v']:.3f} V  ({', '.join(figures['devices'])})")
     rows = {candidate: summary(results, candidate) for candidate in CANDIDATES}
     print()
