@@ -36,11 +36,22 @@ Every npn13G2 must keep Vce between 0.3 V and 1.5 V while it carries current, an
 Start-up
 --------
 
-Every npn13G2 sink in the cell, the band-gap feed included, hangs from LOC, so a state with LOC low and the core starved has to be ruled out. While LOC is low, the start-up branch lifts it. XRSU, fed from VCC through the fill diode XQSF, holds node K at two diode drops (XQK1, XQK2), and the diode XQSU carries current from K into LOC. Once the loop runs, XQKILL on LOC takes most of the current of XRSU, K falls and XQSU is left reverse biased or at a few hundred nanoamps. The headroom bench judges XQSU and every other device in this settled state.
+Every npn13G2 sink in the cell, the band-gap feed included, hangs from LOC, so a state with LOC low and the core starved has to be ruled out. The start-up branch acts on the core and the loop together. XRSU, fed from VCC through the fill diode XQSF, holds node K at two diode drops (XQK1, XQK2). The band-gap feed resistor is split into XRN1 and XRN2, and the start-up transistor XQSU has its base on K, its collector on the tap NM between them and its emitter on LOC. While the cell is starved, XQSU draws its current from VCC through the core and XRN1 and delivers it into LOC. The core then holds VCC - N near 1 V, the target T sits about 0.5 V under the sense node S, the error pair leaves its output G high and XQS drives the reference stack up, while the same current lifts LOC and turns XQN and XQR on. Once the loop runs, XQKILL on LOC pulls K down and XQSU carries under 0.5 uA. The headroom bench judges XQSU and every other device in this settled state, and no fill stack sits above XQSU.
 
-The pull-up XRG on the loop output also turns the source XQS on at power-up, so the branch is a second way out of the low state rather than the only one.
+The first start-up fed LOC alone. With the core starved, T sits within a few tens of mV of VCC, the loop asks for no reference current and the follower XQF backs LOC off by whatever the branch adds, so its current ended in XRFS. A fast supply edge kicked the loop out of that state, but on a 1 ms ramp at 0 C the cell stayed starved until VCC reached about 3.10 V at typ and 3.12 V at slow, under the bottom of the range (the design review note, section Third review of the plan, R16).
 
-This start-up holds on every 100 ns ramp but not on slow supplies. On a 1 ms ramp at 0 C the cell stays starved until VCC is close to the bottom of its range (the design review note, section Third review of the plan, R16). The branch is being redesigned to act on the core and the loop together, and the startup bench for the rows vbn_settle and vbn_startup comes with it.
+The table compares the two branches on the ramps of the startup bench. The figure is the VCC from which the tail current stays within 15% of nominal, for one tail, 64 tails, two cells with their XRREF 1% apart in both orders and 10 mV of VEE offset carrying 128 tails, and a dip from the bottom of the range to 2.0 V and back. The first schematic snaps on so late that the npn13G2 self-heating meets a NaN and stops the run, so ``python study/startup/compare.py`` runs both schematics with self-heating off (``selft=0``). The figures are from its run at commit @STUDY@. With self-heating on, the startup bench gives the present cell within 6 mV of these figures (section Figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - load
+     - first start-up (V)
+     - present start-up (V)
+@TABLE@
+
+After the dip, both cells come back at the VCC at which they start on the plain ramp. Operating points solved from the starved state, with the core nodes at VCC and the loop nodes at VEE, return to the running state at 2.9 V and at the bottom of the range at both corners, 0 C and 125 C, with 1 and 64 tails, and stay there over a 20 us transient (tests/test_startup.py).
 
 Parallel use
 ------------
