@@ -22,6 +22,15 @@ def limit(figure):
     return locked_limit(f"startup.{figure}", "max")
 
 
+def corner_header(folder, name, temp, vdd=None):
+    """A configured corner moved to another temperature and supply, and a model header for it."""
+    found = next(entry for entry in load_config(ROOT / "signoff" / "clearswing.toml")["corners"] if entry.name == name)
+    found = replace(found, temp=temp, vdd=found.vdd if vdd is None else vdd)
+    header = folder / "header.spice"
+    header.write_text("\n".join(found.header(f"{name} {temp} C {found.vdd:g} V")) + "\n")
+    return found, header
+
+
 def power_up(final=NOMINAL, ramp=100e-9, stop=2e-6, bump_at=None, bump=0.0):
     """A tail current that rises with VCC over the ramp and then holds, with one sample lifted by a share."""
     time = np.arange(0, stop + STEP / 2, STEP)
@@ -209,9 +218,7 @@ def starved_deck(cell, header, vdd, tails):
 @pytest.mark.parametrize("vdd", STARVED_SUPPLIES)
 @pytest.mark.parametrize("corner, temp", [("typ", 0), ("typ", 125), ("slow", 0), ("slow", 125)])
 def test_operating_point_from_the_starved_state_runs(corner, temp, vdd, tails, tmp_path):
-    found = next(entry for entry in load_config(ROOT / "signoff" / "clearswing.toml")["corners"] if entry.name == corner)
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(replace(found, temp=temp, vdd=vdd).header(f"{corner} {temp} C")) + "\n")
+    _, header = corner_header(tmp_path, corner, temp, vdd)
     output = run(starved_deck(read_bias(CELL), header, vdd, tails), tmp_path)
     solved, _, followed = output.partition("following")
     for text in (solved, followed):
@@ -228,9 +235,7 @@ SWEEP_TOLERANCE = 0.015
 def test_start_up_voltage_against_a_slow_dc_sweep(tmp_path):
     """startup_v of one tail on the 1 ms ramp against a DC sweep of VCC up from 0 V, which follows the branch the
     cell is on from one step to the next, at typ and 0 C where the old start-up failed."""
-    found = next(entry for entry in load_config(ROOT / "signoff" / "clearswing.toml")["corners"] if entry.name == "typ")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(replace(found, temp=0).header("typ 0 C")) + "\n")
+    found, header = corner_header(tmp_path, "typ", 0)
     cell = read_bias(CELL)
     ramp = next(load for load in LOADS if load.name == "ramp_t1")
     bench_figure = startup.measure(ramp, *startup.simulate(cell, header, ramp, found.vdd, tmp_path / "ramp"))
@@ -257,9 +262,7 @@ def test_start_up_voltage_against_a_slow_dc_sweep(tmp_path):
 def test_settling_against_ngspice_measures(tmp_path):
     """settle_ns of 64 tails at slow and 0 C against the same run timed by ngspice's own measure statements,
     the later of the last crossings of 1% above and 1% below the final current."""
-    found = next(entry for entry in load_config(ROOT / "signoff" / "clearswing.toml")["corners"] if entry.name == "slow")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(replace(found, temp=0).header("slow 0 C")) + "\n")
+    found, header = corner_header(tmp_path, "slow", 0)
     cell = read_bias(CELL)
     load = next(load for load in LOADS if load.name == "t64")
     bench_figure = startup.measure(load, *startup.simulate(cell, header, load, found.vdd, tmp_path / "bench"))

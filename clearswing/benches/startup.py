@@ -4,7 +4,6 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 from time import monotonic
 
@@ -13,6 +12,7 @@ import numpy as np
 from clearswing import template
 from clearswing.benches import tail
 from clearswing.benches.bias import CELL, ORDERS, TRAN_OPTIONS, BiasError, call, read_bias, reorder, variants, waveform
+from clearswing.benches.bias import report as bias_report
 from clearswing.benches.sharing import VEE_OFFSET
 from clearswing.spice import SpiceError, run, workers
 
@@ -216,15 +216,10 @@ def reduce(found):
 
 def report(figures):
     """Figure lines, the judged ones rounded up so that rounding never passes one."""
-    lines = []
-    for name, value, judged in figures:
-        if not math.isfinite(value):
-            raise StartupError(f"{name} is {value}")
-        if judged:
-            lines.append(f"{name} = {Decimal(repr(float(value))).quantize(Decimal('0.0001'), rounding=ROUND_CEILING)}")
-        else:
-            lines.append(f"{name} = {float(value):.4f}")
-    return lines
+    try:
+        return bias_report(figures)
+    except BiasError as error:
+        raise StartupError(str(error)) from error
 
 
 # BENCH
@@ -249,7 +244,6 @@ def bench(environment):
     def one(load):
         return load.name, measure(load, *simulate(cell, header, load, vdd, folder / load.name))
 
-    # The power-up runs take the longest, so they start first.
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         found = dict(pool.map(one, LOADS))
     return reduce(found)
