@@ -98,7 +98,7 @@ def sense(band_gap):
 
 @pytest.fixture(scope="module")
 def shares(tmp_path_factory):
-    """The sharing bench's four typ cases, with the waveforms it wrote for them."""
+    """The sharing bench's four typ cases, with the folder of the values it printed for them."""
     condition = next(condition for condition in sharing.conditions(load_config(CONFIG)["corners"])
                      if condition.label == "typ")
     cell = bias.read_bias(CELL)
@@ -199,9 +199,10 @@ def test_follower_split_is_loc_difference_over_ballasts(shares, header):
     followers = [names["ic0"], names["ic1"]]
     assert set(loc) <= set(names.values())
 
-    # Each case's LOC nodes come from the waveforms the bench wrote for it.
-    values = [sharing.final(bias.waveform(folder / f"point{index}.txt", list(names.values())), names.values())
-              for index in range(len(found))]
+    # Each case's LOC nodes come from the values the bench printed for it.
+    labels = [sharing.case_name(*case) for case in sharing.cases()]
+    points = bias.parse((folder / "ngspice.out").read_text(), names.values(), labels)
+    values = [points[label] for label in labels]
     for case, value in zip(found, values):
         assert [value[name] for name in followers] == pytest.approx(case.follower_ic, rel=1e-9)
 

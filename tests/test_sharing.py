@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 from clearswing.benches import sharing
-from clearswing.benches.bias import BiasError, read_bias
-from clearswing.benches.sharing import (CONDUCTING, RING_LIMIT, STEPPED, TAILS, VBC_MAX, VCE_MIN, Share, Step, circuit, conditions,
-                                        faults, final, ringing, settled, settling, share_table, step_faults, step_table,
-                                        transient, vectors)
-from clearswing.spice import load_config
+from clearswing.benches.bias import MARKER, BiasError, read_bias
+from clearswing.benches.sharing import (CONDUCTING, RING_LIMIT, STEPPED, TAILS, VBC_MAX, VCE_MIN, Share, Step, case_name, cases,
+                                        circuit, conditions, failed_case, faults, point_deck, read_cases, ringing, settled,
+                                        settling, share_table, step_faults, step_table, transient, vectors)
+from clearswing.spice import SpiceError, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
@@ -34,6 +34,29 @@ def ramp(bump_at=None, bump=0.0, stop=3e-6, step=1e-9):
     if bump_at is not None:
         values[np.argmin(np.abs(time - bump_at))] *= 1 + bump
     return time, values
+
+
+def output(cell, cut=None):
+    """Printed values as ngspice writes them, each the case number plus a hundredth of the vector's place, cut short
+    before a string."""
+    lines = ["Circuit: * two csw_bias sharing vbn, typ", ""]
+    for number, case in enumerate(cases()):
+        lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 1",
+                  f"{MARKER} {case_name(*case)}"]
+        lines += [f"{name} = {number + index / 100:.9e}" for index, name in enumerate(vectors(cell).values())]
+    text = "\n".join(lines) + "\n"
+    return text if cut is None else text[:text.index(cut)]
+
+
+@pytest.fixture(scope="module")
+def core():
+    return read_bias(CASES / "csw_bias_core.cdl")
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return next(condition for condition in conditions(load_config(ROOT / "signoff" / "clearswing.toml")["corners"])
+                if condition.label == "typ")
 
 
 # SETTLING
@@ -81,23 +104,77 @@ def test_current_that_never_rises_fails():
         settling(time, -values)
 
 
-# OPERATING POINTS FROM A RAMP
+# NGSPICE OUTPUT
 
-def test_final_values_once_quiet():
-    time = np.linspace(0, 400e-9, 401)
-    rise = np.minimum(time / 100e-9, 1.0)
-    found = {"time": time, "i(vbuf)": -FINAL * rise, "v(vbn)": 0.87 * rise}
-    assert final(found, ["i(vbuf)", "v(vbn)"]) == {"i(vbuf)": -FINAL, "v(vbn)": pytest.approx(0.87)}
-    found["v(vbn)"] = found["v(vbn)"] + 1e-4 * time / 400e-9
-    with pytest.raises(BiasError, match="v\\(vbn\\) still moves"):
-        final(found, ["i(vbuf)", "v(vbn)"])
+def test_printed_cases_are_read_in_order(core):
+    found = read_cases(output(core), core)
+    assert len(found) == len(cases()) == 4
+    assert [value["ic0"] for value in found] == [0.0, 1.0, 2.0, 3.0]
+    assert found[2]["vbn"] == pytest.approx(2.08)
+
+
+def test_deck_solves_every_case_on_steady_supplies(core, typical, tmp_path):
+    lines = point_deck(core, typical, tmp_path / "header.spice").splitlines()
+    control = lines[lines.index(".control"):]
+    assert control.count("op") == 4 and control.count("reset") == 2
+    assert [line for line in control if line.startswith("echo")] == [f"echo {MARKER} {case_name(*case)}" for case in cases()]
+    assert [line for line in control if line.startswith("alter ")] == [f"alter vvee1 dc={offset:g}" for _, offset in cases()]
+    assert not any("pwl" in line or line.startswith("tran") for line in lines)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("v(vbn) = 1.080000000e+00", "", "point a-10mV: ngspice printed 0 values of v\\(vbn\\)"),
+    ("v(xbias0.c) = 2.010000000e+00", "v(xbias0.c) = nan", "point b\\+10mV: ngspice printed 0 values of v\\(xbias0.c\\)"),
+    ("v(xbias0.c) = 2.010000000e+00", "v(xbias0.c) = 1e999", "point b\\+10mV: v\\(xbias0.c\\) = inf is not finite"),
+    (f"{MARKER} b-10mV", f"{MARKER} b-1mV", "reported points a\\+10mV a-10mV b\\+10mV b-1mV, expected"),
+    (f"{MARKER} a-10mV\n", "", "reported points a\\+10mV b\\+10mV b-10mV, expected"),
+    (f"{MARKER} a-10mV", f"{MARKER} a+10mV", "reported points a\\+10mV a\\+10mV b"),
+])
+def test_garbled_output_fails(core, old, new, message):
+    text = output(core)
+    assert old in text
+    with pytest.raises(BiasError, match=message):
+        read_cases(text.replace(old, new, 1), core)
+
+
+def test_output_cut_short_fails(core):
+    with pytest.raises(BiasError, match="point b-10mV: ngspice printed 0 values of v\\(vbn\\)"):
+        read_cases(output(core, cut="v(vbn) = 3.080000000e+00"), core)
+
+
+def test_failure_names_the_condition_the_case_and_the_folder(core, typical, tmp_path, monkeypatch):
+    text = output(core).replace("v(vbn) = 1.080000000e+00", "")
+    monkeypatch.setattr(sharing, "run", lambda deck, folder, name: text)
+    with pytest.raises(BiasError) as error:
+        sharing.operating_points(core, typical, tmp_path / "dc")
+    message = str(error.value)
+    assert message.startswith("typ: point a-10mV: ngspice printed 0 values of v(vbn)")
+    assert str(tmp_path / "dc" / "ngspice.out") in message
+
+
+def test_ngspice_error_names_the_case_it_left_without_values(core, typical, tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        (folder / "ngspice.out").write_text(output(core, cut="v(xbias1.er) = 2.070000000e+00"))
+        raise SpiceError(f"ngspice reported 'Error: no such vector' in {folder}")
+
+    monkeypatch.setattr(sharing, "run", run)
+    with pytest.raises(BiasError) as error:
+        sharing.operating_points(core, typical, tmp_path / "dc")
+    message = str(error.value)
+    assert message.startswith("typ, case b+10mV: ngspice reported 'Error: no such vector'")
+    assert str(tmp_path / "dc" / "ngspice.out") in message
+
+
+def test_failed_case_of_complete_output_is_none(core):
+    assert failed_case(output(core), core) is None
+    assert failed_case("", core) == "a+10mV"
 
 
 def test_ngspice_error_fails(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     lines = ["* a deck with an unknown subcircuit", "vvcc vcc 0 1", "xbias vbn vcc 0 csw_bias_unknown"]
     with pytest.raises(BiasError, match="ngspice"):
-        transient(lines, [[]], ["v(vbn)"], 1e-9, tmp_path, "broken.sp")
+        transient(lines, [], ["v(vbn)"], 1e-9, tmp_path, "broken.sp")
 
 
 # JUDGEMENTS
@@ -169,9 +246,8 @@ def test_conditions_of_both_corners():
     assert len({condition.folder for condition in found}) == len(found)
 
 
-def test_probes_follow_the_netlist():
-    cell = read_bias(CASES / "csw_bias_core.cdl")
-    found = vectors(cell)
+def test_probes_follow_the_netlist(core):
+    found = vectors(core)
     assert found["ic1"] == "@q.xbias1.xqf.qnpn13g2[ic]"
     assert (found["c0"], found["b0"], found["e1"]) == ("v(xbias0.c)", "v(xbias0.loc)", "v(xbias1.er)")
 
@@ -184,8 +260,8 @@ def test_probe_on_a_port_reads_the_top_level_net(tmp_path):
 
 
 @pytest.mark.parametrize("step", [False, True])
-def test_every_tail_is_on_vbn(tmp_path, step):
-    lines = circuit(read_bias(CASES / "csw_bias_core.cdl"), tmp_path / "header.spice", step)
+def test_every_tail_is_on_vbn(core, tmp_path, step):
+    lines = circuit(core, tmp_path / "header.spice", step)
     tails = [line.split() for line in lines if line.startswith("xq")]
     assert all(words[2] == "vbn" for words in tails)
     assert sum(int(words[-1].removeprefix("m=")) for words in tails) == TAILS
@@ -193,6 +269,10 @@ def test_every_tail_is_on_vbn(tmp_path, step):
     assert stepped[-1] == f"m={STEPPED}"
     cells = [line.split()[:3] for line in lines if line.startswith("xbias")]
     assert cells == [["xbias0", "vbn", "vcc"], ["xbias1", "vbn", "vcc"]]
+
+    # The supplies ramp only ahead of a load step.
+    supplies = [line for line in lines if line.startswith(("vvcc ", "vtail ", "vprobe "))]
+    assert len(supplies) == 3 and all(("pwl" in line) == step for line in supplies)
 
 
 # COMMAND LINE
@@ -210,12 +290,10 @@ def test_unknown_corner_fails(capsys, tmp_path):
 
 # END TO END
 
-def test_two_cells_at_typ(tmp_path):
-    typical = next(condition for condition in conditions(load_config(ROOT / "signoff" / "clearswing.toml")["corners"])
-                   if condition.label == "typ")
+def test_two_cells_at_typ(typical, tmp_path):
     cell = read_bias(ROOT / "cells" / "csw_bias.cdl")
     found = sharing.operating_points(cell, typical, tmp_path / "dc")
-    assert [(case.order, case.offset) for case in found] == sharing.cases()
+    assert [(case.order, case.offset) for case in found] == cases()
     assert all(faults(case) == [] for case in found)
 
     # The second cell's VEE sits higher in the first case, so the first cell's follower carries more in the second.

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -11,8 +12,9 @@ import numpy as np
 
 from clearswing import template
 from clearswing.benches import tail
-from clearswing.benches.bias import CELL, ORDERS, TRAN_OPTIONS, BiasError, read_bias, reorder, variants, waveform
-from clearswing.spice import CONFIG, SpiceError, load_config, locked_limit, run, workers
+from clearswing.benches.bias import (CELL, MARKER, OP_OPTIONS, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
+                                     reorder, variants, waveform)
+from clearswing.spice import CONFIG, SpiceError, load_config, locked_limit, printed, run, workers
 
 NETLIST = Path("cells") / f"{CELL}.cdl"
 FOLDER = Path("build") / "sharing"
@@ -26,32 +28,21 @@ CONDUCTING = 1e-6
 VCE_MIN = locked_limit("headroom.vce_min_v", "min")
 VBC_MAX = locked_limit("headroom.vbc_max_v", "max")
 
-# POWER-UP RAMP
-RAMP = 100e-9
-# The step is held at 0.1 ns. Larger steps met 'timestep too small' after a self-heating NaN while the
-# band gap starts: 1 ns and 0.5 ns in the power-up ramps, 0.2 ns and 0.25 ns with two cells at typ 0 C 3.465 V.
-MAX_STEP = 0.1e-9
-
-# OPERATING POINTS
-# Every case is the end of a power-up ramp, taken once it has stopped moving. With the first csw_bias schematic
-# the DC operating point needed gmin stepping in most loads, stalled with Sparse 1.3 and failed with KLU in others.
-POINT_RUN = 0.4e-6
-QUIET_SHARE = 0.2  # of the run, over which no vector may move
-QUIET = 1e-5
-QUIET_FLOOR = 1e-12
-
 # SETTLING
 SETTLE_BAND = 0.01
 SETTLED_SHARE = 0.5  # of the window, by which the current must have entered its band for good
 DRIFT = 0.002  # of the final current, over the rest of the window
 
 # LOAD STEP
+RAMP = 100e-9  # of the supplies from 0 V, ahead of the step
 STEP_OFF = 1.0  # emitter resistors' common end, holding the stepped tails off
 STEP_AT = 0.4e-6
 STEP_FALL = 1e-9
 WINDOW = 1.6e-6
 RING_SHARE = 0.25  # last part of the window over which VBN is judged
 RING_LIMIT = 100e-6  # peak to peak
+# Against 0.1 ns in all 8 steps, settling moved at most 0.037 ns at 0.2 ns and 0.067 ns at 0.5 ns, ringing stayed 0 uV.
+MAX_STEP = 0.2e-9
 
 
 @dataclass(frozen=True)
@@ -99,9 +90,11 @@ def conditions(corners):
 
 # CIRCUIT
 
-def source(name, plus, volts):
-    """A supply from ground, ramped from 0 V over RAMP."""
-    return f"{name} {plus} 0 pwl(0 0 {RAMP:g} {{{volts}}})"
+def source(name, plus, volts, ramp):
+    """A supply from ground, ramped from 0 V over RAMP or steady."""
+    if ramp:
+        return f"{name} {plus} 0 pwl(0 0 {RAMP:g} {{{volts}}})"
+    return f"{name} {plus} 0 {{{volts}}}"
 
 
 def node(cell, index, net):
@@ -121,16 +114,17 @@ def vectors(cell):
 
 
 def circuit(cell, header, step=False):
-    """Two bias cells on one VBN net, each on its own VEE source, carrying the tails."""
+    """Two bias cells on one VBN net, each on its own VEE source, carrying the tails. The supplies ramp up only
+    ahead of a load step."""
     lines = [f".include {Path(header).resolve()}", f".include {cell.path.resolve()}", "", *variants(cell, 2), "",
-             source("vvcc", "vcc", "vdd"),
+             source("vvcc", "vcc", "vdd", step),
              "vvee0 vee0 0 0",
              "vvee1 vee1 0 0"]
     for index in (0, 1):
         nets = {"VBN": "vbn", "VCC": "vcc", "VEE": f"vee{index}"}
         lines.append(f"xbias{index} {' '.join(nets[port.upper()] for port in cell.ports)} {CELL}_{index}")
     collector = tail.COLLECTOR
-    lines += [source("vtail", "tc", collector), source("vprobe", "pc", collector)]
+    lines += [source("vtail", "tc", collector, step), source("vprobe", "pc", collector, step)]
     lines += tail.tails("p", "vbn", "pc", "0", 1)
     lines += tail.tails("s", "vbn", "tc", "0", TAILS - STEPPED - 1)
     if step:
@@ -151,38 +145,19 @@ def write_header(condition, folder):
 
 # TRANSIENTS
 
-def transient(lines, points, vectors, stop, folder, name):
-    """Each point's control lines and then a transient, all in one ngspice process, and each point's waveforms."""
+def transient(lines, commands, vectors, stop, folder, name):
+    """The control lines and then a transient in one ngspice process, and its waveforms."""
+    # A reset empties the save list, so the vectors are saved after the control lines.
     deck = [*lines, "", f".options {TRAN_OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=9"]
-    for index, commands in enumerate(points):
-        # A reset empties the save list, so each point saves its vectors again.
-        deck += [*commands, f"save {' '.join(vectors)}", f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-                 f"wrdata point{index}.txt {' '.join(vectors)}", "destroy all"]
-    deck += ["quit", ".endc", ".end", ""]
+            "option numdgt=9", *commands, f"save {' '.join(vectors)}", f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+            f"wrdata wave.txt {' '.join(vectors)}", "quit", ".endc", ".end", ""]
     folder = Path(folder)
-    for stale in folder.glob("point*.txt"):
-        stale.unlink()
+    (folder / "wave.txt").unlink(missing_ok=True)
     try:
         run("\n".join(deck), folder, name)
-        return [waveform(folder / f"point{index}.txt", vectors) for index in range(len(points))]
+        return waveform(folder / "wave.txt", vectors)
     except (BiasError, SpiceError) as error:
         raise BiasError(f"{error} (see {folder / 'ngspice.out'})") from error
-
-
-def final(found, vectors):
-    """The last value of every vector, once none has moved over the late part of the run."""
-    time = found["time"]
-    late = time >= time[-1] - QUIET_SHARE * (time[-1] - time[0])
-    values = {}
-    for name in vectors:
-        wave = found[name][late]
-        end = float(wave[-1])
-        if wave.max() - wave.min() > QUIET * abs(end) + QUIET_FLOOR:
-            raise BiasError(f"{name} still moves by {wave.max() - wave.min():.3g} over the last "
-                            f"{QUIET_SHARE * (time[-1] - time[0]) * 1e9:.0f} ns")
-        values[name] = end
-    return values
 
 
 def settling(time, values, band=SETTLE_BAND):
@@ -224,35 +199,72 @@ def cases():
     return [(order, sign * VEE_OFFSET) for order in ORDERS for sign in (1, -1)]
 
 
+def case_name(order, offset):
+    return f"{order}{offset * 1e3:+.0f}mV"
+
+
 def case_commands(cell, order, offset, previous=None):
     lines = [] if order == previous else reorder(cell, ORDERS[order])
     return lines + [f"alter vvee1 dc={offset:g}"]
 
 
-def operating_points(cell, condition, folder):
-    """Both XRREF orders with both VEE offsets, each at the end of its own ramp, in one ngspice process."""
-    header = write_header(condition, folder)
-    names = vectors(cell)
-    commands, previous = [], None
+# These points agreed with the quiet ends of 0.4 us power-up ramps at a 0.1 ns step to 2.8e-5 relative in all 36 cases.
+def point_deck(cell, condition, header):
+    """Both XRREF orders with both VEE offsets, each solved as a DC operating point."""
+    names = list(vectors(cell).values())
+    lines = [f"* two {CELL} sharing VBN, {condition.label}", *circuit(cell, header), "", f".options {OP_OPTIONS}",
+             ".control", "set num_threads=1", "option numdgt=9"]
+    previous = None
     for order, offset in cases():
-        commands.append(case_commands(cell, order, offset, previous))
+        lines += case_commands(cell, order, offset, previous)
+        lines += ["op", f"echo {MARKER} {case_name(order, offset)}", f"print {' '.join(names)}", "destroy all"]
         previous = order
-    lines = [f"* two {CELL} sharing VBN, {condition.label}", *circuit(cell, header)]
-    waves = transient(lines, commands, list(names.values()), POINT_RUN, folder, "sharing.sp")
-    found = []
-    for (order, offset), wave in zip(cases(), waves):
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_cases(output, cell):
+    """Every case's printed values, keyed as in vectors()."""
+    names = vectors(cell)
+    found = parse(output, names.values(), [case_name(*case) for case in cases()])
+    return [{key: found[case_name(*case)][name] for key, name in names.items()} for case in cases()]
+
+
+def failed_case(output, cell):
+    """The first case without its marker or one of its printed values."""
+    names = vectors(cell).values()
+    blocks = re.split(rf"^{MARKER} (\S+)\s*$", output, flags=re.M)
+    found = dict(zip(blocks[1::2], blocks[2::2]))
+    for case in cases():
+        label = case_name(*case)
         try:
-            point = final(wave, names.values())
-        except BiasError as error:
-            raise BiasError(f"{condition.label}, order {order}, VEE offset {offset * 1e3:+.0f} mV: {error} "
-                            f"(see {folder})") from error
-        value = {key: point[name] for key, name in names.items()}
-        found.append(Share(condition.label, order, offset,
-                           tuple(value[f"ic{index}"] for index in (0, 1)),
-                           tuple(value[f"c{index}"] - value[f"e{index}"] for index in (0, 1)),
-                           tuple(value[f"b{index}"] - value[f"c{index}"] for index in (0, 1)),
-                           value["vbn"]))
-    return found
+            for name in names:
+                printed(found[label], name)
+        except (KeyError, SpiceError):
+            return label
+    return None
+
+
+def operating_points(cell, condition, folder):
+    """Both XRREF orders with both VEE offsets, in one ngspice process."""
+    folder = Path(folder)
+    header = write_header(condition, folder)
+    log = folder / "ngspice.out"
+    try:
+        output = run(point_deck(cell, condition, header), folder, "sharing.sp")
+        values = read_cases(output, cell)
+    except SpiceError as error:
+        # ngspice writes its errors apart from the printed values, so the failing case is found by what it lacks.
+        label = failed_case(log.read_text(), cell) if log.is_file() else None
+        raise BiasError(f"{condition.label}{f', case {label}' if label else ''}: {error} (see {log})") from error
+    except BiasError as error:
+        raise BiasError(f"{condition.label}: {error} (see {log})") from error
+    return [Share(condition.label, order, offset,
+                  tuple(value[f"ic{index}"] for index in (0, 1)),
+                  tuple(value[f"c{index}"] - value[f"e{index}"] for index in (0, 1)),
+                  tuple(value[f"b{index}"] - value[f"c{index}"] for index in (0, 1)),
+                  value["vbn"])
+            for (order, offset), value in zip(cases(), values)]
 
 
 def faults(share):
@@ -282,7 +294,7 @@ def load_step(cell, condition, order, offset, folder):
     probe, vbn = "i(vprobe)", "v(vbn)"
     lines = [f"* two {CELL} sharing VBN, {STEPPED} of {TAILS} tails switched on at {STEP_AT * 1e9:g} ns, {condition.label}",
              *circuit(cell, header, step=True)]
-    [wave] = transient(lines, [case_commands(cell, order, offset)], [probe, vbn], WINDOW, folder, "step.sp")
+    wave = transient(lines, case_commands(cell, order, offset), [probe, vbn], WINDOW, folder, "step.sp")
     ring = ringing(wave["time"], wave[vbn])
     try:
         return Step(condition.label, order, offset, settled(wave["time"], -wave[probe], STEP_AT), ring)

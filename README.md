@@ -51,7 +51,7 @@ The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are gener
 | clearswing | rule table, row template, drawing primitives, sizing, the build command, characteriser, T-unit and window reports |
 | clearswing/cells | one generator module per cell family and the list of families |
 | clearswing/views | the LEF, Liberty and Verilog writers |
-| clearswing/benches | the project's own benches: headroom, bias, sharing and the test tail they share |
+| clearswing/benches | the project's own benches: headroom, bias, startup, sharing and the test tails they share |
 | lef, lib, verilog | the generated views |
 | cells | the hand-written CDL schematic of every cell |
 | scripts | the KLayout device export |
