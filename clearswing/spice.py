@@ -1,4 +1,5 @@
 import ast
+import math
 import operator
 import os
 import re
@@ -186,6 +187,26 @@ def printed(output, name):
     if len(found) != 1:
         raise SpiceError(f"ngspice printed {len(found)} values of {name}")
     return float(found[0])
+
+
+def marked(output, marker, labels, names, what):
+    """The values printed after each 'marker label' line, every name exactly once a label and finite."""
+    blocks = re.split(rf"^{re.escape(marker)} (\S+)\s*$", output, flags=re.M)
+    found = blocks[1::2]
+    if found != [str(label) for label in labels]:
+        raise SpiceError(f"ngspice reported {what}s {' '.join(found) or 'none'}, expected {' '.join(map(str, labels))}")
+    values = {}
+    for label, block in zip(labels, blocks[2::2]):
+        values[label] = {}
+        for name in names:
+            try:
+                value = printed(block, name)
+            except SpiceError as error:
+                raise SpiceError(f"{what} {label}: {error}") from error
+            if not math.isfinite(value):
+                raise SpiceError(f"{what} {label}: {name} = {value} is not finite")
+            values[label][name] = value
+    return values
 
 
 # NETLISTS AND WORKERS

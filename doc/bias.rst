@@ -20,7 +20,7 @@ The band gap is a Widlar cell upside down. XQB1 runs from XRB1, XQB2 has four ti
 
 Its feed from N is the sink XQN on LOC, so the core current follows the reference current and not VCC. Because XQB3 takes what the other branches leave, VCC moves V_BG only through the Vbe of XQB3.
 
-The error loop's input offset rises with temperature. The error pair's output current has to cover the pull-up XRG, whose voltage grows as the Vbe stack under G shrinks, so the pair is further from balance at 0 C than at 125 C. We set R_B2 a little under the flat point of the band gap, so that V_BG rises slightly with temperature and the swing stays flat. V_BG is 1.11 V at typ, within 2% of the hand figure above (tests/test_bias_hand.py, which also holds the reference current to the drop across XRREF over its resistance within 3%).
+The error loop's input offset rises with temperature. The error pair's output current has to cover the pull-up XRG, whose voltage grows as the Vbe stack under G shrinks, so the pair is further from balance at 0 C than at 125 C. We set R_B2 a little under the flat point of the band gap, so that V_BG rises slightly with temperature and the swing stays flat. tests/test_bias_hand.py holds V_BG at typ within 2% of the hand figure above, and the reference current within 3% of the drop across XRREF over its resistance.
 
 Levels
 ------
@@ -40,7 +40,7 @@ Every npn13G2 sink in the cell, the band-gap feed included, hangs from LOC, so a
 
 The first start-up fed LOC alone. With the core starved, T sits within a few tens of mV of VCC, the loop asks for no reference current and the follower XQF backs LOC off by whatever the branch adds, so its current ended in XRFS. A fast supply edge kicked the loop out of that state, but on a 1 ms ramp at 0 C the cell stayed starved until VCC reached about 3.10 V at typ and 3.12 V at slow, under the bottom of the range (the design review note, section Third review of the plan, R16).
 
-The table compares the two branches on the ramps of the startup bench. The figure is the VCC from which the tail current stays within 15% of nominal, for one tail, 64 tails, two cells with their XRREF 1% apart in both orders and 10 mV of VEE offset carrying 128 tails, and a dip from the bottom of the range to 2.0 V and back. The first schematic snaps on so late that the npn13G2 self-heating meets a NaN and stops the run, so ``python study/startup/compare.py`` runs both schematics with self-heating off (``selft=0``). The figures are from its run at commit @STUDY@. With self-heating on, the startup bench gives the present cell within 6 mV of these figures (section Figures).
+The table compares the two branches on the ramps of the startup bench. The figure is the VCC from which the tail current stays within 15% of nominal, for one tail, 64 tails, two cells with their XRREF 1% apart in both orders and 10 mV of VEE offset carrying 128 tails, and a dip from the bottom of the range to 2.0 V and back. The first schematic snaps on abruptly, and the npn13G2 self-heating then meets a NaN that stops the run, so ``.venv/bin/python study/startup/compare.py`` runs both schematics and the test tails with self-heating off (``selft=0``). The figures are from its run at commit 832fa68. With self-heating on, the startup bench gives the present cell within 6 mV of these figures (section Figures).
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,102 @@ The table compares the two branches on the ramps of the startup bench. The figur
      - load
      - first start-up (V)
      - present start-up (V)
-@TABLE@
+   * - typ, 0 C
+     - 1 tail
+     - 3.100
+     - 2.699
+   * - typ, 0 C
+     - 64 tails
+     - 3.100
+     - 2.703
+   * - typ, 0 C
+     - two cells, order a
+     - 3.099
+     - 2.687
+   * - typ, 0 C
+     - two cells, order b
+     - 3.097
+     - 2.688
+   * - typ, 0 C
+     - dip, 1 tail
+     - 3.100
+     - 2.699
+   * - typ, 0 C
+     - dip, 64 tails
+     - 3.100
+     - 2.703
+   * - typ, 125 C
+     - 1 tail
+     - 2.492
+     - 2.335
+   * - typ, 125 C
+     - 64 tails
+     - 2.492
+     - 2.348
+   * - typ, 125 C
+     - two cells, order a
+     - 2.492
+     - 2.324
+   * - typ, 125 C
+     - two cells, order b
+     - 2.492
+     - 2.324
+   * - typ, 125 C
+     - dip, 1 tail
+     - 2.492
+     - 2.335
+   * - typ, 125 C
+     - dip, 64 tails
+     - 2.492
+     - 2.348
+   * - slow, 0 C
+     - 1 tail
+     - 3.123
+     - 2.777
+   * - slow, 0 C
+     - 64 tails
+     - 3.124
+     - 2.794
+   * - slow, 0 C
+     - two cells, order a
+     - 3.123
+     - 2.752
+   * - slow, 0 C
+     - two cells, order b
+     - 3.123
+     - 2.753
+   * - slow, 0 C
+     - dip, 1 tail
+     - 3.124
+     - 2.777
+   * - slow, 0 C
+     - dip, 64 tails
+     - 3.122
+     - 2.794
+   * - slow, 125 C
+     - 1 tail
+     - 2.525
+     - 2.438
+   * - slow, 125 C
+     - 64 tails
+     - 2.528
+     - 2.482
+   * - slow, 125 C
+     - two cells, order a
+     - 2.528
+     - 2.430
+   * - slow, 125 C
+     - two cells, order b
+     - 2.528
+     - 2.430
+   * - slow, 125 C
+     - dip, 1 tail
+     - 2.527
+     - 2.438
+   * - slow, 125 C
+     - dip, 64 tails
+     - 2.528
+     - 2.482
 
 After the dip, both cells come back at the VCC at which they start on the plain ramp. Operating points solved from the starved state, with the core nodes at VCC and the loop nodes at VEE, return to the running state at 2.9 V and at the bottom of the range at both corners, 0 C and 125 C, with 1 and 64 tails, and stay there over a 20 us transient (tests/test_startup.py).
 
@@ -61,9 +156,11 @@ Each cell closes its loop on LOC and reaches the VBN pin through the ballast XRB
 Figures
 -------
 
-The bias bench is the signoff [[bench]] bias, ``python -m clearswing.benches.bias``. While the cell has no layout (``layout = ""`` in its [[cell]] entry), ``signoff run`` holds the schematic to the bias rows through it, and ``signoff sim signoff/clearswing.toml bias --schematic`` runs it alone. Each option's csw_buf is taken from its extraction, held with A high, and fed from its own VCC source, so its supply current is its tail current and V(X) - V(X_N) is its swing. The loads are the buffer alone (1 tail), the buffer with 63 more tails of 200 uA, and two bias cells with their XRREF 1% apart in both orders carrying the buffer and 127 more tails. Every operating point is the settled end of a 100 ns supply ramp, because the DC solution of this cell needed gmin stepping and stalled in some loads.
+Two benches judge the cell. While it has no layout (``layout = ""`` in its [[cell]] entry), ``signoff run`` holds the schematic to the bias and start-up rows through them, and ``signoff sim signoff/clearswing.toml bias --schematic`` (or ``startup``) runs one alone.
 
-The table gives the bench's figures at each corner and combination, from the CI run at commit 740964f on 8 cores, on the schematic. Tail error is judged at typ only.
+The bias bench, ``python -m clearswing.benches.bias``, stands in for the logic of csw_bias and solves DC operating points only. Each option's csw_buf is taken from its extraction and held with A high. The loads are the buffer alone (1 tail), the buffer with 63 more tails of 200 uA, and two bias cells with their XRREF 1% apart in both orders carrying the buffer and 127 more tails. The tail current is the collector current of the buffer's tail npn13G2. R_L is the mean of the buffer's two extracted load resistors, each copied alone into the same run with one swing across it, and the judged swing is the tail current times R_L. The bench prints V(X) - V(X_N) beside it.
+
+The table gives the bias bench's judged figures at each corner and combination, from the spec check of the CI run at commit 832fa68 on 8 cores, on the schematic. Tail error is judged at typ only. Supply is the current that the bias cell draws from VCC with the buffer alone.
 
 .. list-table::
    :header-rows: 1
@@ -72,80 +169,111 @@ The table gives the bench's figures at each corner and combination, from the CI 
      - tail error (%)
      - swing error (%)
      - VBN droop (mV)
-     - settling (ns)
      - supply (uA)
    * - typ, 27 C, 3.3 V
-     - 1.09
-     - 1.07
+     - 1.22
+     - 1.21
      - 0.90
-     - 100.0
      - 665
    * - typ, 0 C, 3.135 V
-     - 0.85
-     - 1.55
+     - 0.75
+     - 1.44
      - 0.72
-     - 102.1
      - 644
    * - typ, 0 C, 3.465 V
-     - 1.59
-     - 1.23
+     - 1.69
+     - 1.34
      - 0.71
-     - 100.0
      - 684
    * - typ, 125 C, 3.135 V
-     - 2.31
-     - 2.84
+     - 2.54
+     - 3.30
      - 1.65
-     - 100.0
      - 646
    * - typ, 125 C, 3.465 V
-     - 3.41
-     - 3.95
+     - 3.66
+     - 4.43
      - 1.62
-     - 100.0
-     - 683
+     - 684
    * - slow, 125 C, 3.135 V
-     - 7.90
-     - 3.81
+     - 7.55
+     - 4.45
      - 3.17
-     - 100.0
      - 593
    * - slow, 0 C, 3.135 V
-     - 8.78
-     - 1.32
+     - 8.61
+     - 1.13
      - 1.31
-     - 104.6
      - 591
    * - slow, 0 C, 3.465 V
-     - 7.09
-     - 1.92
+     - 6.92
+     - 2.11
      - 1.30
-     - 100.0
      - 627
    * - slow, 125 C, 3.465 V
-     - 6.88
-     - 4.96
+     - 6.51
+     - 5.63
      - 3.13
-     - 100.0
      - 627
 
-- The limits are 5% of tail error at typ, 10% of swing error and 10 mV of droop, from the specification's bias rows. The bench still prints its settling figure, but no row judges it. The row vbn_settle now takes startup.settle_ns from the startup bench, which is not built yet.
-- The worst swing is 262.4 mV, csw_buf_200 alone at slow, 125 C and 3.465 V. The single tail reads higher than the loaded ones because the ballast drops the base current of the extra tails.
-- The tail current at slow runs 7% to 9% under nominal, because the reference follows rppd so that the swing holds.
-- Settling is taken on the supply current of a csw_buf_200, which carries the charging current of its own capacitance until the 100 ns ramp ends. It therefore reads the end of the ramp wherever the loop settles faster, and it cannot tell loop settling from the end of the ramp.
-- Supply is the current that the bias cell draws from VCC with the buffer alone.
+- The limits are 5% of tail error at typ, 10% of swing error and 10 mV of droop, from the specification's bias rows.
+- The worst swing is 264.1 mV as tail current times R_L (262.5 mV as V(X) - V(X_N)), csw_buf_200 alone at slow, 125 C and 3.465 V. The single tail reads higher than the loaded ones because the ballast drops the base current of the extra tails.
+- The tail current at slow runs 6% to 9% under nominal, because the reference follows rppd so that the swing holds.
+- The judged swing runs 0.15% to 0.6% above V(X) - V(X_N), because the switch's base current and the current of the off side do not reach the load.
 
-tests/test_bias_hand.py compares each kind of bench figure except settling once with a hand figure at typ:
+The startup bench, ``python -m clearswing.benches.startup``, reads the collector current of a probe tail of 200 uA. The probe and the other test tails each hang from VCC through three diode-connected npn13G2, as a gate's tail does, so they conduct only once VCC clears three Vbe. On a 100 ns ramp of VCC to the run's supply, with 1 and 64 tails, settle_ns is the time from which the probe current stays within 1% of its final value, or the whole run where that value lies more than 15% from nominal. On a 1 ms ramp to the top of the range, with 1 tail, 64 tails and two cells (both XRREF orders, 10 mV of VEE offset, 128 tails), and on a dip from the bottom of the range to 2.0 V and back with 1 and 64 tails, startup_v is the VCC from which the probe current stays within 15% of nominal. A run that ends outside the band reads the top of its ramp.
+
+The table gives the startup bench's figures from the same spec check. startup_v is judged at the corner's own supply, and settle_ns at both ends of the VCC range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - startup_v, worst load (V)
+     - startup_v, best load (V)
+     - settle_ns at 3.135 V
+     - settle_ns at 3.465 V
+     - settling of one tail (ns)
+   * - typ, 0 C
+     - 2.704
+     - 2.688
+     - 100.0
+     - 100.0
+     - 89.9 to 94.3
+   * - typ, 125 C
+     - 2.350
+     - 2.325
+     - 100.0
+     - 100.0
+     - 85.6 to 89.3
+   * - slow, 0 C
+     - 2.800
+     - 2.754
+     - 100.1
+     - 100.0
+     - 89.6 to 94.3
+   * - slow, 125 C
+     - 2.488
+     - 2.433
+     - 100.1
+     - 100.1
+     - 85.0 to 89.2
+
+- The limits are 2.9 V of start-up voltage and 1000 ns of settling, from the specification's start-up rows.
+- With 64 tails the current comes within 1% only as the ramp ends. The tails' collectors rise with VCC, and their collector-base capacitance couples the edge into VBN, which holds the probe more than 1% off until VCC stops. One tail settles 85 ns to 94 ns after the ramp starts, as VCC clears the start-up voltage.
+- Two cells on one net start lowest, and 64 tails start highest.
+
+tests/test_bias_hand.py and tests/test_startup.py compare each kind of bench figure once with a hand figure or a second simulation:
 
 - the tail current of each option with the drop across XRREF over its resistance, times the option's multiple, within 3%;
-- the swing of csw_buf_50 with its tail current through the extracted load resistor, within 3%;
+- the judged swing of each option with its tail current through a separately simulated load resistor and with V(X) - V(X_N), within 1%;
 - the droop with the base current of 63 tails through XRBAL, within a factor of 2 (the follower's own output resistance is left out of the hand figure);
 - the Vce of XQR from the headroom bench with Vbe(XQF) + Vbe(XQR) - Vbe(XQD) from separate diodes at the same currents, within 15 mV;
-- the difference of the two follower currents in the sharing bench with the LOC difference over two ballasts plus the difference of the two sinks, within 10%.
+- the difference of the two follower currents in the sharing bench with the LOC difference over two ballasts plus the difference of the two sinks, within 10%;
+- startup_v of one tail at typ and 0 C with a DC sweep of VCC up from 0 V in 2 mV steps, within 15 mV, where the middle of the band lies more than 30 mV away;
+- settle_ns of 64 tails at slow and 0 C with the same run timed by ngspice's own measure statements, within 1%.
 
-The settling figure is not compared. The earlier comparison, a second run at half the time step, read the end of the ramp in both runs and could not catch a factor of 2, so that test is removed.
-
-The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset, at both corners and the range ends. The CI run at commit 740964f on 8 cores gave:
+The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset, at both corners and the range ends. It solves these 36 operating points with op, and it steps 64 of the tails on at a 0.2 ns largest step to judge settling and ringing. The sharing stage of the CI run at commit 848596e on 8 cores gave:
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +289,7 @@ The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), 
    * - VBN shift between the two signs of the offset
      - about 8 mV
    * - settling of a probe tail after a 64-tail step, within 1%
-     - 2.1 ns to 3.6 ns
+     - 1.8 ns to 3.5 ns
    * - VBN peak to peak over the last quarter of the step window
      - 0 uV
 
@@ -216,4 +344,4 @@ We compared two circuits that share the error loop, the reference stack, the fol
 
 The Brokaw core follows VCC. Its amplifier has little gain on resistor loads, so at typ and 125 C its swing error moves from 6.98% at 3.135 V to 11.60% at 3.465 V, over the 10% limit, where the Widlar cell moves from 2.84% to 3.95%. Its band-gap driver also sits at 0.40 V of Vbc at 0 C and 3.135 V. In the Widlar cell VCC reaches V_BG only through the Vbe of the shunt XQB3. It also needs 14 fewer npn13G2 and draws less current, so it is the cell.
 
-The settling row reads the end of the supply ramp for both circuits, as explained under Figures, so it does not tell them apart.
+The candidates were compared before the startup bench existed. Their settling row reads the end of the supply ramp on a buffer's supply current for both circuits, so it does not tell them apart.

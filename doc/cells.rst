@@ -166,8 +166,8 @@ csw_bias makes VBN for up to 64 tails. A band gap hung from VCC sets a target dr
    * - XQB1, XQB2, XQB3, XRB1, XRB2, XRB3
      - band gap between VCC and N (Widlar), XQB2 at four times the area of XQB1
      - npn13G2, rppd
-   * - XRN, XQN, XREN
-     - band-gap feed from N, a 200 uA sink on LOC
+   * - XRN1, XRN2, XQN, XREN
+     - band-gap feed from N, a 200 uA sink on LOC, with the start-up tap NM between XRN1 and XRN2
      - rppd, npn13G2 Nx = 4
    * - XRT1, XRT2
      - divider from VCC to N that gives the target T
@@ -197,7 +197,7 @@ csw_bias makes VBN for up to 64 tails. A band gap hung from VCC sets a target dr
      - ballast of about 50 ohm from LOC to the VBN pin
      - rppd, 4 um wide
    * - XQSF, XRSU, XQK1, XQK2, XQSU, XQKILL, XRKILL
-     - start-up branch
+     - start-up branch, with XQSU from the tap NM into LOC
      - npn13G2, rppd
 
 .. list-table::
@@ -239,8 +239,6 @@ The parts below are planned and listed in the pending list. Where a study has al
 
    * - part
      - rule it must keep
-   * - csw_bias start-up
-     - The start-up branch must act on the band-gap core and the loop together, so that the cell starts on slow supply ramps and after a dip, with one or two cells on a net. The startup bench judges it through the rows vbn_settle and vbn_startup (the design review note, section Third review of the plan, R16 and R23).
    * - csw_bias layout
      - The drawn cell must keep the schematic's parallel-use rule above, and its extraction must pass the bias bench before any fixture takes VBN from it. A fixture that takes VBN from it feeds its VCC pin from a supply of its own.
    * - csw_bias and the power grid

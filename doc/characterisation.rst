@@ -71,4 +71,4 @@ Cost and the full library
 
 The characterisation of csw_buf and csw_ls in three options at both corners is 12 processes and 600 transients. In the CI run at commit 235341c pinned to two cores it took 39.4 s, 0.130 s of ngspice time a transient. Earlier pinned runs of the three csw_buf cells alone gave 0.160 s to 0.183 s a transient (0.174 s at commit d329cbc and 0.160 s at commit b860c5a), which is the figure the projection below uses.
 
-For the whole library we count the 276 arc edges of the design review over three options and two corners. One transient gives an edge of the true arc and the opposite edge of the complement arc, so a 5 by 5 grid needs about 3,450 transients. We take the cost of a transient to grow with the number of npn13G2 in the cell, which is three times that of csw_buf for csw_mux4 and less for the other cells. At three times the highest of these costs for every arc, the library takes about 16 minutes on two cores, and twice that if every arc needs a second side state simulated. A 6 by 6 grid would take 1.44 times as long, which leaves too little of the 60 minutes for the routed block and the faults, so we chose 5 by 5.
+For the whole library we count the 276 arc edges of the design review over three options and two corners. One transient gives an edge of the true arc and the opposite edge of the complement arc, so a 5 by 5 grid needs about 3,450 transients. Our first estimate, at three times the highest of the csw_buf costs above for every arc, came to about 16 minutes on two cores, and twice that if every arc needs a second side state. A 6 by 6 grid would take 1.44 times as long, which leaves too little of the 60 minutes for the routed block and the faults, so we chose 5 by 5. The present cost of a transient and the projection of the whole CI run are in the stage time note, section Projection for the full library.

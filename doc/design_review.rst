@@ -18,13 +18,13 @@ The table below lists every fault that the first two design reviews of the archi
      - At the slow corner, 64 tails of 200 uA took about 50 uA of base current from a plain diode-connected reference that itself ran at 50 uA. VBN sagged 68 mV, the tails fell to 91 uA and the swing to 128 mV.
      - A beta-helper emitter follower with its own rppd sink drives VBN, with a level-fill stack above its collector for headroom. One bias cell is rated for 64 tails of any option.
      - Bias bench with 1 and 64 tails of each option at both corners, with bias.vbn_droop_mv at most 10 mV.
-     - Met on the schematic of csw_bias in the CI run at commit 740964f on 8 cores, at both corners and the range ends (the bias cell note, section Figures). The drawn and extracted cell is not built yet.
+     - Met on the schematic of csw_bias in the CI run at commit 832fa68 on 8 cores, at both corners and the range ends (the bias cell note, section Figures). The drawn and extracted cell is not built yet.
    * - R2
      - high
      - A lone tail came out about 14% under nominal at the slow corner (170.9 uA for the 200 uA option). The reference follows rppd on purpose so that the swing holds, and the swing did hold at 243 mV.
      - Tail current is compared with nominal at typ only, within 5%. The swing, tail current times extracted R_L, is compared with 250 mV at both corners, within 10%.
      - bias.tail_error_pct at typ, bias.swing_error_pct at typ and slow.
-     - Both rows are in the bias bench and met on the schematic in the CI run at commit 740964f on 8 cores, with the extracted csw_buf loads (the bias cell note, section Figures). The tail current at slow runs under nominal, as this row expects. The drawn csw_bias is not built yet.
+     - Both rows are in the bias bench and met on the schematic in the CI run at commit 832fa68 on 8 cores, with the extracted csw_buf loads (the bias cell note, section Figures). The tail current at slow runs under nominal, as this row expects. The drawn csw_bias is not built yet.
    * - R3
      - high
      - An idle level 3 pair under a branch that is switched off carries nanoamps and rests at Vbe - 2 dV. The hold pair of a transparent latch reached 0.13 V at 125 C and 3.465 V, so no legal swing could keep every device at 0.3 V or more.
@@ -42,7 +42,7 @@ The table below lists every fault that the first two design reviews of the archi
      - Some 10,700 ngspice runs of 0.6 s each came to 54 minutes on 2 cores before DRC, place and route, benches and faults. The kit DRC at 132 s a cell would have added 62 minutes more.
      - CI logs the wall time of every stage and also runs pinned to 2 cores. The whole grid of an arc runs in one ngspice process and is sized from the 2-core timing. The kit deck runs only through signoff, 17 s on a two-npn cell.
      - A full CI run under taskset -c 0,1, with the stage time table under 60 minutes.
-     - CI logs every stage, and the stage time note gives the wall times of a whole run on 8 cores and of one pinned to 2 cores. Each arc's grid runs in one ngspice process, and the 5 by 5 grid was chosen from the 2-core cost of csw_buf (the characterisation note, section Cost and the full library). csw_buf and csw_ls are characterised so far. The rest of the budget, the CPU-seconds of every stage and check and the projection of the whole run for the full library on 2 cores, is row R21.
+     - CI logs every stage, and the stage time note gives the wall times of a whole run on 8 cores and of one pinned to 2 cores. Each arc's grid runs in one ngspice process, and the 5 by 5 grid was chosen from the 2-core cost of csw_buf (the characterisation note, section Cost and the full library). csw_buf and csw_ls are characterised so far. The CPU-seconds of every stage and check and the projection of the whole run for the full library on 2 cores are row R21.
    * - R6
      - medium
      - The three multiplexers of a bit all selected on A and B, so the result bit never saw the carry. 0001 + 0001 and 0000 + 0000 gave the same bit 1 result.
@@ -79,7 +79,7 @@ The table below lists every fault that the first two design reviews of the archi
      - Two bias cells on one VBN with references 1% apart are two stiff sources of about 10 ohm. The 1.3 mV difference in set point turned one follower off and saturated its reference npn13G2 in 15 of 16 simulated cases.
      - Each bias cell closes its loop on a local node that reaches the VBN pin through an rppd ballast of about 50 ohm.
      - Sharing bench of two cells 1% apart in both orders with a 10 mV VEE offset, giving each follower's current and each reference npn's Vce and Vbc at both corners.
-     - Met on the schematic. ``make sharing`` in the CI run at commit 740964f on 8 cores ran the bench at both corners and the range ends with 128 tails. Every follower conducted and no XQR came near saturation (the bias cell note, section Figures). The rule, and the sink current that keeps the lower follower on, are in the cells note, section Parallel use. signoff does not judge these figures yet (R24).
+     - Met on the schematic. ``make sharing`` in the CI run at commit 848596e on 8 cores ran the bench at both corners and the range ends with 128 tails. Every follower conducted and no XQR came near saturation (the bias cell note, section Figures). The rule, and the sink current that keeps the lower follower on, are in the cells note, section Parallel use. signoff does not judge these figures yet (R24).
    * - R12
      - high
      - A reference collector tied to the follower's base sits at 2 Vbe, 1.50 V to 1.62 V, above the 1.5 V row.
@@ -97,7 +97,7 @@ The table below lists every fault that the first two design reviews of the archi
      - VBN is Vbe plus 0.1 V, so 1% of VBN is about 7% of a 200 uA tail. A VBN settling row and a droop row could both pass with 7% to 8% of the swing lost.
      - The settling figure, now startup.settle_ns, is judged on the tail current, and bias.swing_error_pct is the worst of one tail, 64 tails and two parallel cells.
      - Bias bench for the swing and startup bench for the settling, at every corner and combination of the locked rows.
-     - The swing part is met on the schematic in the CI run at commit 740964f on 8 cores, with swing_error_pct taken over 1 tail, 64 tails and two cells 1% apart for every option (the bias cell note, section Figures). The settling part is open. The bias bench took its settling figure on the supply current of a csw_buf_200, which carries its own charging current until the 100 ns ramp ends, so the figure reads the end of the ramp wherever the loop settles faster and cannot tell loop settling from the end of the ramp. The row vbn_settle now takes startup.settle_ns from the startup bench and stays pending until that bench is built (R16, R22). The drawn csw_bias is not built yet.
+     - Met on the schematic. The swing is taken as tail current times extracted R_L over 1 tail, 64 tails and two cells 1% apart for every option, at most 5.63% in the spec check of the CI run at commit 832fa68 on 8 cores. The settling figure is now startup.settle_ns, taken on the collector current of a probe tail and not on a buffer's supply current, at most 100.1 ns in the same run (the bias cell note, section Figures). The drawn csw_bias is not built yet.
    * - R15
      - medium
      - One X1 window for every csw_ls option failed. The typical 1 of csw_ls_200 lies below the slow 0 of csw_ls_50, so no single window serves all options.
@@ -168,7 +168,7 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - On a 1 ms VCC ramp at 0 C the csw_bias schematic stayed starved, with a few uA of tail current, until VCC reached 3.100 V at typ and 3.125 V at slow, below the bottom of the range. Every 100 ns ramp had passed, because a fast edge couples enough charge into the loop to start it. From about 2.2 V to 3.1 V the cell has a starved and a running state, and in the starved one the band-gap feed XQN holds about 3 V of Vce.
      - The start-up branch acts on the band-gap core and the loop together. A new locked row, vbn_startup, asks that on a 1 ms ramp the tail current stays within 15% of nominal from a VCC of at most 2.9 V, at both corners, at 0 C and 125 C.
      - Startup bench at every point of the row.
-     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+     - Met on the schematic. XQSU now draws its current through the band-gap core into LOC, so the branch lifts the core and the loop together (the bias cell note, section Start-up). In the spec check of the CI run at commit 832fa68 on 8 cores, startup_v is at most 2.800 V (slow, 0 C, 64 tails) against 2.9 V, and the first start-up reached 3.100 V to 3.124 V at 0 C in the comparison of the same note. The extracted item waits for the drawn cell.
    * - R17
      - high
      - Every fixture hung its plain VBN reference from the cell's own VCC node. signoff's leakage item adds up the sources on the cell's ports and inputs, so it charged the reference to the cell, csw_buf_50 read about twice its own power, and three 'tool:' rows put the fault on the command. With csw_bias as the fixture, which draws more than any logic cell, every cell's leakage item would fail.
@@ -198,19 +198,19 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - The bias bench ran power-up transients in logic, in spec at ten points, and again in every fault that reruns logic. With the three planned faults this bench alone came to about 10,800 CPU-seconds, 90 minutes on 2 cores.
      - The bias bench solves operating points only and stands in for the logic of csw_bias. The ramps move to a bench of their own, startup, which runs only at the points of its rows, and each fault names the cheapest item that catches it.
      - CPU-seconds of every stage and check, and a projection for the full library on 2 cores of at most 45 minutes, in the stage time note.
-     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+     - Met in projection. The bias bench solves operating points only, the startup bench runs its ramps only at the points of its rows, the sharing bench solves its points with op, and the follower-sink fault names its cheapest item. The stage time note gives the CPU-seconds of every CI stage at commit 848596e and of every signoff check alone at commit 832fa68, on 8 cores and pinned to 2, and projects the full library to 4,160 CPU-s, 40.5 minutes on two cores. The routed block and the demonstrator's exhaustive run are estimates there until they are built.
    * - R22
      - high
      - A cell with VBN shorted to VEE carries no tail current at any time, so its current already equals its own end value at t = 0, and a settling or start-up figure measured against the end value passes it. A kick that lifts the tail at 2.0 V and then collapses would read 2.0 V, its first crossing.
      - The settling and start-up figures are measured against the nominal tail current, at the point after which the current stays in its band. A run in which it never stays there reads its full length, or the top of its ramp.
      - Tests of the startup bench on a zero trace, a kick followed by a collapse, a case just past each limit and a missing sample.
-     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+     - Met. The startup bench reads both figures against nominal and as the point from which the current stays in band, and tests/test_startup.py covers a zero-current trace, a kick that lifts the current and then collapses, a case just past each limit at both band edges, unequal loads in both orders, and a short, non-finite, non-increasing, missing or garbled trace. startup_v is compared with a DC sweep of VCC and settle_ns with ngspice's own measure statements.
    * - R23
      - high
      - Every run started from 0 V and rose, so none could find a second stable state. A supply dip, a second cell that starts with the shared VBN already up, or an operating point solved from a starved guess would each meet one.
      - vbn_startup is the worst case over 1 tail, 64 tails, two cells on one VBN net with their references 1% apart, and a supply dip from the bottom of the range to 2.0 V and back. An operating point solved from the starved state, at 2.9 V and at the bottom of the range, has to come back to the running state.
      - Startup bench, and the operating-point case in the tests of the bias bench.
-     - Open. The start-up redesign of csw_bias and the startup bench come next, and the rows vbn_startup and vbn_settle stay pending until then.
+     - Met on the schematic. The startup bench takes the worst of 1 tail, 64 tails, two cells in both XRREF orders with 10 mV of VEE offset, and a dip to 2.0 V and back, at every point of the row (the bias cell note, section Figures). Operating points solved from the starved state at 2.9 V and 3.135 V return to the running state at both corners, 0 C and 125 C, with 1 and 64 tails, and hold over a 20 us transient (tests/test_startup.py).
    * - R24
      - medium
      - Only ``make sharing``, outside signoff, judges the follower currents and the reference Vbc of the sharing bench. The failure that the ballast prevents, one follower off and its reference npn13G2 at +0.48 V to +0.71 V of Vbc, moves the swing too little for any locked row to see.

@@ -98,13 +98,13 @@ The fill diodes of csw_buf carry the tail current in every state, and no device 
 Bias cell
 ---------
 
-csw_bias makes VBN and has no inputs, so the bench judges it in its settled state, the DC operating point after start-up, under two loads on VBN: one tail and 64 tails of 200 uA. A load tail is an npn13G2 with Nx=4 over an rppd emitter resistor (w=0.5u, l=0.709u), with its collector on a source at VCC - 2.3 V. Each load is solved in its own ngspice run and is printed as the state of the worst devices. Only the cell's own devices are judged, and every one of them counts for the highest Vce and Vbc, including the start-up diode XQSU, which is off in the running cell. The 1% share for the Vce floor is taken of the cell's own largest collector current, which is that of XQF or XQN at 190 uA to 226 uA.
+csw_bias makes VBN and has no inputs, so the bench judges it in its settled state, the DC operating point after start-up, under two loads on VBN: one tail and 64 tails of 200 uA. A load tail is an npn13G2 with Nx=4 over an rppd emitter resistor (w=0.5u, l=0.709u), with its collector on a source at VCC - 2.3 V. Each load is solved in its own ngspice run and is printed as the state of the worst devices. Only the cell's own devices are judged, and every one of them counts for the highest Vce and Vbc, including the start-up transistor XQSU, which carries under 0.5 uA in the running cell. The 1% share for the Vce floor is taken of the cell's own largest collector current, which is that of XQF or XQN at 190 uA to 226 uA.
 
 A self-biased reference also has a DC solution with no current in it. The bench requires the reference XQR to carry at least 20 uA under each load and stops otherwise, so a dead cell is never judged. In the runs below XQR carried 45.7 uA to 50.8 uA.
 
 Until its layout exists, csw_bias is taken from cells/csw_bias.cdl. Once build/gds/csw_bias.gds is built, the bench requires build/extracted/csw_bias.spice as for every other cell.
 
-The table comes from ``signoff sim signoff/clearswing.toml headroom --corner typ`` and ``--corner slow``, each of which runs the four combinations of temperature and VCC. Adding ``--at temp=0,125 --at vdd=3.135,3.465`` gave the same figures. The runs used the schematic as committed in 3a8e135.
+The table comes from ``signoff sim signoff/clearswing.toml headroom --corner typ`` and ``--corner slow``, each of which runs the four combinations of temperature and VCC. Adding ``--at temp=0,125 --at vdd=3.135,3.465`` gave the same figures. The runs used the schematic as committed in 3a8e135, before the start-up redesign. The spec check of the CI run at commit 832fa68 on 8 cores gives the present schematic the same extremes within 0.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -176,4 +176,4 @@ Limits of the bench
 
 - A sequential cell has states that the inputs alone do not set. The bench solves one operating point per input state and does not yet hold a latch in its storing state.
 - A cell with inputs that are neither in a legal pair nor VBN is refused, so such a cell needs the bench extended before it can join.
-- A bias cell is judged at its settled operating point only. Its start-up will be judged by the startup bench through the rows vbn_settle and vbn_startup, and that bench is not built yet.
+- A bias cell is judged at its settled operating point only. Its start-up is judged by the startup bench through the rows vbn_settle and vbn_startup (the bias cell note, section Start-up).

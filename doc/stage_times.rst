@@ -1,95 +1,244 @@
 Stage times
 ===========
 
-CI runs the whole library from a clean clone, so its time grows with every cell, corner and bench. The budget is 60 minutes on the smallest CI machine of 2 cores. We log the wall time of every stage of ``.ci/run`` and repeat the run pinned to two cores.
+CI runs the whole library from a clean clone, so its time grows with every cell, corner and bench. The budget is 60 minutes on the smallest CI machine of 2 cores, and the full library must project to at most 45 minutes there. ``.ci/run`` logs the wall time and the CPU-seconds of every stage, and we repeat the run pinned to two cores.
 
-The figures below come from two runs of ``.ci/run`` on clean clones of main, each with a read-only copy of the shared folder beside it, an empty HOME and no standard input. The first ran at commit 740964f on all 8 cores of the development machine. The second ran at commit e4b7634, which changed only documents, under ``taskset -c 0,1``. The library then held csw_buf and csw_ls in three options each, drawn and extracted, and the schematic of csw_bias. Both ended SIGNOFF OPEN with exit status 0.
+CI stages
+---------
+
+The stage figures come from two runs of ``.ci/run`` at commit 848596e on clean clones of main, each with a read-only copy of the shared folder beside it, an empty HOME and no standard input. The first used all 8 cores of the development machine, and the second ran under ``taskset -c 0,1``. The library held csw_buf and csw_ls in three options each, drawn and extracted, and the schematic of csw_bias. Both ended SIGNOFF OPEN with exit status 0. The CPU-seconds are the user and system time of each stage's finished children.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - what it runs
-     - 8 cores
-     - 2 cores
+     - 8 cores, wall
+     - 8 cores, CPU-s
+     - 2 cores, wall
+     - 2 cores, CPU-s
    * - system
      - checks the tools and installs missing system packages
      - 0 s
+     - 0
      - 0 s
+     - 0
    * - venv
      - creates .venv and installs gdstk, numpy and pytest
-     - 16 s
-     - 17 s
+     - 23 s
+     - 22
+     - 26 s
+     - 25
    * - devices
      - sizes the rppd bodies in ngspice and exports the device bodies with KLayout
-     - 3 s
-     - 3 s
+     - 5 s
+     - 5
+     - 5 s
+     - 5
    * - views
      - draws the six layouts and writes their LEF views
-     - 3 s
+     - 5 s
+     - 5
      - 4 s
+     - 5
    * - extract
      - ``signoff extract`` of the six drawn cells
-     - 2 s
      - 3 s
+     - 6
+     - 4 s
+     - 5
    * - characterise
      - 600 transients in 12 ngspice processes, both Liberty files, the Verilog models and the T-unit report
-     - 17 s
-     - 44 s
+     - 27 s
+     - 128
+     - 57 s
+     - 106
    * - sharing
      - ``make sharing``, 36 operating points and 8 load steps of two csw_bias
-     - 53 s
-     - 173 s
+     - 19 s
+     - 133
+     - 55 s
+     - 107
    * - test
-     - 412 unit tests, then ``signoff run signoff/clearswing.toml``
-     - 392 s
-     - 1025 s
+     - 516 unit tests, then ``signoff run signoff/clearswing.toml``
+     - 165 s
+     - 650
+     - 369 s
+     - 637
    * - whole run
      -
-     - 487 s
-     - 1269 s
+     - 247 s
+     - 949
+     - 520 s
+     - 890
 
-The characteriser printed 13.8 s of wall time and 0.139 s of ngspice time a transient on 8 cores, and 39.8 s and 0.131 s on 2 cores. The unit tests took 126 s and 129 s, most of it in the bias, sharing and hand-check tests, whose ngspice runs use a 0.1 ns step.
+The characteriser printed 0.167 s of ngspice time a transient on 2 cores. The unit tests took 83 s of wall time on both machines, because they run one after another.
 
-The sign-off runs its checks side by side, so the longest check sets the rest of the test stage. In these runs the bias bench dominated. It ran at ten points (both corners at their own temperature and VCC and at the four range ends), and each run held 9 ngspice processes of power-up transients, 0.4 us or 3 us long at a 0.1 ns step. logic ran it once more for csw_bias, and the follower-sink fault repeated logic in its patched copy. The table gives each check's own wall time as signoff printed it in the same two runs.
+signoff checks
+--------------
+
+signoff runs its checks side by side, so the time of a check inside the whole run includes the time it waited for the others. We therefore timed each check alone with ``/usr/bin/time -f '%e %U %S' signoff run signoff/clearswing.toml --only CHECK`` at commit 832fa68, in the clean clone of its 8-core CI run after that run had finished, first on all 8 cores and then under ``taskset -c 0,1``. While the checks ran on cores 0 and 1, another CI run was pinned to cores 2 and 3. The code of the checks is the same at 832fa68 and 848596e, apart from the sharing bench, which is a CI stage and not a check.
 
 .. list-table::
    :header-rows: 1
 
    * - check
-     - 8 cores
-     - 2 cores
-   * - spec, the headroom bench in eight runs and the bias bench in ten
-     - 138 s
-     - 465 s
-   * - logic, both corners and the bias bench for csw_bias
-     - 138 s
-     - 465 s
-   * - faults, the follower-sink fault with its logic run
-     - 126 s
-     - 430 s
-   * - arcs, both corners
-     - 96 s
-     - 449 s
-   * - abutment
-     - 69 s
-     - 30 s
+     - 8 cores, wall
+     - 8 cores, CPU-s
+     - 2 cores, wall
+     - 2 cores, CPU-s
+   * - lock
+     - 1.1 s
+     - 1.9
+     - 1.3 s
+     - 1.4
    * - drc, six cells in one KLayout run
-     - 35 s
-     - 29 s
+     - 10.2 s
+     - 23.9
+     - 19.8 s
+     - 28.9
+   * - abutment, 78 junctions
+     - 18.0 s
+     - 37.8
+     - 26.0 s
+     - 46.7
    * - lvs
-     - 2 s
-     - 4 s
+     - 1.9 s
+     - 5.5
+     - 3.5 s
+     - 5.2
    * - pex
-     - 2 s
-     - 4 s
+     - 1.7 s
+     - 5.2
+     - 3.5 s
+     - 5.2
+   * - lef
+     - 1.2 s
+     - 2.1
+     - 1.2 s
+     - 1.4
+   * - original
+     - 1.2 s
+     - 2.1
+     - 1.4 s
+     - 1.5
+   * - routed, no block yet
+     - 1.1 s
+     - 2.0
+     - 1.4 s
+     - 1.5
+   * - logic, both corners and the bias bench for csw_bias
+     - 15.9 s
+     - 108.1
+     - 56.0 s
+     - 105.4
    * - liberty
-     - 1 s
-     - 2 s
+     - 1.5 s
+     - 2.5
+     - 1.6 s
+     - 1.8
+   * - arcs, both corners
+     - 8.7 s
+     - 32.4
+     - 15.8 s
+     - 26.5
+   * - spec, headroom in 8 runs, bias in 10 and startup in 12
+     - 57.7 s
+     - 437.5
+     - 178.6 s
+     - 353.0
+   * - rebuilt
+     - 1.1 s
+     - 2.0
+     - 1.5 s
+     - 1.5
+   * - goals, nothing to judge
+     - 0.8 s
+     - 1.8
+     - 1.0 s
+     - 1.2
+   * - faults, the follower-sink fault
+     - 24.7 s
+     - 124.1
+     - 51.0 s
+     - 90.0
 
-The checks share the cores, so a check's time in this table includes the time it waited for the bias bench. On 2 cores the whole run took 21 minutes of the 60-minute budget.
+- The checks alone add up to 789 CPU-s on 8 cores and 671 on 2. The 8-core figures are higher because several ngspice processes then share each physical core.
+- The logic check runs the bias bench at the ten points of the bias rows, which is most of its time. In a trial configuration with csw_buf_50 alone, its logic at both corners took 2.6 CPU-s, and a sequence of 32 vectors cost 0.3 CPU-s more than the default 3 steps.
+- Alone, the faults check first runs the whole logic check on a clean copy. Inside the whole run it took 9 s of wall time on 2 cores, because the fault names its cheapest catching item (the X2_N logic item of csw_ls_50 at typ) and the patched copy simulates that cell and corner only.
+- spec is the dearest check. The startup bench takes about 20 CPU-s at each of its 12 points and the bias bench 6 to 16 at each of its 10. The headroom bench took 2 to 4 s of wall time at each of its 8.
 
 Projection for the full library
 -------------------------------
 
-The characterisation note, section Cost and the full library, projects the characterisation of the full library from the two-core cost of a transient. signoff's arcs check took 48 s on two cores for the 72 arc edges of csw_buf and csw_ls at commit 235341c, before the bias bench shared the cores, so the 276 arc edges of the library would take about 3 minutes if it grows in proportion. The routed block and the other faults are not built yet and have no figure here. The CPU-seconds of every stage and check, and a projection of the whole run for the full library on 2 cores, are not measured yet (the design review note, section Third review of the plan, R21).
+The full library has 35 cells, three planted faults, the routed block with the exerciser and the demonstrator, and the demonstrator's exhaustive run. We scale each measured 2-core cost by what drives it. Figures not yet measured (the routed block's flow and checks and the exhaustive run) are estimates and marked so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - measured on 2 cores (CPU-s)
+     - scaled by
+     - projected (CPU-s)
+   * - venv, devices, views, extract
+     - 40
+     - views and extraction with the cell count (6 to 35)
+     - 90
+   * - characterise
+     - 106 (600 transients)
+     - 3,450 transients of the design review's 276 arc edges at 0.167 s, 1.5 times dearer on average (csw_ls cost 8% more than csw_buf with one more npn13G2, so csw_mux4 is taken at 2 and the others at 1.3), and a second side state on a quarter of the arcs
+     - 1,100
+   * - sharing
+     - 107
+     - fixed
+     - 107
+   * - unit tests
+     - about 85
+     - layout and view tests grow with the cells
+     - 120
+   * - drc
+     - 28.9
+     - cell count
+     - 170
+   * - abutment
+     - 46.7 (78 junctions)
+     - junctions, up to signoff's 500
+     - 300
+   * - lvs, pex, lef, original, liberty, rebuilt and the rest
+     - 21
+     - cell count
+     - 120
+   * - logic
+     - 105
+     - the bias bench stays at about 90, and 35 cells at two corners are taken at 3 CPU-s each for the widest vector sequences
+     - 300
+   * - arcs
+     - 26.5 (72 arc edges)
+     - 276 arc edges at twice the cost each, and the latch and divider constraints
+     - 270
+   * - spec
+     - 353
+     - startup and bias fixed, headroom ten times for the wider cells, the toggle bench on csw_div2 (3 options, 2 corners, about 10 transients of 3 CPU-s each) and the term bench
+     - 660
+   * - faults
+     - 9 in the whole run
+     - three faults, each on its cheapest item
+     - 40
+   * - routed block, flow and checks
+     - not built
+     - estimate: OpenROAD on about 200 instances to route and GDS, then signoff's DRC and LVS of the block
+     - 520
+   * - demonstrator, exhaustive run and carry path
+     - not built
+     - estimate: 2^21 vectors in Icarus on the routed netlist and one ngspice run of the worst carry path
+     - 360
+   * - whole run
+     - 890
+     -
+     - 4,160
+
+The 2-core run at commit 848596e used 890 CPU-s in 520 s of wall time, 86% of two cores. At the same share the projected 4,160 CPU-s take 40.5 minutes on two cores, under the 45 minutes of the budget.
+
+- The projection holds because the three bias benches now solve operating points or take their ramps only at the points of their rows. Before this change the bias bench alone took 106 to 119 CPU-s at each of its ten points, where it now takes 6 to 16, and ``make sharing`` took 469 CPU-s, where it now takes 93.
+- The largest uncertainties are the routed block, whose flow time we have not measured on our platform, and the characterisation of csw_mux4. If every arc cost three times a csw_buf transient and needed a second side state, characterisation alone would reach 3,460 CPU-s and the whole run about 63 minutes, so the cost of a csw_mux4 transient is measured as soon as the cell exists.
+- The kit's full DRC with density on the finished macro is a make target of its own and is not in CI.

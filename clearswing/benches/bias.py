@@ -13,7 +13,7 @@ from clearswing import template
 from clearswing.benches import tail
 from clearswing.benches.headroom import Device
 from clearswing.characterise import CharacteriseError, read_wrdata
-from clearswing.spice import SpiceError, length, printed, run, subcircuit, tail_device, workers
+from clearswing.spice import SpiceError, length, marked, run, subcircuit, tail_device, workers
 
 CELL = "csw_bias"
 PORTS = ("VBN", "VCC", "VEE")
@@ -257,22 +257,10 @@ def waveform(path, names):
 
 def parse(output, names, points):
     """The printed values of every point, each name exactly once a point and finite."""
-    blocks = re.split(rf"^{MARKER} (\S+)\s*$", output, flags=re.M)
-    found = blocks[1::2]
-    if found != list(points):
-        raise BiasError(f"ngspice reported points {' '.join(found) or 'none'}, expected {' '.join(points)}")
-    values = {}
-    for label, block in zip(points, blocks[2::2]):
-        values[label] = {}
-        for name in names:
-            try:
-                value = printed(block, name)
-            except SpiceError as error:
-                raise BiasError(f"point {label}: {error}") from error
-            if not math.isfinite(value):
-                raise BiasError(f"point {label}: {name} = {value} is not finite")
-            values[label][name] = value
-    return values
+    try:
+        return marked(output, MARKER, list(points), names, "point")
+    except SpiceError as error:
+        raise BiasError(str(error)) from error
 
 
 def measure(label, value, names):

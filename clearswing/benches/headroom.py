@@ -11,7 +11,7 @@ from pathlib import Path
 from time import monotonic
 
 from clearswing.benches import tail
-from clearswing.spice import (CONFIG, SpiceError, cell_names, cell_settings, level, load_config, printed, run, subcircuit,
+from clearswing.spice import (CONFIG, SpiceError, cell_names, cell_settings, level, load_config, marked, run, subcircuit,
                               workers)
 from clearswing.views.lef import AbstractError, ports
 
@@ -247,23 +247,10 @@ def deck(cell, header, states, tails=0):
 
 def parse(output, names, count):
     """The printed values of every state, each name exactly once a state and finite."""
-    blocks = re.split(rf"^{MARKER} (\d+)\s*$", output, flags=re.M)
-    found = [int(index) for index in blocks[1::2]]
-    if found != list(range(count)):
-        raise HeadroomError(f"ngspice reported states {found}, expected 0 to {count - 1}")
-    values = []
-    for index, block in enumerate(blocks[2::2]):
-        state = {}
-        for name in names:
-            try:
-                value = printed(block, name)
-            except SpiceError as error:
-                raise HeadroomError(f"state {index}: {error}") from error
-            if not math.isfinite(value):
-                raise HeadroomError(f"state {index}: {name} = {value} is not finite")
-            state[name] = value
-        values.append(state)
-    return values
+    try:
+        return list(marked(output, MARKER, list(range(count)), names, "state").values())
+    except SpiceError as error:
+        raise HeadroomError(str(error)) from error
 
 
 def records(cell, states, values):
