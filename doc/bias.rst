@@ -265,12 +265,12 @@ The table gives the startup bench's figures from the same spec check. startup_v 
 
 tests/test_bias_hand.py and tests/test_startup.py compare each kind of bench figure once with a hand figure or a second simulation:
 
-- the tail current of each option with the drop across XRREF over its resistance, times the option's multiple, within 3%;
-- the judged swing of each option with its tail current through a separately simulated load resistor and with V(X) - V(X_N), within 1%;
-- the droop with the base current of 63 tails through XRBAL, within a factor of 2 (the follower's own output resistance is left out of the hand figure);
-- the Vce of XQR from the headroom bench with Vbe(XQF) + Vbe(XQR) - Vbe(XQD) from separate diodes at the same currents, within 15 mV;
-- the difference of the two follower currents in the sharing bench with the LOC difference over two ballasts plus the difference of the two sinks, within 10%;
-- startup_v of one tail at typ and 0 C with a DC sweep of VCC up from 0 V in 2 mV steps, within 15 mV, where the middle of the band lies more than 30 mV away;
+- the tail current of each option with the drop across XRREF over its resistance, times the option's multiple, within 3%
+- the judged swing of each option with its tail current through a separately simulated load resistor and with V(X) - V(X_N), within 1%
+- the droop with the base current of 63 tails through XRBAL, within a factor of 2 (the follower's own output resistance is left out of the hand figure)
+- the Vce of XQR from the headroom bench with Vbe(XQF) + Vbe(XQR) - Vbe(XQD) from separate diodes at the same currents, within 15 mV
+- the difference of the two follower currents in the sharing bench with the LOC difference over two ballasts plus the difference of the two sinks, within 10%
+- startup_v of one tail at typ and 0 C with a DC sweep of VCC up from 0 V in 2 mV steps, within 15 mV, where the middle of the band lies more than 30 mV away
 - settle_ns of 64 tails at slow and 0 C with the same run timed by ngspice's own measure statements, within 1%.
 
 The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset, at both corners and the range ends. It solves these 36 operating points with op, and it steps 64 of the tails on at a 0.2 ns largest step to judge settling and ringing. The sharing stage of the CI run at commit 848596e on 8 cores gave:

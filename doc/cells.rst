@@ -223,8 +223,8 @@ Parallel use
 
 A VBN net carries one csw_bias for every 64 tails or part of them, and the cells are spread along the rows. Each cell closes its loop on its own local node, which reaches the VBN pin through the ballast XRBAL, so cells on one net share the load without fighting. The rule the sharing bench holds is:
 
-- at most 64 tails for each csw_bias on the net;
-- the VEE of any two bias cells on one net within 10 mV of each other, counting the rail drop between them;
+- at most 64 tails for each csw_bias on the net
+- the VEE of any two bias cells on one net within 10 mV of each other, counting the rail drop between them
 - the reference resistors of the cells within 1% of each other, which the matching of two drawn XRREF already gives.
 
 ``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation (the bias cell note, section Figures). signoff does not judge these figures yet (the design review note, section Third review of the plan, R24). The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
