@@ -225,7 +225,7 @@ A VBN net carries one csw_bias for every 64 tails or part of them, and the cells
 
 - at most 64 tails for each csw_bias on the net
 - the VEE of any two bias cells on one net within 10 mV of each other, counting the rail drop between them
-- the reference resistors of the cells within 1% of each other, which the matching of two drawn XRREF already gives.
+- the reference resistors of the cells within 1% of each other, which the matching of two drawn XRREF already gives
 
 ``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation (the bias cell note, section Figures). signoff does not judge these figures yet (the design review note, section Third review of the plan, R24). The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
 
