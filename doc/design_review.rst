@@ -91,7 +91,7 @@ The table below lists every fault that the first two design reviews of the archi
      - A fill diode holds its voltage only while current flows. An off npn13G2 under two unbled fill diodes saw 1.84 V at wcs, 125 C and 3.465 V.
      - Every fill stack above a device that can be off carries a bleed of about 2 uA to VEE.
      - Headroom bench with the start-up device and every other off device in its off state.
-     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. In csw_bias every device under a fill stack conducts in the settled state, so no stack needs a bleed. The one device that is off there, the start-up diode XQSU, hangs from the start-up node and not under a fill stack, and the headroom bench judges it off at every combination. The start-up redesign of R16 replaces this branch, and its off devices are judged the same way.
+     - The bench solves an operating point for each input state, so every device that is off in a steady state is judged off. In csw_buf the fill diodes carry the tail current in both states, and csw_ls has no fill stack, so no off device sits under a fill stack in the cells built so far. In csw_bias every device under a fill stack conducts in the settled state, so no stack needs a bleed. The one device that is nearly off there, the start-up transistor XQSU of the redesigned branch (R16), carries under 0.5 uA from the band-gap feed tap into LOC and sits under no fill stack, and the headroom bench judges it in that state at every combination.
    * - R14
      - medium
      - VBN is Vbe plus 0.1 V, so 1% of VBN is about 7% of a 200 uA tail. A VBN settling row and a droop row could both pass with 7% to 8% of the swing lost.
