@@ -15,7 +15,7 @@ from clearswing.spice import load_config, locked_limit, printed, run
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / f"{CELL_NAME}.cdl"
 STEP = 1e-9
-TOP = 3.465
+TOP = template.VCC_RANGE[1]
 
 
 def limit(figure):
