@@ -9,13 +9,15 @@ CELLS := $(shell $(PYTHON) -m clearswing.cells)
 ifeq ($(CELLS),)
 $(error no cells from '$(PYTHON) -m clearswing.cells')
 endif
+# Cells with logic get a Liberty entry and a Verilog model; the bias cell has a bench instead.
+LOGIC := $(shell $(PYTHON) -m clearswing.cells logic)
 CORNERS := typ slow
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/csw_site.lef
 EXTRACTED := build/extracted/.done
 RESULTS := $(CORNERS:%=build/characterise/%.json)
 LIB := $(CORNERS:%=build/lib/clearswing_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(LOGIC:%=build/verilog/%.v)
 
 .PHONY: all venv devices gds lef extract characterise lib verilog views tunits windows sharing signoff test clean
 
@@ -38,7 +40,7 @@ devices: build/devices/devices.json
 build/devices/resistors.json: clearswing/sizing.py clearswing/template.py $(VENV)/.installed
 	$(PY) -m clearswing.sizing
 
-build/devices/devices.json: build/devices/resistors.json scripts/export_devices.py clearswing/template.py
+build/devices/devices.json: build/devices/resistors.json scripts/export_devices.py clearswing/template.py clearswing/schematic.py cells/csw_bias.cdl
 	@test -d "$(KIT)" || { echo "error: no kit at $(KIT); set PDK_ROOT" >&2; exit 1; }
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r scripts/export_devices.py -rd out=build/devices
 

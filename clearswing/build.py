@@ -21,7 +21,7 @@ def main(argv=None):
     parser.add_argument("--results", default="build/characterise")
     parser.add_argument("--liberty", default="build/lib/clearswing_typ.lib")
     args = parser.parse_args(argv)
-    args.cells = args.cells or sorted(cells.names())
+    args.cells = args.cells or sorted(cells.names(logic=args.view == "verilog"))
     unknown = [name for name in args.cells if name not in cells.names()]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")

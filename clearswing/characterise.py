@@ -420,7 +420,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/characterise")
     args = parser.parse_args(argv)
     try:
-        for path in characterise(args.cells or sorted(cells.names()), args.config, args.out):
+        for path in characterise(args.cells or sorted(cells.names(logic=True)), args.config, args.out):
             print(f"wrote {path}")
     except (CharacteriseError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)

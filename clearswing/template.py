@@ -64,6 +64,7 @@ def tier_index(name):
 
 # LOAD AND EMITTER RESISTORS
 RPPD_WIDTH = 0.50
+BIAS_SEGMENT = 25.50  # longest rppd body in the bias cell's resistor strip
 
 # DRAWING CLEARANCES
 OVERLAP = 0.05

@@ -1,7 +1,7 @@
 Bias cell
 =========
 
-csw_bias makes VBN, the base voltage of every tail in a block. A tail is an npn13G2 whose emitter resistor Re drops 0.1 V, and a gate's swing is its tail current times its load R_L. Both resistors are rppd, so what the bias cell must hold constant is the current through a reference rppd, set by a voltage that follows neither VCC nor temperature. The cell is the hand-written schematic cells/csw_bias.cdl. Its layout comes later, so every figure here is from the schematic.
+csw_bias makes VBN, the base voltage of every tail in a block. A tail is an npn13G2 whose emitter resistor Re drops 0.1 V, and a gate's swing is its tail current times its load R_L. Both resistors are rppd, so what the bias cell must hold constant is the current through a reference rppd, set by a voltage that follows neither VCC nor temperature. The cell is the hand-written schematic cells/csw_bias.cdl, and clearswing/cells/csw_bias.py draws its layout (the cells note, section csw_bias). Every figure here is still from the schematic.
 
 How the swing is set
 --------------------

@@ -216,7 +216,27 @@ csw_bias makes VBN for up to 64 tails. A band gap hung from VCC sets a target dr
      - Metal1
      - the rails
 
-The layout is not drawn yet, so the pin places are the row template's and the cell has no width yet.
+The cell is 163 sites wide. Its 27 npn13G2 sit in the four tiers at the npn pitch, and its rppd bodies stand upright in a strip to their right, every one in the same orientation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tier
+     - devices, left to right
+   * - tail
+     - XQK2, XQKILL, XQKS, XQR, XQKT, XQN
+   * - level 1
+     - XQSU, XQK1, XQS, XQD, XQB3, XQB1, XQB2
+   * - level 2
+     - XQKSD, XQKTD, XQEA, XQEB, XQBD, XQF, XQIS
+   * - level 3
+     - XQIF, XQIT, XQA1, XQA2, XQF1, XQF2, XQSF
+
+The reference XQR sits between the mirror devices on LOC (XQKS, XQKT and the Nx = 4 XQN), and the core pair XQB1 and XQB2 sit side by side. An Nx = 4 body closes its tier, because it is wider than one pitch. The ballast XRBAL is the last body of the strip, with its upper head under the VBN track, where a Via1 and a Via2 side by side join it to the track.
+
+A resistor longer than 25.5 um is drawn as equal rppd bodies in series, which snake through columns side by side. Every joint adds the two heads of a body, so the segments together are shorter than the schematic's length by about 0.27 um a joint, taken from the fit of the sized bodies. The extracted resistance then stays that of one body, and the drawn length stays within the 1% that LVS allows after it merges series resistors (XRSU, the worst case, is 0.93% short).
+
+The wiring is Metal1 and Metal2 only. A maze router in clearswing/route.py lays it on a grid of a tenth of the npn pitch across and an eleventh of the tier pitch up, so two neighbouring wires always keep the kit's spacing. A wire either overlaps a device shape of its own net or keeps the spacing from it, which leaves no notch. No Metal2 enters the rail bands.
 
 Parallel use
 ~~~~~~~~~~~~

@@ -7,9 +7,11 @@ import klayout.db as db
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root))
 from clearswing.rules import load_rules  # noqa: E402
-from clearswing.template import OPTIONS, SITE_WIDTH  # noqa: E402
+from clearswing.schematic import head_length, series_bodies  # noqa: E402
+from clearswing.template import BIAS_SEGMENT, OPTIONS, SITE_WIDTH  # noqa: E402
 
-pin_layers = {load_rules().layer(metal, "pin") for metal in ("Metal1", "Metal2", "Metal3")}
+rules = load_rules()
+pin_layers = {rules.layer(metal, "pin") for metal in ("Metal1", "Metal2", "Metal3")}
 
 out = Path(globals().get("out", "build/devices"))
 sizes = out / "resistors.json"
@@ -27,6 +29,11 @@ devices = {f"npn13G2_nx{nx}": ("npn13G2", {"Nx": nx}) for nx in sorted({option.t
 devices["ptap1"] = ("ptap1", {"l": f"{SITE_WIDTH:g}u"})
 for name, size in resistors.items():
     devices[name] = ("rppd", {"w": f"{size['w']:g}u", "l": f"{size['l']:.3f}u", "b": "0"})
+# Every rppd of the bias cell, as the series segments that its generator draws
+heads = head_length([(size["ohms"], size["l"]) for size in resistors.values()])
+for pieces in series_bodies("csw_bias", BIAS_SEGMENT, rules.grid, heads).values():
+    for name, width, length in pieces:
+        devices[name] = ("rppd", {"w": f"{width:g}u", "l": f"{length:.3f}u", "b": "0"})
 
 # EXPORT
 summary = {}

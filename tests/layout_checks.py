@@ -11,6 +11,7 @@ from clearswing.rules import SOURCES, load_rules
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
 CELLS = sorted(cells.names())
+LOGIC = sorted(cells.names(logic=True))
 TOLERANCE = 0.0005
 STEP = 0.005
 VBN_LOW = template.VBN_Y - template.VBN_WIDTH / 2

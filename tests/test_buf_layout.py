@@ -4,7 +4,7 @@ import shutil
 import gdstk
 import pytest
 from kit_copy import KIT, copy_kit
-from layout_checks import (CELLS, DEVICES, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes, drawn, edge_intruders, edited_rules,
+from layout_checks import (CELLS, DEVICES, LOGIC, ROOT, STEP, VBN_HIGH, VBN_LOW, boxes, drawn, edge_intruders, edited_rules,
                            labelled_pin, signal_nets, signal_pairs, template_faults, uncovered_pads)
 
 from clearswing import template
@@ -74,7 +74,7 @@ def test_cell_follows_row_template(name, rules, devices):
     assert template_faults(drawn(name, rules, devices), rules) == []
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_pin_pairs_come_from_the_schematic_ports(name, rules, devices):
     nets = signal_nets(drawn(name, rules, devices), rules)
     assert nets == schematic_signals(name)

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from clearswing import sizing, template
+from clearswing.schematic import head_length, instances, microns, series_bodies
 
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = sizing.targets()
@@ -28,7 +29,19 @@ def size_of(entry):
 # EXPORTED BODIES ON THE MODEL
 
 def test_every_rppd_body_is_sized(index):
-    assert sorted(name for name, entry in index.items() if entry["pcell"] == "rppd") == sorted(BODIES)
+    heads = head_length([(BODIES[name], size_of(index[name])[1]) for name in BODIES])
+    bias = {body for pieces in series_bodies("csw_bias", template.BIAS_SEGMENT, 0.005, heads).values() for body, _, _ in pieces}
+    assert sorted(name for name, entry in index.items() if entry["pcell"] == "rppd") == sorted(set(BODIES) | bias)
+
+
+def test_bias_segments_keep_the_resistance(index, tmp_path):
+    heads = head_length([(BODIES[name], size_of(index[name])[1]) for name in BODIES])
+    pieces = series_bodies("csw_bias", template.BIAS_SEGMENT, 0.005, heads)["XRSU"]
+    assert len(pieces) > 1
+    written = next(instance for instance in instances("csw_bias") if instance.name == "XRSU").parameters
+    whole = sizing.measure(tmp_path / "whole", microns(written["w"]), microns(written["l"]))
+    drawn = sum(sizing.measure(tmp_path / body, width, length) for body, width, length in pieces)
+    assert abs(drawn / whole - 1) <= 0.001, f"{len(pieces)} segments are {drawn:.1f} ohm against {whole:.1f} ohm"
 
 
 @pytest.mark.parametrize("name", sorted(BODIES))

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from clearswing import cells, template
+from clearswing import cells, sizing, template
 from clearswing.cells import csw_buf
 from clearswing.layout import Devices
 from clearswing.rules import load_rules
+from clearswing.schematic import head_length, resistor_segments, rppd_body
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
@@ -18,6 +19,7 @@ BODIES = {"csw_buf": {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rpp
 SIZES = {"csw_buf": {"XQT": "tail"},
          "csw_ls": {"XQF": 1, "XQFN": 1, "XQD": 1, "XQDN": 1, "XQS": "tail", "XQSN": "tail"}}  # npn13G2 Nx, or the option's tail_nx
 TOLERANCE = 0.0001
+GRID = 0.005
 
 
 # NETLIST VALUES
@@ -40,8 +42,11 @@ def instances(cdl):
 
 
 def schematic_mismatches(cdl, cell, index):
-    family, option = cell.rsplit("_", 1)[0], cells.family(cell)[1]
+    module, option = cells.family(cell)
+    family = module.__name__.rpartition(".")[2]
     netlist = instances(cdl)
+    if family not in BODIES:
+        return segment_mismatches(netlist, index)
     mismatches = []
     for instance, pattern in BODIES[family].items():
         body = pattern.format(option)
@@ -63,6 +68,28 @@ def schematic_mismatches(cdl, cell, index):
         written = netlist.get(instance, {}).get("Nx")
         if written != str(expected):
             mismatches.append(f"{instance} Nx={written}, expected Nx={expected}")
+    return mismatches
+
+
+def segment_mismatches(netlist, index):
+    """Each rppd against the series segments exported for it, and each npn13G2 against a body of its Nx."""
+    heads = head_length([(ohms, microns(index[body]["parameters"]["l"])) for body, ohms in sizing.targets().items()])
+    mismatches = []
+    for instance, parameters in netlist.items():
+        if "Nx" in parameters:
+            if f"npn13G2_nx{parameters['Nx']}" not in index:
+                mismatches.append(f"devices.json has no npn13G2 body with Nx={parameters['Nx']} for {instance}")
+            continue
+        if "w" not in parameters or "l" not in parameters:
+            mismatches.append(f"{instance} has no w or no l")
+            continue
+        width, length = microns(parameters["w"]), microns(parameters["l"])
+        pieces = resistor_segments(length, template.BIAS_SEGMENT, GRID, heads)
+        missing = [rppd_body(width, piece) for piece in pieces if rppd_body(width, piece) not in index]
+        if missing:
+            mismatches.append(f"devices.json has no {' '.join(sorted(set(missing)))} for {instance}")
+        elif abs(sum(pieces) - length) > 0.01 * length:
+            mismatches.append(f"{instance} l={length:g}u, its segments add up to {sum(pieces):g}u")
     return mismatches
 
 
@@ -107,8 +134,6 @@ def test_generator_places_the_schematic_bodies(option):
 
 # DOCTORED SCHEMATICS
 
-GRID = 0.005
-
 
 @pytest.mark.parametrize("instance, change", [
     ("XRX", stretched(GRID)),
@@ -142,3 +167,12 @@ def test_doctored_level_shifter_is_caught(instance, change, tmp_path, index):
     cdl = doctored(tmp_path, "csw_ls_100", instance, change)
     assert cdl.read_text() != (ROOT / "cells" / "csw_ls_100.cdl").read_text()
     assert len(schematic_mismatches(cdl, "csw_ls_100", index)) == 1
+
+
+@pytest.mark.parametrize("instance, change", [
+    ("XRSU", stretched(1.0)),
+    ("XRBAL", lambda line: line.replace("w=4u", "w=3u")),
+    ("XQB2", lambda line: line.replace("Nx=4", "Nx=8")),
+], ids=["start-up resistor long", "ballast narrow", "core pair too large"])
+def test_doctored_bias_cell_is_caught(instance, change, tmp_path, index):
+    assert len(schematic_mismatches(doctored(tmp_path, "csw_bias", instance, change), "csw_bias", index)) == 1

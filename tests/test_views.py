@@ -12,6 +12,7 @@ from clearswing.views import lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(cells.names())
+LOGIC = sorted(cells.names(logic=True))
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 TINY = ".SUBCKT tiny A X\n*.PININFO A:I X:O\n.ENDS\n"
 
@@ -50,7 +51,8 @@ def fresh(tmp_path_factory, rules):
         cdl = ROOT / "cells" / f"{name}.cdl"
         gds = family.draw(option, rules, devices).write(out / "gds" / f"{name}.gds")
         lef.write(gds, name, cdl, rules, out / "lef" / f"{name}.lef")
-        verilog.write(name, cdl, family.FUNCTIONS, out / "verilog" / f"{name}.v")
+        if name in LOGIC:
+            verilog.write(name, cdl, family.FUNCTIONS, out / "verilog" / f"{name}.v")
     lef.write_site(out / "lef" / "csw_site.lef")
     return out
 
@@ -134,7 +136,7 @@ def test_lef_tiny_layout(pin_under_x, label_on_x, message, tmp_path, rules):
 
 # LOGIC MODELS
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", LOGIC)
 def test_verilog_module(name, tmp_path):
     cdl = ROOT / "cells" / f"{name}.cdl"
     ports, directions = schematic_ports(cdl)

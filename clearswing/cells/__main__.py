@@ -1,3 +1,5 @@
+import sys
+
 from clearswing.cells import names
 
-print(" ".join(names()))
+print(" ".join(names(logic=sys.argv[1:] == ["logic"])))
