@@ -10,7 +10,7 @@ from time import monotonic
 import numpy as np
 
 from clearswing import cells, template
-from clearswing.spice import SpiceError, cell_settings, level, load_config, run, workers
+from clearswing.spice import SpiceError, cell_settings, fixture_lines, level, load_config, run, workers
 from clearswing.views.lef import AbstractError, ports
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
@@ -223,7 +223,7 @@ def deck(cell, corner, pair, netlist, points):
         "vvee vee 0 0",
         "vsupply vcc vcc_cell 0",
         "vbias vbn vbn_cell 0",
-        cell.fixture.strip(),
+        *fixture_lines(cell.fixture),
         "",
         f"v{true.lower()} {true.lower()} 0 pwl(0 {{first}} {{start}} {{first}} {{start + slew / {RAMP_SHARE:g}}} {{second}})",
         f"v{complement.lower()} {complement.lower()} 0 pwl(0 {{second}} {{start}} {{second}} {{start + slew / {RAMP_SHARE:g}}} {{first}})",

@@ -211,6 +211,26 @@ def marked(output, marker, labels, names, what):
 
 # NETLISTS AND WORKERS
 
+OWN_PREFIX = "csw_"
+
+
+def fixture_lines(fixture, root=Path(".")):
+    """The fixture's SPICE lines, after an include of the extracted netlist of every own cell it instantiates."""
+    lines = [line for line in (fixture or "").strip().splitlines() if line.strip()]
+    includes = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][:1].upper() != "X" or not words[-1].lower().startswith(OWN_PREFIX):
+            continue
+        netlist = Path(root) / "build" / "extracted" / f"{words[-1]}.spice"
+        if not netlist.is_file():
+            raise SpiceError(f"the fixture instantiates {words[-1]}, and {netlist} is missing; run 'make extract' first")
+        include = f".include {netlist.resolve()}"
+        if include not in includes:
+            includes.append(include)
+    return includes + lines
+
+
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 

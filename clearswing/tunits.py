@@ -5,7 +5,7 @@ from pathlib import Path
 
 from clearswing import build, cells, template
 from clearswing.characterise import CharacteriseError, describe
-from clearswing.spice import SpiceError, level, load_config, load_resistors, printed, run, tail_device
+from clearswing.spice import SpiceError, fixture_lines, level, load_config, load_resistors, printed, run, tail_device
 
 # Table 1 of the source paper: DBUF3 delay in ns and R_L in ohm for each gate current in uA
 PAPER = {50: (0.811, 3200), 100: (0.580, 1600), 200: (0.508, 800)}
@@ -47,7 +47,7 @@ def swing_deck(cell, corner, netlist, resistors, tail):
     lines = corner.header(f"{cell.name} swing at {corner.name}")
     lines += [f".include {Path(netlist).resolve()}",
               f"xdut {' '.join(pin.lower() for pin in cell.order)} {cell.name}",
-              "vvcc vcc 0 {vdd}", "vvee vee 0 0", cell.fixture.strip(),
+              "vvcc vcc 0 {vdd}", "vvee vee 0 0", *fixture_lines(cell.fixture),
               f"v{true.lower()} {true.lower()} 0 {high:g}", f"v{complement.lower()} {complement.lower()} 0 {low:g}"]
     for pin, (width, body) in resistors.items():
         lines += [f"vload_{pin.lower()} load_{pin.lower()} 0 1", f"xload_{pin.lower()} load_{pin.lower()} 0 0 rppd w={width:g} l={body:g} b=0"]

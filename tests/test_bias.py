@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -14,6 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
 OUTPUT = CASES / "op_t128.out"
 NAMES = ("@q.xbuf.xqt.qnpn13g2[ic]", "v(x)", "v(x_n)", "v(vbn)", "i(vvcc)", "i(vrl0)", "i(vrl1)")
+BAND_GAP_LINES = "v(vcc) = 3.300000000e+00\nv(xbias0.n) = 2.110000000e+00\n"
+
+
+def output():
+    """The stored output of load t128, with the band-gap vectors that the bench prints since it was stored."""
+    return OUTPUT.read_text().replace("\ni(vrl0)", "\n" + BAND_GAP_LINES + "i(vrl0)")
 
 
 def limit(figure):
@@ -22,14 +29,17 @@ def limit(figure):
 
 # FIGURES
 
-def points(tails=None, loads=None, outputs=None, vbn=(0.8719, 0.8710)):
+def points(tails=None, loads=None, outputs=None, vbn=(0.8719, 0.8710), vbg=None):
     """Operating points of every load and option, at nominal unless given."""
     names = [name for load in LOADS for name in bias.point_names(load)]
     found = {}
     for name in names:
         for option in bias.OPTIONS:
             found[name, option] = {"tail": template.OPTIONS[option].tail_a, "load": template.OPTIONS[option].load_ohm,
-                                   "outputs": template.SWING, "vbn": vbn[0] if name == "t1" else vbn[1], "icc": 665e-6}
+                                   "outputs": template.SWING, "vbn": vbn[0] if name == "t1" else vbn[1], "icc": 665e-6,
+                                   "vbg": 1.19}
+    for key, value in (vbg or {}).items():
+        found[key]["vbg"] = value
     for key, value in (tails or {}).items():
         found[key]["tail"] = value
     for key, value in (loads or {}).items():
@@ -116,9 +126,16 @@ def test_figure_lines():
     assert names[:3] == ["tail_error_pct", "swing_error_pct", "vbn_droop_mv"]
     assert all(line.count("=") == 1 for line in lines)
     assert all(name == name.lower() and name.rsplit("_", 1)[1] in ("pct", "mv", "ua", "ohm") for name in names)
-    assert {"tail_050_t1_ua", "swing_200_t128b_mv", "outputs_200_t1_mv", "load_050_ohm", "vbn_t64_mv", "icc_ua"} <= set(names)
+    assert {"tail_050_t1_ua", "swing_200_t128b_mv", "outputs_200_t1_mv", "load_050_ohm", "vbn_t64_mv", "icc_ua",
+            "vbg_mv"} <= set(names)
     assert not any("settle" in name for name in names)
     assert len(names) == len(set(names))
+
+
+def test_band_gap_is_read_with_the_lone_200_ua_buffer():
+    found = points(vbg={("t1", 200): 1.2034, ("t1", 50): 1.25, ("t64", 200): 1.15, ("t128a", 200): 1.1})
+    assert printed(found)["vbg_mv"] == pytest.approx(1203.4)
+    assert ("vbg_mv", pytest.approx(1203.4), False) in reduce(found)
 
 
 def test_figure_that_is_not_finite_fails():
@@ -233,7 +250,7 @@ def test_every_order_in_one_process(setup):
 # NGSPICE OUTPUT
 
 def test_printed_points_are_read_in_order():
-    found = parse(OUTPUT.read_text(), NAMES, ["t128a", "t128b"])
+    found = parse(output(), NAMES, ["t128a", "t128b"])
     assert list(found) == ["t128a", "t128b"]
     assert found["t128b"]["@q.xbuf.xqt.qnpn13g2[ic]"] == pytest.approx(5.025364407e-05)
     assert found["t128a"]["i(vrl1)"] == pytest.approx(-5.00018160e-05)
@@ -248,20 +265,40 @@ def test_printed_points_are_read_in_order():
     ("bias point t128a\n", "bias point t128b\n", "reported points t128b t128b"),
 ])
 def test_garbled_or_missing_output_fails(old, new, message):
-    text = OUTPUT.read_text()
+    text = output()
     assert old in text
     with pytest.raises(BiasError, match=message):
         parse(text.replace(old, new, 1), NAMES, ["t128a", "t128b"])
 
 
 def test_output_cut_short_fails():
-    text = OUTPUT.read_text()
+    text = output()
     with pytest.raises(BiasError, match="point t128b: ngspice printed 0 values of i\\(vrl1\\)"):
         parse(text[:text.rindex("i(vrl1)")], NAMES, ["t128a", "t128b"])
 
 
+def test_band_gap_from_the_printed_point(setup, monkeypatch):
+    monkeypatch.setattr(bias, "run", lambda deck, folder, name: output())
+    found = operating_points(setup, 200, LOADS[2])
+    assert [point["vbg"] for point in found.values()] == pytest.approx([1.19, 1.19])
+
+
+@pytest.mark.parametrize("name", ["v(vcc)", "v(xbias0.n)"])
+def test_band_gap_vector_missing_fails(setup, monkeypatch, name):
+    text = output().replace(f"{name} = ", f"{name}_lost = ", 1)
+    monkeypatch.setattr(bias, "run", lambda deck, folder, name: text)
+    with pytest.raises(BiasError, match=f"point t128a: ngspice printed 0 values of {re.escape(name)}"):
+        operating_points(setup, 200, LOADS[2])
+
+
+def test_deck_prints_the_first_cell_band_gap(setup):
+    lines = deck(setup, 200, LOADS[2]).splitlines()
+    prints = [line for line in lines if line.startswith("print ")]
+    assert prints and all("v(vcc)" in line.split() and "v(xbias0.n)" in line.split() for line in prints)
+
+
 def test_failure_names_the_load_and_its_folder(setup, monkeypatch):
-    text = OUTPUT.read_text().replace("v(vbn) = 8.710031594e-01\ni(vvcc)", "i(vvcc)")
+    text = output().replace("v(vbn) = 8.710031594e-01\ni(vvcc)", "i(vvcc)")
     monkeypatch.setattr(bias, "run", lambda deck, folder, name: text)
     with pytest.raises(BiasError) as error:
         operating_points(setup, 100, LOADS[2])
@@ -271,7 +308,7 @@ def test_failure_names_the_load_and_its_folder(setup, monkeypatch):
 
 
 def test_load_copy_without_current_fails(setup, monkeypatch):
-    text = OUTPUT.read_text().replace("i(vrl1) = -5.00018160e-05", "i(vrl1) = 1.00000000e-06")
+    text = output().replace("i(vrl1) = -5.00018160e-05", "i(vrl1) = 1.00000000e-06")
     monkeypatch.setattr(bias, "run", lambda deck, folder, name: text)
     with pytest.raises(BiasError, match="point t128a: the copy of the load resistor to X_N carries -1e-06 A"):
         operating_points(setup, 50, LOADS[2])
@@ -324,3 +361,4 @@ def test_lone_buffer_operating_point_at_typ(tmp_path):
     assert point["tail"] * point["load"] == pytest.approx(template.SWING, rel=limit("swing_error_pct") / 100)
     assert point["outputs"] == pytest.approx(template.SWING, rel=limit("swing_error_pct") / 100)
     assert 0.7 < point["vbn"] < 1.0 and math.isfinite(point["icc"])
+    assert 1.0 < point["vbg"] < 1.3

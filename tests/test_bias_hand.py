@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 
 from clearswing import template
 from clearswing.benches import bias, headroom, sharing
-from clearswing.spice import load_config, printed, run, subcircuit
+from clearswing.spice import load_config, printed, run, subcircuit, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "clearswing.toml"
@@ -28,6 +29,7 @@ DROOP_FACTOR = 2.0
 VCE_TOLERANCE = 0.015
 SHARE_TOLERANCE = 0.10
 BAND_GAP_TOLERANCE = 0.02
+BENCH_BAND_GAP_TOLERANCE = 0.001  # of the bias bench's V_BG against the band-gap run with one plain tail
 REFERENCE_TOLERANCE = 0.03
 
 BOLTZMANN = 1.380649e-23
@@ -81,12 +83,16 @@ def header(corner, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def bias_bench(header):
-    """The bias bench's own points of the three lone buffers and of 64 tails."""
+    """The bias bench's own points of every load and option, and the figures it prints from them."""
     setup = bias.prepare(header, CELL, header.parent / "bias", root=ROOT)
-    points = {}
-    for option, load in ((50, "t1"), (100, "t1"), (200, "t1"), (200, "t64")):
-        points.update(bias.operating_points(setup, option, LOADS[load]))
-    return setup, points
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [pool.submit(bias.operating_points, setup, option, load)
+                   for load in bias.LOADS for option in bias.OPTIONS]
+        points = {}
+        for future in futures:
+            points.update(future.result())
+    figures = dict(line.split(" = ") for line in bias.report(bias.reduce(points)))
+    return setup, points, {name: float(value) for name, value in figures.items()}
 
 
 @pytest.fixture(scope="module")
@@ -110,7 +116,7 @@ def shares(tmp_path_factory):
 
 @pytest.mark.parametrize("option", [50, 100, 200])
 def test_tail_current_is_sense_drop_over_reference(bias_bench, sense, option):
-    _, points = bias_bench
+    _, points, _ = bias_bench
     drop, reference = sense
     hand = MULTIPLES[option] * drop / reference
     assert 0.5 < drop < 0.7
@@ -119,7 +125,7 @@ def test_tail_current_is_sense_drop_over_reference(bias_bench, sense, option):
 
 @pytest.mark.parametrize("option", [50, 100, 200])
 def test_swing_against_a_separate_load_and_the_outputs(bias_bench, corner, header, option):
-    _, points = bias_bench
+    _, points, _ = bias_bench
     point = points["t1", option]
     swing = point["tail"] * point["load"]
     name = f"csw_buf_{option}"
@@ -136,7 +142,7 @@ def test_swing_against_a_separate_load_and_the_outputs(bias_bench, corner, heade
 
 
 def test_droop_within_a_factor_of_two_of_ballast_drop(bias_bench, header):
-    _, points = bias_bench
+    _, points, _ = bias_bench
     lone, loaded = points["t1", 200]["vbn"], points["t64", 200]["vbn"]
     assert loaded < lone, "VBN rises under load"
 
@@ -265,6 +271,12 @@ let reference = @q.x1.xqr.qnpn13g2[ic]
         point[key] = resistance(header, header.parent / name.lower(), parameters,
                                 point[first.lower()], point[second.lower()])
     return point
+
+
+def test_bias_bench_band_gap_against_the_separate_run(bias_bench, band_gap):
+    *_, figures = bias_bench
+    separate = (band_gap["vcc"] - band_gap["n"]) * 1e3
+    assert figures["vbg_mv"] == pytest.approx(separate, rel=BENCH_BAND_GAP_TOLERANCE)
 
 
 def test_band_gap_is_vbe_and_scaled_delta_vbe(band_gap, corner):

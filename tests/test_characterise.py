@@ -4,7 +4,7 @@ import pytest
 from clearswing import template
 from clearswing.characterise import (SETTLED_SHARE, Cell, CharacteriseError, crossing, integral_beyond_static, internal_energy,
                                      legal_pairs, measure_edge, read_wrdata, settled)
-from clearswing.spice import Corner, SpiceError, level, load_config
+from clearswing.spice import Corner, SpiceError, fixture_lines, level, load_config
 
 VDD = 3.3
 SWING = 0.25
@@ -347,3 +347,23 @@ def test_level_dividing_by_zero():
 def test_internal_energy_takes_off_both_output_nets():
     found = {"energy": 0.3e-15, "outputs": {"X": {}, "X_N": {}}}
     assert internal_energy(found, 8e-15, 3.3) == pytest.approx(0.3e-15 - 8e-15 * 3.3 ** 2)
+
+
+# FIXTURE NETLISTS
+
+def test_fixture_of_kit_devices_needs_no_include():
+    fixture = "VFIX FIXVCC 0 {vdd}\nXRREF FIXVCC VBN VEE rppd w=0.5u l=95.45u\n"
+    assert fixture_lines(fixture) == ["VFIX FIXVCC 0 {vdd}", "XRREF FIXVCC VBN VEE rppd w=0.5u l=95.45u"]
+
+
+def test_fixture_of_an_own_cell_includes_its_extraction(tmp_path):
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "csw_bias.spice").write_text(".subckt csw_bias VBN VCC VEE\n.ends\n")
+    lines = fixture_lines("VFIX FIXVCC 0 {vdd}\nXFIX VBN FIXVCC VEE csw_bias\nXTWO VBN FIXVCC VEE csw_bias\n", tmp_path)
+    assert lines[0] == f".include {(tmp_path / 'build' / 'extracted' / 'csw_bias.spice').resolve()}"
+    assert len(lines) == 4
+
+
+def test_fixture_of_an_own_cell_without_extraction_fails(tmp_path):
+    with pytest.raises(SpiceError, match="csw_bias.spice is missing"):
+        fixture_lines("XFIX VBN FIXVCC VEE csw_bias", tmp_path)

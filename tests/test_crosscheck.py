@@ -6,7 +6,7 @@ import pytest
 
 from clearswing import build, template, tunits
 from clearswing.characterise import describe
-from clearswing.spice import NUMBER, level, load_config, run
+from clearswing.spice import NUMBER, fixture_lines, level, load_config, run
 
 ROOT = Path(__file__).resolve().parent.parent
 START = 20e-12
@@ -47,7 +47,7 @@ def measured(cell, corner, rising, folder):
     lines = corner.header(f"{cell.name} second simulation, A {'rising' if rising else 'falling'}") + [
         f".include {ROOT / 'build' / 'extracted' / cell.name}.spice",
         f"xdut a a_n x x_n vbn vcc vee {cell.name}",
-        "vvcc vcc 0 {vdd}", "vvee vee 0 0", cell.fixture.strip(),
+        "vvcc vcc 0 {vdd}", "vvee vee 0 0", *fixture_lines(cell.fixture, ROOT),
         f"va a 0 pwl(0 {first} {START} {first} {START + ramp} {second})",
         f"van a_n 0 pwl(0 {second} {START} {second} {START + ramp} {first})",
         f"cx x 0 {load}", f"cxn x_n 0 {load}",

@@ -1,5 +1,8 @@
+import os
 import re
 import shutil
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,14 +11,33 @@ import pytest
 
 from clearswing.benches import sharing
 from clearswing.benches.bias import MARKER, BiasError, read_bias
-from clearswing.benches.sharing import (CONDUCTING, RING_LIMIT, STEPPED, TAILS, VBC_MAX, VCE_MIN, Share, Step, case_name, cases,
-                                        circuit, conditions, failed_case, faults, point_deck, read_cases, ringing, settled,
-                                        settling, share_table, step_faults, step_table, transient, vectors)
+from clearswing.benches.sharing import (RING_LIMIT, STEPPED, TAILS, Limits, Share, Step, case_key, case_name, cases,
+                                        circuit, conditions, failed_case, faults, figures, point_deck, read_cases,
+                                        read_limits, report, ringing, settled, settling, share_table, spec_limit,
+                                        step_faults, step_table, transient, vectors)
 from clearswing.spice import SpiceError, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
 FINAL = 200e-6
+
+# A configuration of the reader's own, because these tests judge the reader and the judgements, not the limits
+ROWS = """
+[[spec]]
+name = "sharing_vbc"
+figure = "sharing.reference_vbc_max_v"
+max = 0.4
+
+[[spec]]
+name = "sharing_vce"
+figure = "sharing.reference_vce_min_v"
+min = 0.3
+
+[[spec]]
+name = "sharing_follower"
+figure = "sharing.follower_ic_min_ua"
+min = 100
+"""
 
 
 def share(**changes):
@@ -51,6 +73,13 @@ def output(cell, cut=None):
 @pytest.fixture(scope="module")
 def core():
     return read_bias(CASES / "csw_bias_core.cdl")
+
+
+@pytest.fixture(scope="module")
+def limits(tmp_path_factory):
+    path = tmp_path_factory.mktemp("config") / "clearswing.toml"
+    path.write_text(ROWS)
+    return read_limits(path)
 
 
 @pytest.fixture(scope="module")
@@ -114,7 +143,7 @@ def test_printed_cases_are_read_in_order(core):
 
 
 def test_deck_solves_every_case_on_steady_supplies(core, typical, tmp_path):
-    lines = point_deck(core, typical, tmp_path / "header.spice").splitlines()
+    lines = point_deck(core, typical.label, tmp_path / "header.spice").splitlines()
     control = lines[lines.index(".control"):]
     assert control.count("op") == 4 and control.count("reset") == 2
     assert [line for line in control if line.startswith("echo")] == [f"echo {MARKER} {case_name(*case)}" for case in cases()]
@@ -177,37 +206,80 @@ def test_ngspice_error_fails(tmp_path):
         transient(lines, [], ["v(vbn)"], 1e-9, tmp_path, "broken.sp")
 
 
+# LIMITS
+
+def test_limits_from_the_rows(limits):
+    assert limits == Limits(0.4, 0.3, 100e-6)
+
+
+def test_row_in_the_include_is_read(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "clearswing.limits.toml").write_text(ROWS)
+    config = tmp_path / "signoff" / "clearswing.toml"
+    config.write_text('include = "signoff/clearswing.limits.toml"\n')
+    assert spec_limit("sharing.reference_vce_min_v", "min", config) == 0.3
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('figure = "sharing.follower_ic_min_ua"', 'figure = "sharing.follower_ic_ua"',
+     "0 spec rows on sharing.follower_ic_min_ua"),
+    ('figure = "sharing.reference_vce_min_v"', 'figure = "sharing.reference_vbc_max_v"',
+     "2 spec rows on sharing.reference_vbc"),
+    ("max = 0.4", "min = 0.4", "no numeric max"),
+    ("min = 100", 'min = "100"', "no numeric min"),
+])
+def test_missing_or_doubtful_row_fails(tmp_path, old, new, message):
+    path = tmp_path / "clearswing.toml"
+    path.write_text(ROWS.replace(old, new))
+    with pytest.raises(SpiceError, match=message):
+        read_limits(path)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(SpiceError, match="is missing"):
+        read_limits(tmp_path / "clearswing.toml")
+
+
+def test_make_sharing_without_a_row_fails(capsys, tmp_path):
+    config = tmp_path / "clearswing.toml"
+    config.write_text(ROWS.replace('figure = "sharing.reference_vbc_max_v"', 'figure = "headroom.vbc_max_v"'))
+    assert sharing.main(["--config", str(config), "--netlist", str(CASES / "csw_bias_core.cdl"),
+                         "--out", str(tmp_path / "run")]) == 1
+    assert "0 spec rows on sharing.reference_vbc_max_v" in capsys.readouterr().err
+
+
 # JUDGEMENTS
 
-def test_healthy_case_passes():
-    assert faults(share()) == []
+def test_healthy_case_passes(limits):
+    assert faults(share(), limits) == []
 
 
 @pytest.mark.parametrize("index", [0, 1])
 @pytest.mark.parametrize("margin, failing", [(-1e-9, True), (1e-9, False)])
-def test_follower_current_at_its_limit(index, margin, failing):
-    found = faults(share(follower_ic=pair(index, CONDUCTING + margin, 400e-6)))
-    assert found == ([f"XQF of cell {index} carries {(CONDUCTING + margin) * 1e6:.3f} uA"] if failing else [])
+def test_follower_current_at_its_limit(limits, index, margin, failing):
+    current = limits.follower_min + margin
+    found = faults(share(follower_ic=pair(index, current, 400e-6)), limits)
+    assert found == ([f"XQF of cell {index} carries {current * 1e6:.3f} uA"] if failing else [])
 
 
 @pytest.mark.parametrize("index", [0, 1])
 @pytest.mark.parametrize("margin, failing", [(-1e-4, True), (1e-4, False)])
-def test_reference_vce_at_its_limit(index, margin, failing):
-    found = faults(share(reference_vce=pair(index, VCE_MIN + margin, 0.8)))
+def test_reference_vce_at_its_limit(limits, index, margin, failing):
+    found = faults(share(reference_vce=pair(index, limits.vce_min + margin, 0.8)), limits)
     assert bool(found) == failing
     assert all(f"XQR of cell {index} has Vce" in line for line in found)
 
 
 @pytest.mark.parametrize("index", [0, 1])
 @pytest.mark.parametrize("margin, failing", [(1e-4, True), (-1e-4, False)])
-def test_reference_vbc_at_its_limit(index, margin, failing):
-    found = faults(share(reference_vbc=pair(index, VBC_MAX + margin, -0.05)))
+def test_reference_vbc_at_its_limit(limits, index, margin, failing):
+    found = faults(share(reference_vbc=pair(index, limits.vbc_max + margin, -0.05)), limits)
     assert bool(found) == failing
     assert all(f"XQR of cell {index} has Vbc" in line for line in found)
 
 
-def test_follower_that_is_cut_off_fails():
-    assert faults(share(follower_ic=(-2e-12, 700e-6))) == ["XQF of cell 0 carries -0.000 uA"]
+def test_follower_that_is_cut_off_fails(limits):
+    assert faults(share(follower_ic=(-2e-12, 700e-6)), limits) == ["XQF of cell 0 carries -0.000 uA"]
 
 
 @pytest.mark.parametrize("margin, failing", [(1e-9, True), (-1e-9, False)])
@@ -229,10 +301,176 @@ def test_ringing_reads_the_late_window_only():
     assert ringing(time, 0.87 + late) == pytest.approx(80e-6, rel=1e-3)
 
 
-def test_tables_carry_no_figure():
-    lines = share_table([share(), share(reference_vce=(0.29, 0.8))]) + step_table([Step("slow", "b", -0.01, 2.2e-9, 0.0)])
+def test_tables_carry_no_figure(limits):
+    lines = share_table([share(), share(reference_vce=(0.29, 0.8))], limits)
+    lines += step_table([Step("slow", "b", -0.01, 2.2e-9, 0.0)])
     assert not any(re.search(r"\S\s*=\s*\S", line) for line in lines)
     assert lines[1].endswith("pass") and "FAIL, XQR of cell 0 has Vce 0.290 V" in lines[2]
+
+
+# SIGNOFF FIGURES
+
+def shares(**changes):
+    """Four healthy cases in the bench's order, with some values changed by case index."""
+    found = [share(order=order, offset=offset) for order, offset in cases()]
+    for name, values in changes.items():
+        for index, value in values.items():
+            found[index] = replace(found[index], **{name: value})
+    return found
+
+
+def judged(found):
+    return {name: value for name, value, rounding in figures(found) if rounding}
+
+
+def lines(found):
+    return dict(line.split(" = ") for line in report(figures(found)))
+
+
+@pytest.mark.parametrize("case", [0, 3])
+@pytest.mark.parametrize("index", [0, 1])
+def test_worst_vbc_of_either_cell_and_any_case(case, index):
+    found = shares(reference_vbc={case: pair(index, 0.12, 0.05), 3 - case: pair(index, 0.07, 0.11)})
+    assert judged(found)["reference_vbc_max_v"] == 0.12
+
+
+@pytest.mark.parametrize("case", [0, 3])
+@pytest.mark.parametrize("index", [0, 1])
+def test_worst_vce_of_either_cell_and_any_case(case, index):
+    found = shares(reference_vce={case: pair(index, 0.41, 0.6), 3 - case: pair(index, 0.5, 0.45)})
+    assert judged(found)["reference_vce_min_v"] == 0.41
+
+
+@pytest.mark.parametrize("case", [1, 2])
+@pytest.mark.parametrize("index", [0, 1])
+def test_least_follower_current_of_either_cell_and_any_case(case, index):
+    found = shares(follower_ic={case: pair(index, 150e-6, 400e-6), 3 - case: pair(index, 380e-6, 160e-6)})
+    assert judged(found)["follower_ic_min_ua"] == pytest.approx(150.0)
+
+
+def test_figures_just_past_each_limit_print_past_it(limits):
+    found = shares(reference_vbc={2: (limits.vbc_max + 1e-9, -0.05)}, reference_vce={1: (0.8, limits.vce_min - 1e-9)},
+                   follower_ic={3: (limits.follower_min - 1e-15, 400e-6)})
+    printed = lines(found)
+    assert float(printed["reference_vbc_max_v"]) > limits.vbc_max
+    assert float(printed["reference_vce_min_v"]) < limits.vce_min
+    assert float(printed["follower_ic_min_ua"]) < limits.follower_min * 1e6
+
+
+def test_figures_just_inside_each_limit_print_inside_it(limits):
+    found = shares(reference_vbc={2: (limits.vbc_max - 1e-9, -0.05)}, reference_vce={1: (0.8, limits.vce_min + 1e-9)},
+                   follower_ic={3: (limits.follower_min + 1e-15, 400e-6)})
+    printed = lines(found)
+    assert float(printed["reference_vbc_max_v"]) <= limits.vbc_max
+    assert float(printed["reference_vce_min_v"]) >= limits.vce_min
+    assert float(printed["follower_ic_min_ua"]) >= limits.follower_min * 1e6
+
+
+def test_figure_lines():
+    found = report(figures(shares()))
+    names = [line.split(" = ")[0] for line in found]
+    assert names[:3] == ["reference_vbc_max_v", "reference_vce_min_v", "follower_ic_min_ua"]
+    assert len(names) == 3 + len(cases()) * 7 and len(set(names)) == len(names)
+    assert all(re.fullmatch(r"[a-z]\w* = -?\d+\.\d{4}", line) for line in found)
+    assert {"follower0_ic_a_p10_ua", "reference1_vbc_b_m10_v", "reference0_vce_a_m10_v", "vbn_b_p10_mv"} <= set(names)
+    assert [case_key(*case) for case in cases()] == ["a_p10", "a_m10", "b_p10", "b_m10"]
+
+
+def test_figures_of_a_missing_case_fail():
+    with pytest.raises(BiasError, match="cases a\\+10mV a-10mV b\\+10mV, expected"):
+        figures(shares()[:3])
+
+
+@pytest.mark.parametrize("case", [0, 3])
+def test_value_that_is_not_finite_fails(case):
+    with pytest.raises(BiasError, match=re.escape(f"case {case_name(*cases()[case])} has a value")):
+        figures(shares(follower_ic={case: (float("nan"), 300e-6)}))
+
+
+def test_figure_that_is_not_finite_fails():
+    with pytest.raises(BiasError, match="follower_ic_min_ua is inf"):
+        report([("follower_ic_min_ua", float("inf"), sharing.ROUND_FLOOR)])
+
+
+# SIGNOFF COMMAND
+
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    values = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(CASES / "csw_bias_core.cdl"), "SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "0",
+              "SIGNOFF_CORNER": "slow"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    (tmp_path / "run").mkdir()
+    return values
+
+
+def test_signoff_prints_the_figures_of_its_one_point(core, environment, monkeypatch, capsys):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return output(core)
+
+    monkeypatch.setattr(sharing, "run", run)
+    assert sharing.main(["--signoff"]) == 0
+    captured = capsys.readouterr().out.splitlines()
+    expected = [line.split(" = ")[0] for line in report(figures(shares()))]
+    count = len(expected)
+    assert [line.split(" = ")[0] for line in captured[:count]] == expected
+    # Each printed value is its case number plus a hundredth of its vector's place, so Vbc is 0.01 V in every case.
+    assert float(captured[0].split(" = ")[1]) == pytest.approx(0.01, abs=1e-4)
+    assert captured[2] == "follower_ic_min_ua = 0.0000"
+    assert not any("=" in line for line in captured[count:])
+
+    # One deck under the header that signoff wrote, with the four cases
+    assert len(decks) == 1 and decks[0].startswith("* two csw_bias sharing VBN, slow 0 C 3.135 V\n")
+    assert f".include {Path(environment['SIGNOFF_HEADER']).resolve()}" in decks[0]
+    assert decks[0].count("\nop\n") == len(cases())
+
+
+@pytest.mark.parametrize("missing", sharing.ENVIRONMENT)
+def test_signoff_with_a_variable_missing_fails(environment, monkeypatch, capsys, missing):
+    monkeypatch.delenv(missing)
+    assert sharing.main(["--signoff"]) == 1
+    captured = capsys.readouterr()
+    assert f"{missing} not set" in captured.err and "=" not in captured.out
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_signoff_with_a_value_that_is_not_a_number_fails(environment, monkeypatch, capsys, name):
+    monkeypatch.setenv(name, "3.3V")
+    assert sharing.main(["--signoff"]) == 1
+    assert f"{name}='3.3V' is not a number" in capsys.readouterr().err
+
+
+def test_signoff_without_its_header_fails(environment, monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    assert sharing.main(["--signoff"]) == 1
+    assert "none.spice is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "v(vbn) = 1.080000000e+00",
+    "v(xbias0.c) = 2.010000000e+00",
+])
+def test_signoff_with_missing_or_garbled_output_fails(core, environment, monkeypatch, capsys, text):
+    full = output(core)
+    garbled = "" if not text else full.replace(text, text.replace("e+00", "e+0x"), 1)
+    monkeypatch.setattr(sharing, "run", lambda deck, folder, name: garbled)
+    assert sharing.main(["--signoff"]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith("error: slow 0 C 3.135 V: ") and "=" not in captured.out
+
+
+def test_signoff_when_ngspice_fails(environment, capsys):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert sharing.main(["--signoff"]) == 1
+    captured = capsys.readouterr()
+    assert "ngspice" in captured.err and "=" not in captured.out
 
 
 # CASES AND CIRCUIT
@@ -277,24 +515,43 @@ def test_every_tail_is_on_vbn(core, tmp_path, step):
 
 # COMMAND LINE
 
-def test_missing_netlist_fails(capsys, tmp_path):
-    assert sharing.main(["--netlist", str(tmp_path / "csw_bias.spice"), "--out", str(tmp_path / "run")]) == 1
-    assert "is missing" in capsys.readouterr().err
+@pytest.fixture
+def configuration(tmp_path):
+    """The locked corners under a configuration that holds the sharing rows."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "clearswing.limits.toml", tmp_path / "signoff")
+    path = tmp_path / "signoff" / "clearswing.toml"
+    path.write_text(f'include = "signoff/clearswing.limits.toml"\n{ROWS}')
+    return str(path)
 
 
-def test_unknown_corner_fails(capsys, tmp_path):
-    config = str(ROOT / "signoff" / "clearswing.toml")
-    assert sharing.main(["--config", config, "--corner", "fast", "--out", str(tmp_path / "run")]) == 1
+def test_missing_netlist_fails(capsys, configuration, tmp_path):
+    netlist = str(tmp_path / "csw_bias.spice")
+    assert sharing.main(["--config", configuration, "--netlist", netlist, "--out", str(tmp_path / "run")]) == 1
+    captured = capsys.readouterr()
+    assert f"sharing: csw_bias from {netlist}\n" in captured.out and "is missing" in captured.err
+
+
+def test_unknown_corner_fails(capsys, configuration, tmp_path):
+    assert sharing.main(["--config", configuration, "--corner", "fast", "--out", str(tmp_path / "run")]) == 1
     assert "no corner fast" in capsys.readouterr().err
+
+
+def test_make_sharing_takes_the_extraction_once_it_exists(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    assert sharing.default_netlist() == sharing.SCHEMATIC
+    sharing.EXTRACTED.parent.mkdir(parents=True)
+    sharing.EXTRACTED.write_text("")
+    assert sharing.default_netlist() == sharing.EXTRACTED
 
 
 # END TO END
 
-def test_two_cells_at_typ(typical, tmp_path):
+def test_two_cells_at_typ(limits, typical, tmp_path):
     cell = read_bias(ROOT / "cells" / "csw_bias.cdl")
     found = sharing.operating_points(cell, typical, tmp_path / "dc")
     assert [(case.order, case.offset) for case in found] == cases()
-    assert all(faults(case) == [] for case in found)
+    assert all(faults(case, limits) == [] for case in found)
 
     # The second cell's VEE sits higher in the first case, so the first cell's follower carries more in the second.
     assert found[1].follower_ic[0] > found[0].follower_ic[0]
@@ -302,3 +559,18 @@ def test_two_cells_at_typ(typical, tmp_path):
     step = sharing.load_step(cell, typical, "a", 0.01, tmp_path / "step")
     assert step_faults(step) == []
     assert 0 < step.settle < sharing.WINDOW - sharing.STEP_AT
+
+
+def test_signoff_command_as_signoff_runs_it(typical, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(typical.corner.header("typ")) + "\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(ROOT / "cells" / "csw_bias.cdl"), SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27",
+                       SIGNOFF_CORNER="typ")
+    done = subprocess.run([sys.executable, "-m", "clearswing.benches.sharing", "--signoff"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert -0.2 < float(found["reference_vbc_max_v"]) < 0.0
+    assert 0.7 < float(found["reference_vce_min_v"]) < 0.9
+    assert 200 < float(found["follower_ic_min_ua"]) < float(found["follower0_ic_a_p10_ua"])

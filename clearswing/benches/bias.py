@@ -65,6 +65,7 @@ LOADS = (
 SHORTER, LONGER = 1 - REFERENCE_SPLIT / 2, 1 + REFERENCE_SPLIT / 2
 ORDERS = {"a": (SHORTER, LONGER), "b": (LONGER, SHORTER)}
 DROOP_OPTION = 200
+BAND_GAP_NET = "n"  # bottom of the band-gap core, V_BG under VCC
 
 
 # NETLISTS
@@ -229,7 +230,7 @@ def circuit(bench, option, load):
 
 def vectors(buffer):
     found = {"tail": f"@q.xbuf.{buffer.tail}.qnpn13g2[ic]", "x": "v(x)", "x_n": "v(x_n)",
-             "vbn": "v(vbn)", "icc": "i(vvcc)"}
+             "vbn": "v(vbn)", "icc": "i(vvcc)", "vcc": "v(vcc)", "band_gap": f"v(xbias0.{BAND_GAP_NET})"}
     found.update({f"rl{index}": f"i(vrl{index})" for index in range(len(buffer.loads))})
     return found
 
@@ -264,7 +265,8 @@ def parse(output, names, points):
 
 
 def measure(label, value, names):
-    """Tail current, R_L as the mean of both load resistors, output difference, VBN and the bias supply current."""
+    """Tail current, R_L as the mean of both load resistors, output difference, VBN, the bias supply current and
+    the first bias cell's V_BG."""
     resistors = []
     for index, pin in enumerate(OUTPUTS):
         current = -value[names[f"rl{index}"]]
@@ -273,7 +275,7 @@ def measure(label, value, names):
         resistors.append(template.SWING / current)
     return {"tail": value[names["tail"]], "load": sum(resistors) / len(resistors),
             "outputs": value[names["x"]] - value[names["x_n"]], "vbn": value[names["vbn"]],
-            "icc": -value[names["icc"]]}
+            "icc": -value[names["icc"]], "vbg": value[names["vcc"]] - value[names["band_gap"]]}
 
 
 # SIMULATIONS
@@ -341,6 +343,7 @@ def reduce(points):
                         (f"outputs_{option:03d}_{name}_mv", point["outputs"] * 1e3, False)]
     figures += [(f"vbn_{name}_mv", points[name, DROOP_OPTION]["vbn"] * 1e3, False) for name in names]
     figures.append(("icc_ua", points["t1", DROOP_OPTION]["icc"] * 1e6, False))
+    figures.append(("vbg_mv", points["t1", DROOP_OPTION]["vbg"] * 1e3, False))
     return figures
 
 

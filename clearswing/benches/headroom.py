@@ -11,8 +11,8 @@ from pathlib import Path
 from time import monotonic
 
 from clearswing.benches import tail
-from clearswing.spice import (CONFIG, SpiceError, cell_names, cell_settings, level, load_config, marked, run, subcircuit,
-                              workers)
+from clearswing.spice import (CONFIG, SpiceError, cell_names, cell_settings, fixture_lines, level, load_config, marked, run,
+                              subcircuit, workers)
 from clearswing.views.lef import AbstractError, ports
 
 MODEL = "npn13g2"
@@ -225,7 +225,7 @@ def deck(cell, header, states, tails=0):
         f"xdut {' '.join(pin.lower() for pin in cell.order)} {cell.name}",
         "vvcc vcc 0 {vdd}",
         "vvee vee 0 0",
-        cell.fixture.strip(),
+        *fixture_lines(cell.fixture),
     ]
     lines += [f"vbias_{pin.lower()} {pin.lower()} 0 {volts:.6g}" for pin, volts in cell.bias.items()]
     _, first = states[0]

@@ -1,9 +1,11 @@
 import argparse
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from itertools import product
 from pathlib import Path
 from time import monotonic
@@ -14,19 +16,22 @@ from clearswing import template
 from clearswing.benches import tail
 from clearswing.benches.bias import (CELL, MARKER, OP_OPTIONS, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
                                      reorder, variants, waveform)
-from clearswing.spice import CONFIG, SpiceError, load_config, locked_limit, printed, run, workers
+from clearswing.spice import CONFIG, SpiceError, load_config, printed, read_toml, run, workers
 
-NETLIST = Path("cells") / f"{CELL}.cdl"
+BENCH = "sharing"  # the [[bench]] name that signoff gives this module's figures
+SCHEMATIC = Path("cells") / f"{CELL}.cdl"
+EXTRACTED = Path("build") / "extracted" / f"{CELL}.spice"
 FOLDER = Path("build") / "sharing"
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 TEMPS = (0.0, 125.0)
 VEE_OFFSET = 0.010  # of the second cell's VEE against the first's
 TAILS = 128
 STEPPED = 64
 
-# JUDGEMENTS
-CONDUCTING = 1e-6
-VCE_MIN = locked_limit("headroom.vce_min_v", "min")
-VBC_MAX = locked_limit("headroom.vbc_max_v", "max")
+# JUDGED FIGURES
+VBC_FIGURE = "reference_vbc_max_v"
+VCE_FIGURE = "reference_vce_min_v"
+FOLLOWER_FIGURE = "follower_ic_min_ua"
 
 # SETTLING
 SETTLE_BAND = 0.01
@@ -43,6 +48,13 @@ RING_SHARE = 0.25  # last part of the window over which VBN is judged
 RING_LIMIT = 100e-6  # peak to peak
 # Against 0.1 ns in all 8 steps, settling moved at most 0.037 ns at 0.2 ns and 0.067 ns at 0.5 ns, ringing stayed 0 uV.
 MAX_STEP = 0.2e-9
+
+
+@dataclass(frozen=True)
+class Limits:
+    vbc_max: float  # V
+    vce_min: float  # V
+    follower_min: float  # A
 
 
 @dataclass(frozen=True)
@@ -86,6 +98,31 @@ def conditions(corners):
             if (temp, vdd) != (corner.temp, corner.vdd):
                 found.append(Condition(replace(corner, temp=temp, vdd=vdd), f"{corner.name} {temp:g} C {vdd:g} V", False))
     return found
+
+
+# LIMITS
+
+def spec_limit(figure, bound, path=CONFIG):
+    """The min or max of the one [[spec]] row, in the configuration or its include, that judges a figure."""
+    path = Path(path)
+    main = read_toml(path)
+    rows = list(main.get("spec", []))
+    if main.get("include"):
+        rows += read_toml(path.resolve().parent.parent / main["include"]).get("spec", [])
+    found = [row for row in rows if row.get("figure") == figure]
+    if len(found) != 1:
+        raise SpiceError(f"{path} and its include have {len(found)} spec rows on {figure}, expected one")
+    value = found[0].get(bound)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpiceError(f"{path}: the spec row on {figure} has no numeric {bound}")
+    return float(value)
+
+
+def read_limits(path=CONFIG):
+    """The limits of the sharing rows, which judge 'make sharing' as they judge signoff's runs."""
+    return Limits(spec_limit(f"{BENCH}.{VBC_FIGURE}", "max", path),
+                  spec_limit(f"{BENCH}.{VCE_FIGURE}", "min", path),
+                  spec_limit(f"{BENCH}.{FOLLOWER_FIGURE}", "min", path) / 1e6)
 
 
 # CIRCUIT
@@ -208,11 +245,16 @@ def case_commands(cell, order, offset, previous=None):
     return lines + [f"alter vvee1 dc={offset:g}"]
 
 
+def case_key(order, offset):
+    """The case as it appears in a figure name, such as a_p10 for order a with VEE1 10 mV up."""
+    return f"{order}_{'p' if offset > 0 else 'm'}{abs(offset) * 1e3:.0f}"
+
+
 # These points agreed with the quiet ends of 0.4 us power-up ramps at a 0.1 ns step to 2.8e-5 relative in all 36 cases.
-def point_deck(cell, condition, header):
+def point_deck(cell, label, header):
     """Both XRREF orders with both VEE offsets, each solved as a DC operating point."""
     names = list(vectors(cell).values())
-    lines = [f"* two {CELL} sharing VBN, {condition.label}", *circuit(cell, header), "", f".options {OP_OPTIONS}",
+    lines = [f"* two {CELL} sharing VBN, {label}", *circuit(cell, header), "", f".options {OP_OPTIONS}",
              ".control", "set num_threads=1", "option numdgt=9"]
     previous = None
     for order, offset in cases():
@@ -245,21 +287,20 @@ def failed_case(output, cell):
     return None
 
 
-def operating_points(cell, condition, folder):
-    """Both XRREF orders with both VEE offsets, in one ngspice process."""
+def solve(cell, label, header, folder):
+    """Both XRREF orders with both VEE offsets under one header, in one ngspice process."""
     folder = Path(folder)
-    header = write_header(condition, folder)
     log = folder / "ngspice.out"
     try:
-        output = run(point_deck(cell, condition, header), folder, "sharing.sp")
+        output = run(point_deck(cell, label, header), folder, "sharing.sp")
         values = read_cases(output, cell)
     except SpiceError as error:
         # ngspice writes its errors apart from the printed values, so the failing case is found by what it lacks.
-        label = failed_case(log.read_text(), cell) if log.is_file() else None
-        raise BiasError(f"{condition.label}{f', case {label}' if label else ''}: {error} (see {log})") from error
+        case = failed_case(log.read_text(), cell) if log.is_file() else None
+        raise BiasError(f"{label}{f', case {case}' if case else ''}: {error} (see {log})") from error
     except BiasError as error:
-        raise BiasError(f"{condition.label}: {error} (see {log})") from error
-    return [Share(condition.label, order, offset,
+        raise BiasError(f"{label}: {error} (see {log})") from error
+    return [Share(label, order, offset,
                   tuple(value[f"ic{index}"] for index in (0, 1)),
                   tuple(value[f"c{index}"] - value[f"e{index}"] for index in (0, 1)),
                   tuple(value[f"b{index}"] - value[f"c{index}"] for index in (0, 1)),
@@ -267,15 +308,20 @@ def operating_points(cell, condition, folder):
             for (order, offset), value in zip(cases(), values)]
 
 
-def faults(share):
+def operating_points(cell, condition, folder):
+    """The four cases of one condition, under a header written for it."""
+    return solve(cell, condition.label, write_header(condition, folder), folder)
+
+
+def faults(share, limits):
     """What a sharing case breaks, as short phrases."""
     found = []
     for index in (0, 1):
-        if not share.follower_ic[index] >= CONDUCTING:
+        if not share.follower_ic[index] >= limits.follower_min:
             found.append(f"XQF of cell {index} carries {share.follower_ic[index] * 1e6:.3f} uA")
-        if not share.reference_vce[index] >= VCE_MIN:
+        if not share.reference_vce[index] >= limits.vce_min:
             found.append(f"XQR of cell {index} has Vce {share.reference_vce[index]:.3f} V")
-        if not share.reference_vbc[index] <= VBC_MAX:
+        if not share.reference_vbc[index] <= limits.vbc_max:
             found.append(f"XQR of cell {index} has Vbc {share.reference_vbc[index]:.3f} V")
     return found
 
@@ -311,11 +357,11 @@ def step_faults(step):
 
 # TABLES
 
-def share_table(found):
+def share_table(found, limits):
     lines = [f"{'condition':<22} {'order':>5} {'vee1_mv':>8} {'qf0_ua':>8} {'qf1_ua':>8} {'qr0_vce':>8} {'qr0_vbc':>8} "
              f"{'qr1_vce':>8} {'qr1_vbc':>8} {'vbn_mv':>8}  verdict"]
     for share in found:
-        problems = faults(share)
+        problems = faults(share, limits)
         lines.append(f"{share.condition:<22} {share.order:>5} {share.offset * 1e3:>+8.1f} "
                      f"{share.follower_ic[0] * 1e6:>8.2f} {share.follower_ic[1] * 1e6:>8.2f} "
                      f"{share.reference_vce[0]:>8.4f} {share.reference_vbc[0]:>8.4f} "
@@ -334,7 +380,89 @@ def step_table(found):
     return lines
 
 
-# BENCH
+# FIGURES
+
+def rounded(value, rounding):
+    """Four decimals, rounded away from the limit so that a figure never passes by rounding."""
+    return f"{Decimal(repr(float(value))).quantize(Decimal('0.0001'), rounding=rounding)}"
+
+
+def figures(shares):
+    """The judged figures, each the worst over both cells and every case, and then every case's own, as
+    (name, value, rounding) with no rounding for the unjudged ones."""
+    labels = [(share.order, share.offset) for share in shares]
+    if labels != cases():
+        raise BiasError(f"cases {' '.join(case_name(*label) for label in labels) or 'none'}, "
+                        f"expected {' '.join(case_name(*case) for case in cases())}")
+    # A NaN would drop out of max() and min() unseen, so every value is checked first.
+    for share in shares:
+        values = (*share.follower_ic, *share.reference_vce, *share.reference_vbc, share.vbn)
+        if not all(math.isfinite(value) for value in values):
+            raise BiasError(f"case {case_name(share.order, share.offset)} has a value that is not finite")
+    found = [
+        (VBC_FIGURE, max(value for share in shares for value in share.reference_vbc), ROUND_CEILING),
+        (VCE_FIGURE, min(value for share in shares for value in share.reference_vce), ROUND_FLOOR),
+        (FOLLOWER_FIGURE, min(value for share in shares for value in share.follower_ic) * 1e6, ROUND_FLOOR),
+    ]
+    for share in shares:
+        key = case_key(share.order, share.offset)
+        for index in (0, 1):
+            found += [(f"follower{index}_ic_{key}_ua", share.follower_ic[index] * 1e6, None),
+                      (f"reference{index}_vce_{key}_v", share.reference_vce[index], None),
+                      (f"reference{index}_vbc_{key}_v", share.reference_vbc[index], None)]
+        found.append((f"vbn_{key}_mv", share.vbn * 1e3, None))
+    return found
+
+
+def report(found):
+    lines = []
+    for name, value, rounding in found:
+        if not math.isfinite(value):
+            raise BiasError(f"{name} is {value}")
+        lines.append(f"{name} = {f'{value:.4f}' if rounding is None else rounded(value, rounding)}")
+    return lines
+
+
+# SIGNOFF BENCH
+
+def signoff_bench(environment):
+    """The four cases at the one corner, supply and temperature that signoff sets, on the netlist it hands over."""
+    missing = [name for name in ENVIRONMENT if not environment.get(name)]
+    if missing:
+        raise BiasError(f"{', '.join(missing)} not set; the bench runs under 'signoff sim'")
+    numbers = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            numbers[name] = float(environment[name])
+        except ValueError as error:
+            raise BiasError(f"{name}={environment[name]!r} is not a number") from error
+    header = Path(environment["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise BiasError(f"{header} is missing")
+    cell = read_bias(environment["SIGNOFF_NETLIST"])
+    label = f"{environment.get('SIGNOFF_CORNER', '')} {numbers['SIGNOFF_TEMP']:g} C {numbers['SIGNOFF_VDD']:g} V"
+    return solve(cell, label.strip(), header, environment["SIGNOFF_DIR"])
+
+
+def signoff_main():
+    started = monotonic()
+    try:
+        lines = report(figures(signoff_bench(os.environ)))
+    except (BiasError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    print(f"sharing: {len(cases())} operating points in {monotonic() - started:.1f} s")
+    return 0
+
+
+# WHOLE BENCH
+
+def default_netlist():
+    """The extracted cell once it exists, else the schematic."""
+    return EXTRACTED if EXTRACTED.is_file() else SCHEMATIC
+
 
 def bench(netlist, corners, folder):
     cell = read_bias(netlist)
@@ -353,13 +481,22 @@ def bench(netlist, corners, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m clearswing.benches.sharing",
                                      description=f"two {CELL} on one VBN net with {TAILS} tails")
-    parser.add_argument("--netlist", default=str(NETLIST), help=f"a netlist holding .subckt {CELL} (default: the schematic)")
-    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--signoff", action="store_true",
+                        help="print the operating-point figures of the one point that signoff sets in SIGNOFF_*, "
+                             "and judge nothing")
+    parser.add_argument("--netlist", help=f"a netlist holding .subckt {CELL} (default: {EXTRACTED} if it exists, "
+                                          f"else {SCHEMATIC})")
+    parser.add_argument("--config", default=str(CONFIG), help="the configuration whose sharing rows give the limits")
     parser.add_argument("--corner", help="these corners, with commas between them, in place of every corner")
     parser.add_argument("--out", default=str(FOLDER))
     args = parser.parse_args(argv)
+    if args.signoff:
+        return signoff_main()
+
     started = monotonic()
+    netlist = Path(args.netlist) if args.netlist else default_netlist()
     try:
+        limits = read_limits(args.config)
         corners = load_config(args.config)["corners"]
         if args.corner:
             wanted = args.corner.split(",")
@@ -367,13 +504,16 @@ def main(argv=None):
             if unknown:
                 raise BiasError(f"no corner {', '.join(unknown)} in {args.config}")
             corners = [corner for corner in corners if corner.name in wanted]
-        shares, steps = bench(args.netlist, corners, args.out)
+        print(f"sharing: {CELL} from {netlist}")
+        print(f"sharing: limits from {args.config}, XQR Vbc at most {limits.vbc_max:g} V and Vce at least "
+              f"{limits.vce_min:g} V, XQF at least {limits.follower_min * 1e6:g} uA")
+        shares, steps = bench(netlist, corners, args.out)
     except (BiasError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in [*share_table(shares), "", *step_table(steps)]:
+    for line in [*share_table(shares, limits), "", *step_table(steps)]:
         print(line)
-    failed = sum(bool(faults(share)) for share in shares) + sum(bool(step_faults(step)) for step in steps)
+    failed = sum(bool(faults(share, limits)) for share in shares) + sum(bool(step_faults(step)) for step in steps)
     print(f"sharing: {len(shares)} operating points and {len(steps)} load steps in {monotonic() - started:.1f} s, "
           f"{failed} failed")
     return 1 if failed else 0
