@@ -156,7 +156,7 @@ Each cell closes its loop on LOC and reaches the VBN pin through the ballast XRB
 Figures
 -------
 
-Two benches judge the cell. While it has no layout (``layout = ""`` in its [[cell]] entry), ``signoff run`` holds the schematic to the bias and start-up rows through them, and ``signoff sim signoff/clearswing.toml bias --schematic`` (or ``startup``) runs one alone.
+Three benches judge the cell. ``signoff run`` hands them the extracted csw_bias (build/extracted/csw_bias.spice), and ``signoff sim signoff/clearswing.toml bias --schematic`` (or ``startup``, ``sharing``) runs one alone on the schematic. The tables below come from the schematic, before the cell was drawn, and the section Extracted cell compares them with the drawn cell.
 
 The bias bench, ``python -m clearswing.benches.bias``, stands in for the logic of csw_bias and solves DC operating points only. Each option's csw_buf is taken from its extraction and held with A high. The loads are the buffer alone (1 tail), the buffer with 63 more tails of 200 uA, and two bias cells with their XRREF 1% apart in both orders carrying the buffer and 127 more tails. The tail current is the collector current of the buffer's tail npn13G2. R_L is the mean of the buffer's two extracted load resistors, each copied alone into the same run with one swing across it, and the judged swing is the tail current times R_L. The bench prints V(X) - V(X_N) beside it.
 
@@ -293,7 +293,33 @@ The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), 
    * - VBN peak to peak over the last quarter of the step window
      - 0 uV
 
-``make sharing`` runs outside signoff, so no row judges these figures yet. They become rows of the configuration with the csw_bias layout (the design review note, section Third review of the plan, R24).
+The operating-point judgements of the sharing bench are rows of the sign-off configuration (sharing_vbc_max, sharing_vce_min and sharing_follower_min), which signoff judges through ``python -m clearswing.benches.sharing --signoff`` at both corners and the range ends. The least follower current of 100 uA is the follower's own 200 uA sink less the 100 uA that a 10 mV VEE offset drives through both ballasts. ``make sharing`` reads its limits from the same rows and runs the load steps as well.
+
+Extracted cell
+--------------
+
+The drawn csw_bias (the cell note, section csw_bias) keeps the schematic's figures. The extracted figures come from the spec check of ``make test`` at commit 545490c on 8 cores, V_BG on the schematic from ``signoff sim signoff/clearswing.toml bias --schematic --corner typ`` at the same commit, and the other schematic figures from the spec check of the CI run at commit 832fa68 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - V_BG at typ (vbg_mv)
+     - 1113.20 mV
+     - 1113.07 mV
+   * - worst swing error
+     - 5.63%
+     - 5.53%
+   * - worst settle_ns
+     - 100.1 ns
+     - 100.35 ns
+   * - worst startup_v
+     - 2.800 V
+     - 2.801 V
+
+On the extraction the sharing rows read at most -0.044 V of XQR Vbc, at least 0.72 V of XQR Vce and at least 223 uA of follower current over their eight points in the same run. The wiring capacitance of the drawn cell (273 fF in signoff's pex) lengthens settling by about 0.3 ns.
 
 Candidates
 ----------

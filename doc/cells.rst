@@ -259,8 +259,8 @@ The parts below are planned and listed in the pending list. Where a study has al
 
    * - part
      - rule it must keep
-   * - csw_bias layout
-     - The drawn cell must keep the schematic's parallel-use rule above, and its extraction must pass the bias bench before any fixture takes VBN from it. A fixture that takes VBN from it feeds its VCC pin from a supply of its own.
+   * - csw_bias as the fixture
+     - Every fixture is to take VBN from the extracted csw_bias, with its VCC pin on a supply of its own. A trial characterisation with it cost 1.65 s of ngspice time a transient on 8 cores, against 0.22 s with the plain reference, and its operating points needed more Newton iterations (itl1=1000), so the CI budget has to make room for it first.
    * - csw_bias and the power grid
      - The routed check has to count tails and bias cells on every VBN net, one bias cell for every 64 tails or part of them.
    * - csw_buf_oc

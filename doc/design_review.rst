@@ -216,4 +216,4 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - Only ``make sharing``, outside signoff, judges the follower currents and the reference Vbc of the sharing bench. The failure that the ballast prevents, one follower off and its reference npn13G2 at +0.48 V to +0.71 V of Vbc, moves the swing too little for any locked row to see.
      - The sharing judgements become rows of the configuration (reference Vbc at most 0.4 V, a least follower current), so that signoff judges them at every corner.
      - Sharing rows in ``signoff run``.
-     - Open. The sharing bench's judgements become configuration rows with the csw_bias layout.
+     - Met on the extracted csw_bias. The sharing rows sharing_vbc_max, sharing_vce_min and sharing_follower_min are judged by signoff at both corners and the range ends, and all pass in the spec check of ``make test`` at commit 545490c on 8 cores (the bias cell note, section Extracted cell).

@@ -38,7 +38,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 | `verilog` | writes each logic model, with specify delays from the typical Liberty, into build/verilog |
 | `tunits` | prints the T unit and the swing of each csw_buf option at both corners |
 | `windows` | prints the output windows of each csw_ls option, derived from the characterisation at both corners |
-| `sharing` | runs two csw_bias on one VBN net with their references 1% apart and a 10 mV VEE offset, and fails if a follower turns off or a reference npn13G2 saturates |
+| `sharing` | runs two csw_bias (the extracted one once it is built) on one VBN net with their references 1% apart and a 10 mV VEE offset, and fails where a sharing row of the configuration or a load step fails |
 | `signoff` | runs the whole sign-off |
 | `test` | runs the tests and the whole sign-off |
 
@@ -48,7 +48,7 @@ The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are gener
 
 | folder | contents |
 |---|---|
-| clearswing | rule table, row template, drawing primitives, sizing, the build command, characteriser, T-unit and window reports |
+| clearswing | rule table, row template, drawing primitives, the wiring router and schematic reader of the bias cell, sizing, the build command, characteriser, T-unit and window reports |
 | clearswing/cells | one generator module per cell family and the list of families |
 | clearswing/views | the LEF, Liberty and Verilog writers |
 | clearswing/benches | the project's own benches: headroom, bias, startup, sharing and the test tails they share |
