@@ -109,15 +109,25 @@ def load_config(path=CONFIG):
     return {"library": main.get("library", {}), "cells": main.get("cell", []), "corners": corners}
 
 
-def locked_limit(figure, bound, path=LIMITS):
-    """The min or max of the one locked specification row that judges a figure."""
-    rows = [row for row in read_toml(path).get("spec", []) if row.get("figure") == figure]
-    if len(rows) != 1:
-        raise SpiceError(f"{path} has {len(rows)} spec rows on {figure}, expected one")
-    value = rows[0].get(bound)
+def spec_limit(figure, bound, path=CONFIG):
+    """The min or max of the one [[spec]] row, in a configuration or its include, that judges a figure."""
+    path = Path(path)
+    main = read_toml(path)
+    rows = list(main.get("spec", []))
+    if main.get("include"):
+        rows += read_toml(path.resolve().parent.parent / main["include"]).get("spec", [])
+    found = [row for row in rows if row.get("figure") == figure]
+    if len(found) != 1:
+        raise SpiceError(f"{path} and its include have {len(found)} spec rows on {figure}, expected one")
+    value = found[0].get(bound)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpiceError(f"{path}: the spec row on {figure} has no numeric {bound}")
     return float(value)
+
+
+def locked_limit(figure, bound):
+    """The min or max of the locked specification row that judges a figure."""
+    return spec_limit(figure, bound, LIMITS)
 
 
 def cell_names(config):

@@ -13,9 +13,9 @@ from clearswing.benches import sharing
 from clearswing.benches.bias import MARKER, BiasError, read_bias
 from clearswing.benches.sharing import (RING_LIMIT, STEPPED, TAILS, Limits, Share, Step, case_key, case_name, cases,
                                         circuit, conditions, failed_case, faults, figures, point_deck, read_cases,
-                                        read_limits, report, ringing, settled, settling, share_table, spec_limit,
-                                        step_faults, step_table, transient, vectors)
-from clearswing.spice import SpiceError, load_config
+                                        read_limits, report, ringing, settled, settling, share_table, step_faults,
+                                        step_table, transient, vectors)
+from clearswing.spice import SpiceError, load_config, spec_limit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"

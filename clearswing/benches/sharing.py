@@ -16,7 +16,7 @@ from clearswing import template
 from clearswing.benches import tail
 from clearswing.benches.bias import (CELL, MARKER, OP_OPTIONS, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
                                      reorder, variants, waveform)
-from clearswing.spice import CONFIG, SpiceError, load_config, printed, read_toml, run, workers
+from clearswing.spice import CONFIG, SpiceError, load_config, printed, run, spec_limit, workers
 
 BENCH = "sharing"  # the [[bench]] name that signoff gives this module's figures
 SCHEMATIC = Path("cells") / f"{CELL}.cdl"
@@ -101,22 +101,6 @@ def conditions(corners):
 
 
 # LIMITS
-
-def spec_limit(figure, bound, path=CONFIG):
-    """The min or max of the one [[spec]] row, in the configuration or its include, that judges a figure."""
-    path = Path(path)
-    main = read_toml(path)
-    rows = list(main.get("spec", []))
-    if main.get("include"):
-        rows += read_toml(path.resolve().parent.parent / main["include"]).get("spec", [])
-    found = [row for row in rows if row.get("figure") == figure]
-    if len(found) != 1:
-        raise SpiceError(f"{path} and its include have {len(found)} spec rows on {figure}, expected one")
-    value = found[0].get(bound)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SpiceError(f"{path}: the spec row on {figure} has no numeric {bound}")
-    return float(value)
-
 
 def read_limits(path=CONFIG):
     """The limits of the sharing rows, which judge 'make sharing' as they judge signoff's runs."""
