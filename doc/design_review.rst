@@ -198,7 +198,7 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - The bias bench ran power-up transients in logic, in spec at ten points, and again in every fault that reruns logic. With the three planned faults this bench alone came to about 10,800 CPU-seconds, 90 minutes on 2 cores.
      - The bias bench solves operating points only and stands in for the logic of csw_bias. The ramps move to a bench of their own, startup, which runs only at the points of its rows, and each fault names the cheapest item that catches it.
      - CPU-seconds of every stage and check, and a projection for the full library on 2 cores of at most 45 minutes, in the stage time note.
-     - Met in projection. The bias bench solves operating points only, the startup bench runs its ramps only at the points of its rows, the sharing bench solves its points with op, and the follower-sink fault names its cheapest item. The stage time note gives the CPU-seconds of every CI stage at commit 848596e and of every signoff check alone at commit 832fa68, on 8 cores and pinned to 2, and projects the full library to 4,160 CPU-s, 40.5 minutes on two cores. The routed block and the demonstrator's exhaustive run are estimates there until they are built.
+     - Open again. The bias bench solves operating points only, the startup bench runs its ramps only at the points of its rows, the sharing bench solves its points with op, and the follower-sink fault names its cheapest item. The stage time note gives the CPU-seconds of every CI stage at commit 848596e and of every signoff check alone at commit 832fa68, on 8 cores and pinned to 2, and projects the full library to 4,160 CPU-s, 40.5 minutes on two cores. The routed block and the demonstrator's exhaustive run are estimates there until they are built. Drawing csw_bias, measured at commit 1253496, raised the projection to about 50 minutes (the stage time note, section With the drawn csw_bias), so the budget is open again until the benches on the extraction are made cheaper.
    * - R22
      - high
      - A cell with VBN shorted to VEE carries no tail current at any time, so its current already equals its own end value at t = 0, and a settling or start-up figure measured against the end value passes it. A kick that lifts the tail at 2.0 V and then collapses would read 2.0 V, its first crossing.

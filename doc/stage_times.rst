@@ -242,3 +242,51 @@ The 2-core run at commit 848596e used 890 CPU-s in 520 s of wall time, 86% of tw
 - The projection holds because the three bias benches now solve operating points or take their ramps only at the points of their rows. Before this change the bias bench alone took 106 to 119 CPU-s at each of its ten points, where it now takes 6 to 16, and ``make sharing`` took 469 CPU-s, where it now takes 93.
 - The largest uncertainties are the routed block, whose flow time we have not measured on our platform, and the characterisation of csw_mux4. If every arc cost three times a csw_buf transient and needed a second side state, characterisation alone would reach 3,460 CPU-s and the whole run about 63 minutes, so the cost of a csw_mux4 transient is measured as soon as the cell exists.
 - The kit's full DRC with density on the finished macro is a make target of its own and is not in CI.
+
+With the drawn csw_bias
+-----------------------
+
+Drawing csw_bias put its extraction under the bias, startup and headroom benches, added the sharing rows and the VBN-short fault, and added a 163-site cell to the abutment check. We measured again at commit 1253496 on two cores: ``.ci/run`` under ``taskset -c 2,3`` on a clean clone, and each check alone under ``taskset -c 0,1`` in the clean clone of that commit's 8-core CI run, the two at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 2 cores, wall
+     - 2 cores, CPU-s
+     - before, CPU-s
+   * - characterise stage
+     - 75 s
+     - 140
+     - 106
+   * - sharing stage
+     - 156 s
+     - 308
+     - 107
+   * - test stage
+     - 689 s
+     - 1,259
+     - 637
+   * - whole run
+     - 967 s
+     - 1,755
+     - 890
+   * - spec check alone
+     - 476.0 s
+     - 943.0
+     - 353.0
+   * - logic check alone
+     - 112.3 s
+     - 212.3
+     - 105.4
+   * - abutment check alone, 105 junctions
+     - 70.3 s
+     - 120.4
+     - 46.7
+   * - faults check alone, two faults
+     - 126.8 s
+     - 233.4
+     - 90.0
+
+The benches cost more on the extraction than on the schematic, and the sharing stage now reads the extraction too. Scaled as in the projection above, with spec at 1,250 CPU-s, logic at 410, abutment at 573 for 500 junctions, the sharing stage at 308 and the other parts as before, the full library comes to 5,440 CPU-s, about 50 minutes on two cores at the 91% use of this run. That is over the 45 minutes of the budget, and it stays open in the pending list until the benches on the extraction and the sharing stage are made cheaper. The whole 2-core run of the present library took 967 s, well inside the 60-minute limit.
+
