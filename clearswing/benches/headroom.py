@@ -326,7 +326,7 @@ def reduce(found):
 
 def outward(value, rounding):
     """Four decimals, rounded away from the limit so a figure never passes by rounding."""
-    return f"{Decimal(repr(value)).quantize(Decimal('0.0001'), rounding=rounding)}"
+    return f"{Decimal(repr(float(value))).quantize(Decimal('0.0001'), rounding=rounding)}"
 
 
 def origin(cell):

@@ -5,7 +5,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
-from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+from decimal import ROUND_CEILING, ROUND_FLOOR
 from itertools import product
 from pathlib import Path
 from time import monotonic
@@ -16,6 +16,7 @@ from clearswing import template
 from clearswing.benches import tail
 from clearswing.benches.bias import (CELL, MARKER, OP_OPTIONS, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
                                      reorder, variants, waveform)
+from clearswing.benches.headroom import outward
 from clearswing.spice import CONFIG, SpiceError, load_config, printed, run, spec_limit, workers
 
 BENCH = "sharing"  # the [[bench]] name that signoff gives this module's figures
@@ -366,11 +367,6 @@ def step_table(found):
 
 # FIGURES
 
-def rounded(value, rounding):
-    """Four decimals, rounded away from the limit so that a figure never passes by rounding."""
-    return f"{Decimal(repr(float(value))).quantize(Decimal('0.0001'), rounding=rounding)}"
-
-
 def figures(shares):
     """The judged figures, each the worst over both cells and every case, and then every case's own, as
     (name, value, rounding) with no rounding for the unjudged ones."""
@@ -403,7 +399,7 @@ def report(found):
     for name, value, rounding in found:
         if not math.isfinite(value):
             raise BiasError(f"{name} is {value}")
-        lines.append(f"{name} = {f'{value:.4f}' if rounding is None else rounded(value, rounding)}")
+        lines.append(f"{name} = {f'{value:.4f}' if rounding is None else outward(value, rounding)}")
     return lines
 
 
