@@ -9,15 +9,13 @@ CELLS := $(shell $(PYTHON) -m clearswing.cells)
 ifeq ($(CELLS),)
 $(error no cells from '$(PYTHON) -m clearswing.cells')
 endif
-# Cells with logic get a Liberty entry and a Verilog model; the bias cell has a bench instead.
-LOGIC := $(shell $(PYTHON) -m clearswing.cells logic)
 CORNERS := typ slow
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/csw_site.lef
 EXTRACTED := build/extracted/.done
 RESULTS := $(CORNERS:%=build/characterise/%.json)
 LIB := $(CORNERS:%=build/lib/clearswing_%.lib)
-VERILOG := $(LOGIC:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all venv devices gds lef extract characterise lib verilog views tunits windows sharing signoff test clean
 

@@ -21,7 +21,7 @@ def main(argv=None):
     parser.add_argument("--results", default="build/characterise")
     parser.add_argument("--liberty", default="build/lib/clearswing_typ.lib")
     args = parser.parse_args(argv)
-    args.cells = args.cells or sorted(cells.names(logic=args.view == "verilog"))
+    args.cells = args.cells or sorted(cells.names())
     unknown = [name for name in args.cells if name not in cells.names()]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
@@ -44,8 +44,11 @@ def main(argv=None):
             out = Path(args.out or "build/verilog")
             for name in args.cells:
                 family, _ = cells.family(name)
-                path = verilog.write(name, Path(f"cells/{name}.cdl"), family.FUNCTIONS, out / f"{name}.v",
-                                     liberty=Path(args.liberty), entry=reference_entry())
+                if cells.benched(name):
+                    path = verilog.write(name, Path(f"cells/{name}.cdl"), {}, out / f"{name}.v", analog=family.ANALOG)
+                else:
+                    path = verilog.write(name, Path(f"cells/{name}.cdl"), family.FUNCTIONS, out / f"{name}.v",
+                                         liberty=Path(args.liberty), entry=reference_entry())
                 print(f"wrote {path}")
         elif args.view == "site":
             print(f"wrote {lef.write_site(Path(args.out or 'build/lef') / 'csw_site.lef')}")

@@ -10,7 +10,7 @@ from time import monotonic
 import numpy as np
 
 from clearswing import cells, template
-from clearswing.spice import SpiceError, cell_settings, fixture_lines, level, load_config, run, workers
+from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, level, load_config, printed, run, workers
 from clearswing.views.lef import AbstractError, ports
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
@@ -209,11 +209,11 @@ def window(cell, slew, load):
     return start, start + ramp + settle, step
 
 
-def deck(cell, corner, pair, netlist, points):
+def circuit(cell, corner, pair, netlist, title):
     true, complement = pair
     low, high = (level(value, corner.vdd) for value in cell.levels[true])
     nodes = {"VCC": "vcc_cell", "VBN": "vbn_cell"}
-    lines = corner.header(f"{cell.name} {true} at {corner.name}")
+    lines = corner.header(f"{cell.name} {true} at {corner.name}, {title}")
     lines += [
         f".include {Path(netlist).resolve()}",
         f".param slew=10p load=1f first={low:g} second={high:g} start=10p",
@@ -233,7 +233,59 @@ def deck(cell, corner, pair, netlist, points):
             raise CharacteriseError(f"{cell.name}: no side state for the input {pin}")
     for pin in cell.outputs:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {{load}}")
+    return lines, (low, high)
 
+
+def starting_deck(cell, corner, pair, netlist):
+    """Operating points of both input states, each printed to a file of its own."""
+    lines, (low, high) = circuit(cell, corner, pair, netlist, "starting points")
+    lines += ["", f".option {template.STARTING_OPTIONS}", ".control", "set num_threads=1", "option numdgt=9"]
+    for rising in (True, False):
+        first, second = (low, high) if rising else (high, low)
+        lines += [f"alterparam first={first:g}", f"alterparam second={second:g}", "reset", "op",
+                  f"print all > {start_file(rising)}", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def start_file(rising):
+    return f"start_{'rise' if rising else 'fall'}.txt"
+
+
+def nodesets(path):
+    """The voltages of the nets inside the cell and the fixture at a printed operating point.
+
+    Branch currents and model-internal nodes are left out, and so are the top-level nets. Most of those are
+    held by sources, and KLU refuses a nodeset on such a net.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; ngspice printed no operating point")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not re.fullmatch(NUMBER, value.strip()):
+            raise CharacteriseError(f"{path}: unreadable line {line.strip()[:60]!r}")
+        if "." not in name or "#" in name or "(" in name or name.startswith(("n.", "q.")):
+            continue
+        found[name] = float(value)
+    if not found:
+        raise CharacteriseError(f"{path} holds no node voltage")
+    return found
+
+
+def deck(cell, corner, pair, netlist, points, starting=None):
+    """One ngspice run of grid points of one input edge.
+
+    Every run begins at the same operating point. A nodeset of every node at that point spares each run the
+    gmin stepping that the bias cell's fixture otherwise needs from a start at 0 V, and it changes no result.
+    """
+    lines, (low, high) = circuit(cell, corner, pair, netlist, "grid points")
+    if starting:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in starting.items()))
     signals = [f"v({pin.lower()})" for pin in (*pair, *cell.outputs)]
     signals += [f"i(v{pin.lower()})" for pin in pair] + ["i(vsupply)", "i(vbias)", "v(vbn)"]
     lines += [
@@ -271,21 +323,28 @@ def grid_points(slews, loads):
 
 
 def run_pair(cell, corner, pair, netlist, folder, slews, loads):
-    """All grid points of one input pair in one ngspice process."""
+    """All grid points of one input pair, in one ngspice process for each input edge after one for both starting points."""
     points = grid_points(slews, loads)
-    text, signals = deck(cell, corner, pair, netlist, points)
+    folder = Path(folder)
     started = monotonic()
+    measured = {}
     try:
-        run(text, folder, "characterise.sp")
+        run(starting_deck(cell, corner, pair, netlist), folder / "start", "start.sp")
+        for rising in (True, False):
+            edge_folder = folder / ("rise" if rising else "fall")
+            text, signals = deck(cell, corner, pair, netlist, [point for point in points if point[3] == rising],
+                                 nodesets(folder / "start" / start_file(rising)))
+            run(text, edge_folder, "characterise.sp")
+            for name, slew, load, point_rising in points:
+                if point_rising != rising:
+                    continue
+                try:
+                    measured[name] = measure_edge(read_wrdata(edge_folder / name, signals), cell, pair, rising, corner.vdd)
+                except CharacteriseError as error:
+                    raise CharacteriseError(f"{cell.name} {pair[0]} at {corner.name}, slew {slew} ns, load {load} fF: {error}") from error
     except SpiceError as error:
         raise CharacteriseError(str(error)) from error
-    measured = {}
-    for name, slew, load, rising in points:
-        try:
-            measured[name] = measure_edge(read_wrdata(folder / name, signals), cell, pair, rising, corner.vdd)
-        except CharacteriseError as error:
-            raise CharacteriseError(f"{cell.name} {pair[0]} at {corner.name}, slew {slew} ns, load {load} fF: {error}") from error
-    return measured, monotonic() - started
+    return {name: measured[name] for name, *_ in points}, monotonic() - started
 
 
 def internal_energy(found, load, vdd):
@@ -375,12 +434,62 @@ def assemble(cell, corner, pair_results, slews, loads):
     }
 
 
+# BIAS CELL SUPPLY
+
+def bias_entry(name, corner, netlist, folder, root=Path(".")):
+    """The Liberty entry of a cell without logic: area, its static power with VBN unloaded, and its bias pins.
+
+    The cell draws from its own VCC pin, so its power is that pin's current times VDD. Like a tail, VBN carries
+    an analog level, and it is written as an output with no function.
+    """
+    try:
+        order, directions = ports(root / "cells" / f"{name}.cdl", name)
+    except AbstractError as error:
+        raise CharacteriseError(str(error)) from error
+    if "VCC" not in order or "VEE" not in order:
+        raise CharacteriseError(f"{name}: the schematic has no VCC or VEE port")
+    bias = [pin for pin in order if pin not in ("VCC", "VEE")]
+    if any(directions[pin] != "OUTPUT" for pin in bias):
+        raise CharacteriseError(f"{name}: a cell without logic may have only bias outputs besides VCC and VEE")
+
+    lines = corner.header(f"{name} supply at {corner.name}") + [
+        f".include {Path(netlist).resolve()}",
+        f"xdut {' '.join(pin.lower() for pin in order)} {name}",
+        "vvcc vcc 0 {vdd}",
+        "vvee vee 0 0",
+        f".option {template.OP_OPTIONS}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print -i(vvcc)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    try:
+        current = printed(run("\n".join(lines), folder, "supply.sp"), "-i(vvcc)")
+    except SpiceError as error:
+        raise CharacteriseError(f"{name} at {corner.name}: {error}") from error
+    if not current > 0:
+        raise CharacteriseError(f"{name} at {corner.name}: the cell draws {current:g} A from VCC")
+    return {
+        "area_um2": lef_area(root / "build" / "lef" / f"{name}.lef"),
+        "leakage_uw": [{"value": round(corner.vdd * current * 1e6, 4)}],
+        "pins": [{"name": pin, "direction": "output", "bias": True} for pin in bias],
+        "arcs": [],
+        "crossover_ns": {},
+        "output_levels": {},
+    }
+
+
 def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loads=template.CHARACTERISE_LOADS, root=Path(".")):
     config = load_config(config_path)
-    cells = [describe(name, config, root) for name in names]
+    benched = [name for name in names if cells.benched(name)]
+    cells_with_logic = [describe(name, config, root) for name in names if name not in benched]
     jobs = []
     for corner in config["corners"]:
-        for cell in cells:
+        for cell in cells_with_logic:
             netlist = root / "build" / "extracted" / f"{cell.name}.spice"
             if not netlist.is_file():
                 raise CharacteriseError(f"{netlist} is missing; run 'make extract' first")
@@ -389,10 +498,17 @@ def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loa
                 jobs.append((corner, cell, pair, netlist, folder))
 
     started = monotonic()
+    for name in benched:
+        if not (root / "build" / "extracted" / f"{name}.spice").is_file():
+            raise CharacteriseError(f"build/extracted/{name}.spice is missing; run 'make extract' first")
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(run_pair, cell, corner, pair, netlist, folder, slews, loads)
                    for corner, cell, pair, netlist, folder in jobs]
+        supplies = {(corner.name, name): pool.submit(bias_entry, name, corner, root / "build" / "extracted" / f"{name}.spice",
+                                                     Path(out) / corner.name / name, root)
+                    for corner in config["corners"] for name in benched}
         finished = [future.result() for future in futures]
+        supplies = {key: future.result() for key, future in supplies.items()}
     measured = [found for found, _ in finished]
     runs = len(jobs) * len(grid_points(slews, loads))
     busy = sum(seconds for _, seconds in finished)
@@ -403,10 +519,12 @@ def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loa
     for corner in config["corners"]:
         results = {"generator": "clearswing.characterise", "corner": corner.as_dict(), "thresholds": THRESHOLDS,
                    "slews_ns": list(slews), "loads_ff": list(loads), "cells": {}}
-        for cell in cells:
+        for cell in cells_with_logic:
             pair_results = [(pair, found) for (job_corner, job_cell, pair, _, _), found in zip(jobs, measured)
                             if job_corner == corner and job_cell == cell]
             results["cells"][cell.name] = assemble(cell, corner, pair_results, slews, loads)
+        for name in benched:
+            results["cells"][name] = supplies[corner.name, name]
         target = Path(out) / f"{corner.name}.json"
         target.write_text(json.dumps(results, indent=1) + "\n")
         written.append(target)
@@ -420,7 +538,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/characterise")
     args = parser.parse_args(argv)
     try:
-        for path in characterise(args.cells or sorted(cells.names(logic=True)), args.config, args.out):
+        for path in characterise(args.cells or sorted(cells.names()), args.config, args.out):
             print(f"wrote {path}")
     except (CharacteriseError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -79,6 +79,9 @@ CHARACTERISE_LOADS = (2, 4, 8, 24, 72)
 REFERENCE_SLEW = 0.04
 REFERENCE_LOAD = 8
 CHARACTERISE_OPTIONS = "klu method=gear reltol=1e-4"
+# The starting points are solved with ngspice's own sparse solver. From 0 V, KLU found the matrix singular on
+# some input states with the bias cell as the fixture.
+STARTING_OPTIONS = "method=gear reltol=1e-4"
 CHARACTERISE_STEP = 1e-12
 CHARACTERISE_MAX_STEP = 10e-12
 STEPS_PER_RAMP = 20
@@ -86,3 +89,9 @@ STEPS_PER_EDGE = 50
 SETTLE_TAUS = 6
 SETTLE_FLOOR = 0.5e-9
 SELF_LOAD = 15e-15
+
+# OPERATING POINTS OF THE BIAS CELL
+# The operating points keep ngspice's default reltol. With the 1e-4 of the transients, gmin stepping met a
+# self-heating NaN at typ 125 C 3.135 V and csw_buf_200 on two cells had no solution. With 1e-3 every load
+# solved at 33 supply and temperature points of both corners, and no printed value moved by more than 2e-8.
+OP_OPTIONS = "reltol=1e-3"

@@ -93,7 +93,8 @@ def arc_rows(config_path, results_folder):
     rows = []
     for corner in load_config(config_path)["corners"]:
         results = json.loads((Path(results_folder) / f"{corner.name}.json").read_text())
-        for name in [cell for cell in cells.names() if cell in results["cells"] and not cell.startswith("csw_buf_")]:
+        for name in [cell for cell in cells.names()
+                     if cell in results["cells"] and not cell.startswith("csw_buf_") and not cells.benched(cell)]:
             for output, worst, rise, fall in in_t_units(results, name):
                 rows.append({"corner": corner.name, "cell": name, "output": output, "t": worst, "rise_t": rise, "fall_t": fall})
     return rows

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from clearswing import template
-from clearswing.characterise import (SETTLED_SHARE, Cell, CharacteriseError, crossing, integral_beyond_static, internal_energy,
-                                     legal_pairs, measure_edge, read_wrdata, settled)
+from clearswing import characterise
+from clearswing.characterise import (SETTLED_SHARE, Cell, CharacteriseError, bias_entry, crossing, integral_beyond_static,
+                                     internal_energy, legal_pairs, measure_edge, nodesets, read_wrdata, settled)
 from clearswing.spice import Corner, SpiceError, fixture_lines, level, load_config
 
 VDD = 3.3
@@ -367,3 +368,82 @@ def test_fixture_of_an_own_cell_includes_its_extraction(tmp_path):
 def test_fixture_of_an_own_cell_without_extraction_fails(tmp_path):
     with pytest.raises(SpiceError, match="csw_bias.spice is missing"):
         fixture_lines("XFIX VBN FIXVCC VEE csw_bias", tmp_path)
+
+
+# STARTING POINTS
+
+def test_nodesets_keep_inner_nets(tmp_path):
+    path = tmp_path / "start_rise.txt"
+    path.write_text("a = 3.050000e+00\nvbn = 8.718901e-01\nxdut.et = 1.012830e-01\nxfix.k = 1.603224e+00\n"
+                    "n.xfix.x0.nr1#i1 = 8.721053e-02\nq.xdut.xqt.qnpn13g2#base = 8.2e-01\nvva#branch = -1.2e-07\n"
+                    "i(vsupply) = 1.0e-04\n")
+    assert nodesets(path) == {"xdut.et": pytest.approx(0.101283), "xfix.k": pytest.approx(1.603224)}
+
+
+def test_nodesets_missing_file(tmp_path):
+    with pytest.raises(CharacteriseError, match="printed no operating point"):
+        nodesets(tmp_path / "start_fall.txt")
+
+
+def test_nodesets_garbled_value(tmp_path):
+    path = tmp_path / "start_fall.txt"
+    path.write_text("xdut.et = 1.0128e-01\nxfix.k = nan\n")
+    with pytest.raises(CharacteriseError, match="unreadable line 'xfix.k = nan'"):
+        nodesets(path)
+
+
+def test_nodesets_without_inner_net(tmp_path):
+    path = tmp_path / "start_fall.txt"
+    path.write_text("a = 3.3\nvbn = 0.87\n")
+    with pytest.raises(CharacteriseError, match="holds no node voltage"):
+        nodesets(path)
+
+
+# CELL WITHOUT LOGIC
+
+BIAS_CDL = ".SUBCKT csw_bias VBN VCC VEE\n*.PININFO VBN:O VCC:B VEE:B\n.ENDS\n"
+TYPICAL = Corner("typ", "tt", 3.3, 27)
+
+
+@pytest.fixture
+def bias_root(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "csw_bias.cdl").write_text(BIAS_CDL)
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    (tmp_path / "build" / "lef" / "csw_bias.lef").write_text("MACRO csw_bias\n  SIZE 78.24 BY 30.24 ;\nEND csw_bias\n")
+    (tmp_path / "csw_bias.spice").write_text(".subckt csw_bias VBN VCC VEE\n.ends\n")
+    return tmp_path
+
+
+def supply_printing(text):
+    def fake_run(deck, folder, name="deck.sp"):
+        assert "print -i(vvcc)" in deck and "xdut vbn vcc vee csw_bias" in deck
+        return text
+    return fake_run
+
+
+def test_bias_entry(bias_root, monkeypatch):
+    monkeypatch.setattr(characterise, "run", supply_printing("-i(vvcc) = 6.650000e-04\n"))
+    entry = bias_entry("csw_bias", TYPICAL, bias_root / "csw_bias.spice", bias_root / "run", bias_root)
+    assert entry["leakage_uw"] == [{"value": pytest.approx(2194.5)}]
+    assert entry["area_um2"] == pytest.approx(78.24 * 30.24, abs=1e-4)
+    assert entry["pins"] == [{"name": "VBN", "direction": "output", "bias": True}]
+    assert entry["arcs"] == []
+
+
+@pytest.mark.parametrize("output, message", [
+    ("-i(vvcc) = 0.000000e+00\n", "draws 0 A from VCC"),
+    ("-i(vvcc) = -6.65e-04\n", "draws -0.000665 A from VCC"),
+    ("-i(vvcc) = 6.6.5e-04\n", "printed 0 values of -i\\(vvcc\\)"),
+    ("", "printed 0 values of -i\\(vvcc\\)"),
+], ids=["no current", "reversed", "garbled", "missing"])
+def test_bias_entry_bad_supply(bias_root, monkeypatch, output, message):
+    monkeypatch.setattr(characterise, "run", supply_printing(output))
+    with pytest.raises(CharacteriseError, match=message):
+        bias_entry("csw_bias", TYPICAL, bias_root / "csw_bias.spice", bias_root / "run", bias_root)
+
+
+def test_bias_entry_with_an_input(bias_root):
+    (bias_root / "cells" / "csw_bias.cdl").write_text(BIAS_CDL.replace("VBN:O", "VBN:I"))
+    with pytest.raises(CharacteriseError, match="only bias outputs"):
+        bias_entry("csw_bias", TYPICAL, bias_root / "csw_bias.spice", bias_root / "run", bias_root)

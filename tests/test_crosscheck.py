@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from clearswing import build, template, tunits
+from clearswing.benches import bias
 from clearswing.characterise import describe
 from clearswing.spice import NUMBER, fixture_lines, level, load_config, run
 
@@ -113,3 +114,18 @@ def test_swing_against_output_levels(name, config, typical, tmp_path):
     assert found["swing_mv"] == pytest.approx(found["simulated_mv"], rel=0.01)
     assert found["swing_mv"] == pytest.approx(template.SWING * 1e3, rel=0.02)
     assert found["load_ohm"] == pytest.approx(cell.option.load_ohm, rel=0.01)
+
+
+# BIAS CELL SUPPLY IN THE BIAS BENCH
+
+def test_bias_cell_leakage_against_the_bias_bench(results, typical, tmp_path):
+    """The characterised power of csw_bias against its VCC current in the bias bench's own operating point.
+
+    The bench's point carries one 200 uA buffer, whose base current adds under 0.1% to the cell's own.
+    """
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(typical.header("typical corner")) + "\n")
+    setup = bias.prepare(header, ROOT / "build" / "extracted" / "csw_bias.spice", tmp_path / "run", ROOT)
+    point = bias.operating_points(setup, bias.DROOP_OPTION, bias.LOADS[0])["t1", bias.DROOP_OPTION]
+    (state,) = results["cells"]["csw_bias"]["leakage_uw"]
+    assert state["value"] == pytest.approx(typical.vdd * point["icc"] * 1e6, rel=0.002)

@@ -133,3 +133,52 @@ def test_specify_stranger_output(library, tmp_path):
     cdl.write_text(".SUBCKT csw_buf_50 A A_N X VBN VCC VEE\n*.PININFO A:I A_N:I X:O VBN:I VCC:B VEE:B\n.ENDS\n")
     with pytest.raises(ValueError, match="arcs to X_N"):
         verilog.write("csw_buf_50", cdl, {"X": "A"}, tmp_path / "csw_buf_50.v", library, (0, 0))
+
+
+# CELL WITHOUT LOGIC
+
+BIAS_ENTRY = {"area_um2": 3699.2, "leakage_uw": [{"value": 2194.5}], "arcs": [], "crossover_ns": {}, "output_levels": {},
+              "pins": [{"name": "VBN", "direction": "output", "bias": True}]}
+
+
+def test_bias_cell_entry(tmp_path):
+    results = copy.deepcopy(RESULTS)
+    results["cells"]["csw_bias"] = copy.deepcopy(BIAS_ENTRY)
+    text = liberty.write(results, tmp_path / "clearswing_typ.lib").read_text()
+    body = text[text.index("  cell (csw_bias) {"):]
+    assert "cell_leakage_power : 2194500;" in body
+    assert re.findall(r"leakage_power \(\) \{\s+value : 2194500;\s+\}", body)
+    assert "when" not in body
+    assert re.findall(r"pin \(VBN\) \{\s+direction : output;\s+is_analog : true;\s+\}", body)
+    assert "timing ()" not in body
+
+
+def test_bias_cell_second_state_without_condition(tmp_path):
+    results = copy.deepcopy(RESULTS)
+    results["cells"]["csw_bias"] = copy.deepcopy(BIAS_ENTRY)
+    results["cells"]["csw_bias"]["leakage_uw"].append({"value": 2200.0})
+    with pytest.raises(liberty.LibertyError, match="needs a 'when' for each"):
+        liberty.write(results, tmp_path / "bad.lib")
+
+
+def test_bias_cell_model(tmp_path):
+    cdl = ROOT / "cells" / "csw_bias.cdl"
+    text = verilog.write("csw_bias", cdl, {}, tmp_path / "csw_bias.v", analog=("VBN",)).read_text()
+    assert re.findall(r"^  (input|output|inout) (\S+);$", text, re.M) == [("output", "VBN"), ("inout", "VCC"), ("inout", "VEE")]
+    assert "assign" not in text
+    assert "specify" not in text
+
+
+def test_bias_cell_model_with_an_unlisted_output(tmp_path):
+    with pytest.raises(ValueError, match="no function for the outputs VBN"):
+        verilog.write("csw_bias", ROOT / "cells" / "csw_bias.cdl", {}, tmp_path / "csw_bias.v")
+
+
+def test_bias_cell_model_with_an_analog_input(tmp_path):
+    with pytest.raises(ValueError, match="analog pins VCC are not outputs"):
+        verilog.write("csw_bias", ROOT / "cells" / "csw_bias.cdl", {}, tmp_path / "csw_bias.v", analog=("VBN", "VCC"))
+
+
+def test_bias_cell_model_asks_for_delays(library, tmp_path):
+    with pytest.raises(ValueError, match="no logic output has no delays"):
+        verilog.write("csw_bias", ROOT / "cells" / "csw_bias.cdl", {}, tmp_path / "csw_bias.v", library, (0, 0), analog=("VBN",))

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -64,6 +65,15 @@ def test_arcs_in_t_units_need_the_buffer_of_the_option():
     results["cells"]["csw_buf_100"] = results["cells"].pop("csw_buf_50")
     with pytest.raises(CharacteriseError, match="csw_buf_50"):
         tunits.in_t_units(results, "csw_ls_50")
+
+
+def test_arc_rows_leave_out_the_bias_cell(tmp_path):
+    results = shifter_results((0.04, 0.03), (0.016, 0.020), (0.030, 0.026))
+    results["cells"]["csw_bias"] = {"crossover_ns": {}, "arcs": []}
+    config = tmp_path / "one.toml"
+    config.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
+    (tmp_path / "typ.json").write_text(json.dumps(results))
+    assert [(row["cell"], row["output"]) for row in tunits.arc_rows(config, tmp_path)] == [("csw_ls_50", "X2"), ("csw_ls_50", "X1")]
 
 
 def test_arcs_in_t_units_need_a_crossover():

@@ -14,7 +14,7 @@ module csw_buf_100 (A, A_N, X, X_N, VBN, VCC, VEE);
 
   // Delays from clearswing_typ.lib at input transition 0.04 ns and load 8 fF
   specify
-    (A => X) = (0.0167, 0.0235);
-    (A_N => X_N) = (0.0156, 0.0233);
+    (A => X) = (0.0173, 0.0219);
+    (A_N => X_N) = (0.0162, 0.0217);
   endspecify
 endmodule

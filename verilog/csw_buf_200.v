@@ -14,7 +14,7 @@ module csw_buf_200 (A, A_N, X, X_N, VBN, VCC, VEE);
 
   // Delays from clearswing_typ.lib at input transition 0.04 ns and load 8 fF
   specify
-    (A => X) = (0.0077, 0.0159);
-    (A_N => X_N) = (0.0073, 0.0157);
+    (A => X) = (0.0088, 0.0142);
+    (A_N => X_N) = (0.0084, 0.0140);
   endspecify
 endmodule

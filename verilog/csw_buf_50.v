@@ -14,7 +14,7 @@ module csw_buf_50 (A, A_N, X, X_N, VBN, VCC, VEE);
 
   // Delays from clearswing_typ.lib at input transition 0.04 ns and load 8 fF
   specify
-    (A => X) = (0.0405, 0.0361);
-    (A_N => X_N) = (0.0389, 0.0361);
+    (A => X) = (0.0406, 0.0349);
+    (A_N => X_N) = (0.0390, 0.0349);
   endspecify
 endmodule

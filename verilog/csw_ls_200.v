@@ -18,9 +18,9 @@ module csw_ls_200 (A, A_N, X2, X2_N, X1, X1_N, VBN, VCC, VEE);
 
   // Delays from clearswing_typ.lib at input transition 0.04 ns and load 8 fF
   specify
-    (A => X2) = (0.0040, 0.0058);
-    (A_N => X2_N) = (0.0040, 0.0058);
-    (A => X1) = (0.0067, 0.0092);
-    (A_N => X1_N) = (0.0067, 0.0092);
+    (A => X2) = (0.0040, 0.0057);
+    (A_N => X2_N) = (0.0040, 0.0057);
+    (A => X1) = (0.0066, 0.0090);
+    (A_N => X1_N) = (0.0066, 0.0090);
   endspecify
 endmodule

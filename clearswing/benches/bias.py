@@ -10,6 +10,7 @@ from pathlib import Path
 from time import monotonic
 
 from clearswing import template
+from clearswing.template import OP_OPTIONS
 from clearswing.benches import tail
 from clearswing.benches.headroom import Device
 from clearswing.characterise import CharacteriseError, read_wrdata
@@ -26,10 +27,6 @@ REFERENCE_SPLIT = 0.01  # between the XRREF lengths of two cells on one VBN net
 
 # SIMULATOR OPTIONS
 TRAN_OPTIONS = "method=gear reltol=1e-4"  # of the transients in the startup and sharing benches
-# The operating points keep ngspice's default reltol. With the 1e-4 of the transients, gmin stepping met a
-# self-heating NaN at typ 125 C 3.135 V and csw_buf_200 on two cells had no solution. With 1e-3 every load
-# solved at 33 supply and temperature points of both corners, and no printed value moved by more than 2e-8.
-OP_OPTIONS = "reltol=1e-3"
 MARKER = "bias point"
 
 

@@ -14,10 +14,11 @@ import numpy as np
 
 from clearswing import template
 from clearswing.benches import tail
-from clearswing.benches.bias import (CELL, MARKER, OP_OPTIONS, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
+from clearswing.benches.bias import (CELL, MARKER, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
                                      reorder, variants, waveform)
 from clearswing.benches.headroom import outward
 from clearswing.spice import CONFIG, SpiceError, load_config, printed, run, spec_limit, workers
+from clearswing.template import OP_OPTIONS
 
 BENCH = "sharing"  # the [[bench]] name that signoff gives this module's figures
 SCHEMATIC = Path("cells") / f"{CELL}.cdl"

@@ -30,3 +30,9 @@ def family(name):
     if prefix not in FAMILIES or prefix in SINGLE or not option.isdecimal() or int(option) not in template.OPTIONS:
         raise KeyError(f"unknown cell {name}")
     return importlib.import_module(f"{__name__}.{prefix}"), int(option)
+
+
+def benched(name):
+    """Whether a cell is judged by a bench of its own instead of characterisation."""
+    module, _ = family(name)
+    return module.__name__.rpartition(".")[2] in BENCHED

@@ -1,5 +1,3 @@
-import sys
-
 from clearswing.cells import names
 
-print(" ".join(names(logic=sys.argv[1:] == ["logic"])))
+print(" ".join(names()))

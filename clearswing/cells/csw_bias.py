@@ -6,6 +6,7 @@ from clearswing.route import LAYERS, Router
 from clearswing.schematic import head_length, instances, series_bodies
 
 FUNCTIONS = {}
+ANALOG = ("VBN",)
 
 # npn13G2 tiers from the VEE edge, left to right. The reference XQR sits beside its mirror partners, the core
 # pair XQB1 and XQB2 side by side, and an Nx = 4 body closes its tier.

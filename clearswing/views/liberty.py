@@ -98,9 +98,13 @@ def cell_lines(name, cell, shape, source):
     states = [need_number(state, "value", where) * 1000 for state in leakage]
     lines = [f"  cell ({name}) {{", f"    area : {number(need_number(cell, 'area_um2', where))};",
              f"    cell_leakage_power : {number(sum(states) / len(states), 5)};"]
+    if len(leakage) > 1 and any("when" not in state for state in leakage):
+        raise LibertyError(f"{where}: a cell with more than one leakage state needs a 'when' for each")
     for state, value in zip(leakage, states):
-        lines += ["    leakage_power () {", f'      when : "{need(state, "when", where)}";',
-                  f"      value : {number(value, 5)};", "    }"]
+        lines.append("    leakage_power () {")
+        if "when" in state:
+            lines.append(f'      when : "{state["when"]}";')
+        lines += [f"      value : {number(value, 5)};", "    }"]
     lines += ["    pg_pin (VCC) {", "      pg_type : primary_power;", "      voltage_name : VCC;", "    }",
               "    pg_pin (VEE) {", "      pg_type : primary_ground;", "      voltage_name : VEE;", "    }"]
 
