@@ -1,5 +1,6 @@
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -7,11 +8,11 @@ import pytest
 from clearswing import build, template, tunits
 from clearswing.benches import bias
 from clearswing.characterise import describe
-from clearswing.spice import NUMBER, fixture_lines, level, load_config, run
+from clearswing.spice import NUMBER, fixture_lines, level, load_config, run, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 START = 20e-12
-STOP = 3e-9
+STOP = 1.5e-9
 CELLS = [f"csw_buf_{tail}" for tail in sorted(template.OPTIONS)]
 
 
@@ -70,8 +71,11 @@ def measured(cell, corner, rising, folder):
 @pytest.fixture(scope="module")
 def second(config, typical, tmp_path_factory):
     folder = tmp_path_factory.mktemp("second")
-    return {(name, rising): measured(describe(name, config, ROOT), typical, rising, folder / f"{name}-{rising}")
-            for name in CELLS for rising in (True, False)}
+    keys = [(name, rising) for name in CELLS for rising in (True, False)]
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {key: pool.submit(measured, describe(key[0], config, ROOT), typical, key[1], folder / f"{key[0]}-{key[1]}")
+                   for key in keys}
+        return {key: future.result() for key, future in futures.items()}
 
 
 @pytest.mark.parametrize("name", CELLS)
