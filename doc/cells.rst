@@ -238,6 +238,11 @@ A resistor longer than 25.5 um is drawn as equal rppd bodies in series, which sn
 
 The wiring is Metal1 and Metal2 only. A maze router in clearswing/route.py lays it on a grid of a tenth of the npn pitch across and an eleventh of the tier pitch up, so two neighbouring wires always keep the kit's spacing. A wire either overlaps a device shape of its own net or keeps the spacing from it, which leaves no notch. No Metal2 enters the rail bands.
 
+Views and fixture
+~~~~~~~~~~~~~~~~~
+
+csw_bias has no logic, so the bias bench stands in for its logic and arcs. Its Liberty entry gives its area, its static power with VBN unloaded and VBN as an analog output, and its Verilog model declares the three ports and leaves VBN undriven. The extracted csw_bias is also the VBN fixture of every other cell in the characterisation and in signoff's logic and arcs checks, with its VCC pin on a supply of its own (the characterisation note, section The bias cell as the fixture).
+
 Parallel use
 ~~~~~~~~~~~~
 
@@ -247,7 +252,7 @@ A VBN net carries one csw_bias for every 64 tails or part of them, and the cells
 - the VEE of any two bias cells on one net within 10 mV of each other, counting the rail drop between them
 - the reference resistors of the cells within 1% of each other, which the matching of two drawn XRREF already gives
 
-``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation (the bias cell note, section Figures). signoff does not judge these figures yet (the design review note, section Third review of the plan, R24). The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
+``make sharing`` runs two cells under these limits with 128 tails of 200 uA, in both orders of the reference mismatch and both signs of the VEE offset, at both corners and the range ends. Every follower conducted and no reference npn13G2 came near saturation (the bias cell note, section Figures). signoff judges the reference Vbc, the reference Vce and the least follower current as the rows sharing_vbc_max, sharing_vce_min and sharing_follower_min. The circulating current that a VEE offset drives through two ballasts is about 100 uA at 10 mV, and the follower's own 200 uA sink is what keeps the lower cell's follower on. A larger offset needs a check of its own before a block relies on it.
 
 Parts not built yet
 -------------------
@@ -259,8 +264,6 @@ The parts below are planned and listed in the pending list. Where a study has al
 
    * - part
      - rule it must keep
-   * - csw_bias as the fixture
-     - Every fixture is to take VBN from the extracted csw_bias, with its VCC pin on a supply of its own. A trial characterisation with it cost 1.65 s of ngspice time a transient on 8 cores, against 0.22 s with the plain reference, and its operating points needed more Newton iterations (itl1=1000), so the CI budget has to make room for it first.
    * - csw_bias and the power grid
      - The routed check has to count tails and bias cells on every VBN net, one bias cell for every 64 tails or part of them.
    * - csw_buf_oc

@@ -1,14 +1,16 @@
 Characterisation
 ================
 
-Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections, VBN fixture and input levels that signoff's own arcs check uses. Until csw_bias is drawn, the fixture is a plain reference (an rppd into a diode-connected npn13G2 with the Re of a 50 uA tail) on a supply of its own. ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
+Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections, VBN fixture and input levels that signoff's own arcs check uses. The fixture is the extracted csw_bias, with its VCC pin on a supply of its own (``VFIX FIXVCC 0 {vdd}``). ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
 
 Method
 ------
 
 Each input pair is driven as it is in a block. A and A_N get straight ramps of opposite sense between the levels of the configuration, so the input crossover and both inputs' 50% points fall at the same time. Both outputs carry the same load capacitor to VEE. The cell's VCC and VBN pins are fed through zero-volt sources, so the cell's own supply current is told apart from the fixture's.
 
-One ngspice process runs every grid point of one cell, corner and input pair. It changes slew, load and edge with ``alterparam`` and ``reset``, and writes each transient with ``wrdata``. Every process has its own run folder and one thread, and the processes are spread over all the cores that the scheduler gives the job.
+Every cell, corner and input pair gets three ngspice processes. The first solves the operating point of each input state. The other two run every grid point of one input edge each, changing slew and load with ``alterparam`` and ``reset`` and writing each transient with ``wrdata``. Every process has its own run folder and one thread, and the processes are spread over all the cores that the scheduler gives the job.
+
+Each grid point starts from a nodeset of every net inside the cell and the bias cell, taken from the first process. From 0 V the operating point of a cell on csw_bias needs gmin stepping, about 1,100 Newton iterations, and on some input states KLU finds the matrix singular, so the first process uses ngspice's own sparse solver. With the nodeset the operating point takes under ten iterations. Top-level nets are left out of the nodeset, because KLU refuses one on a net held by a source. A one-off run of the first grid point of csw_buf_50 at typ with and without the nodeset gave waveforms that differ by at most 1e-9 in any column.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +42,8 @@ One ngspice process runs every grid point of one cell, corner and input pair. It
 
 The thresholds are 50% for input and output and 20% and 80% for transitions, written into the Liberty header. A ramp of transition s runs for s / 0.6 from level to level. The true input of each pair carries ``complementary_pin``, and VBN is an analog input with no timing.
 
+csw_bias has no logic, so it gets one operating point at each corner instead. Its Liberty entry holds its area, one leakage figure (VCC times the current of its VCC pin, with VBN unloaded) and VBN as an analog output with no function. Its Verilog model declares the ports and leaves VBN undriven. tests/test_crosscheck.py holds the typical figure within 0.2% of VCC times the supply current that the bias bench reads in its own operating point with one 200 uA buffer.
+
 A current-steering gate draws its tail current whatever its state, so its leakage is its whole static power. Its supplies give within 1 fJ of the static power over an edge anywhere on the grid, because the load charge of a rising output comes from the tail current that the falling side gives up. A power tool adds C VDD^2 / 2 for every transition of an output net, as for a rail-to-rail net. The internal energy in the Liberty is therefore the supply energy less that amount for every output, which makes it negative (-86.9 fJ for a rising A of csw_buf_50 at 0.04 ns and 8 fF at typ, in the Liberty of the CI run at commit aa59641) and the tool's total right. The whole event is booked on the first true output, with the load taken as equal on every output net. csw_ls has four outputs and books four transitions on X2.
 
 Grid and time steps
@@ -64,7 +68,12 @@ Agreement with signoff
 
 In the CI run at commit 235341c on 8 cores, signoff's arcs check simulated every delay and slew table of csw_buf and csw_ls again at one grid point and at the bends it picked, 438 items in all. Every item passed and used at most 36% of its allowance of 5% or 2 ps. The largest error was 1.8%, on a rising transition of csw_buf_50 at slow and 0.36 ns input transition, and the largest of csw_ls was 1.6%, on the A to X1 transition of csw_ls_200 at slow. The input capacitances agreed within 5.7%, against the check's factor of 1.35, and the energy items pass.
 
-signoff's leakage item sums the power of every source on the cell's own ports and inputs. While the fixture's reference of about 48 uA hung from the cell's VCC node, the item charged it to the cell and read 330 uW for csw_buf_50 at typ in the CI run at commit a539f8d on 8 cores, so the leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stood open with a 'tool:' reason. The fixture now draws from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), the three 'tool:' rows are removed, and every leakage item of csw_buf and csw_ls passes in the CI run at commit aa59641 on 8 cores. The Liberty as committed at 235341c gives csw_buf_50 164.5 uW and csw_ls_50, with its two sinks, 328 uW at typ. tests/test_crosscheck.py also holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
+signoff's leakage item sums the power of every source on the cell's own ports and inputs. While the fixture's reference of about 48 uA hung from the cell's VCC node, the item charged it to the cell and read 330 uW for csw_buf_50 at typ in the CI run at commit a539f8d on 8 cores, so the leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stood open with a 'tool:' reason. The fixture now draws from a supply of its own, the three 'tool:' rows are removed, and every leakage item of csw_buf and csw_ls passes in the CI run at commit aa59641 on 8 cores. The Liberty as committed at 235341c gives csw_buf_50 164.5 uW and csw_ls_50, with its two sinks, 328 uW at typ. tests/test_crosscheck.py also holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
+
+The bias cell as the fixture
+----------------------------
+
+Until commit a618c17 a plain reference fed VBN (an rppd from FIXVCC into a diode-connected npn13G2 with the Re of a 50 uA tail). We ran signoff's arcs check with csw_bias as the fixture against the Liberty characterised on that reference, in a scratch copy of commit d2fcfb4 with only the fixture changed, on 8 cores. All 36 leakage items and every capacitance and energy item passed, but 62 of the 528 delay and slew items failed, by up to 24%. The largest errors were on small delays at 0.12 ns input transition and 2 fF (csw_buf_100 read 16.1 ps against the table's 12.5 ps at slow). The bias cell holds VBN through a 50 Ohm ballast from its follower, where the reference was a diode of several hundred Ohm, so the tail current moves differently while the input pair switches. After the characterisation on csw_bias every arcs item passed in the same scratch copy.
 
 Cost and the full library
 -------------------------

@@ -33,7 +33,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 | `gds` | draws each cell into build/gds |
 | `lef` | writes each abstract from its layout into build/lef |
 | `extract` | writes the extracted netlists into build/extracted with `signoff extract` |
-| `characterise` | simulates every arc of every cell on its extracted netlist at both corners into build/characterise |
+| `characterise` | simulates every arc of every cell on its extracted netlist, fed from the extracted csw_bias, at both corners into build/characterise, and solves the operating point of csw_bias itself |
 | `lib` | writes build/lib/clearswing_typ.lib and clearswing_slow.lib from the characterisation |
 | `verilog` | writes each logic model, with specify delays from the typical Liberty, into build/verilog |
 | `tunits` | prints the T unit and the swing of each csw_buf option at both corners |
@@ -69,6 +69,7 @@ A family module in clearswing/cells is named after its cell (`csw_buf.py` draws 
 | `draw(option, rules, devices)` | the layout of one tail current option on the row template, as a `Canvas` |
 | `FUNCTIONS` | each output's function of the inputs, for the Verilog model and the characteriser |
 | `WINDOWED` | optional, the outputs whose `levels` windows are derived per option by `make windows` |
+| `ANALOG` | for a family without logic (`BENCHED` in clearswing/cells/__init__.py), the outputs that carry a bias level, which the Verilog model leaves undriven |
 
 A new family touches these files:
 
