@@ -174,7 +174,7 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - Every fixture hung its plain VBN reference from the cell's own VCC node. signoff's leakage item adds up the sources on the cell's ports and inputs, so it charged the reference to the cell, csw_buf_50 read about twice its own power, and three 'tool:' rows put the fault on the command. With csw_bias as the fixture, which draws more than any logic cell, every cell's leakage item would fail.
      - Every fixture draws from a supply of its own, and so does the VCC pin of csw_bias once it feeds the fixtures.
      - Arcs leakage items of every cell.
-     - Closed here. Every fixture now feeds VBN from a supply of its own (``VFIX FIXVCC 0 {vdd}``, with the reference resistor XRREF from FIXVCC), and the three 'tool:' leakage rows are removed. Every arcs leakage item of csw_buf and csw_ls passes in the CI run at commit aa59641 on 8 cores.
+     - Closed here. Every fixture now feeds VBN from a supply of its own (``VFIX FIXVCC 0 {vdd}``), and the three 'tool:' leakage rows are removed. Every arcs leakage item of csw_buf and csw_ls passed with the plain reference in the CI run at commit aa59641 on 8 cores, and again with the extracted csw_bias as the fixture in the ``make test`` run at commit 0dab382 on 8 cores.
    * - R18
      - medium
      - The Metal2 jumper that ties the csw_buf loads to VCC reached y = 29.64 um, under the Metal2 pad of a strap's via stack, which comes down to 29.375 um, at one to three places in every placement of the probe. The router does not check fixed shapes against each other, so only the block's DRC would have shown it. A band of 1.08 um would still leave 0.215 um to a pad wider than 0.39 um, where M2.e asks for 0.24 um.

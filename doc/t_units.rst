@@ -16,7 +16,7 @@ As in the paper, T is taken between differential crossovers, from the point wher
    * - input drive
      - A and A_N as opposite straight ramps between VCC - 0.25 V and VCC, 40 ps from 20% to 80%
    * - load
-     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ and 8.4 fF to 8.7 fF at slow in the Liberty of the CI run at commit aa59641)
+     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ and 8.5 fF to 8.9 fF at slow in the Liberty of the CI run at commit 4e27366)
    * - T
      - the slower of the rising and the falling input
 
@@ -25,7 +25,7 @@ The characteriser measures the crossover at every grid point, and ``make tunits`
 Results
 -------
 
-The figures below were printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit b860c5a on eight cores. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
+The figures below were printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit 4e27366 on six cores (``taskset -c 0-5``), with the extracted csw_bias as the VBN fixture. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
 
 .. list-table::
    :header-rows: 1
@@ -38,29 +38,29 @@ The figures below were printed by ``make tunits`` in the characterise stage of t
      - paper's T (its R_L)
    * - csw_buf_50
      - 5.0 kOhm
-     - 37.48 ps
-     - 48.29 ps
+     - 36.58 ps
+     - 47.02 ps
      - 1.29
      - 811 ps (3.2 kOhm)
    * - csw_buf_100
      - 2.5 kOhm
-     - 21.30 ps
-     - 26.52 ps
-     - 1.25
+     - 20.43 ps
+     - 25.65 ps
+     - 1.26
      - 580 ps (1.6 kOhm)
    * - csw_buf_200
      - 1.25 kOhm
-     - 12.78 ps
-     - 15.53 ps
-     - 1.22
+     - 12.22 ps
+     - 15.04 ps
+     - 1.23
      - 508 ps (800 Ohm)
 
-The rising and falling crossovers differ by less than 0.8 ps in every case. Our T falls almost in proportion to R_L (2.9 times from 50 to 200 uA), while the paper's fell only 1.6 times. Our delay is set by the load resistor charging the collector, wiring and next-stage capacitance, whereas the old process was also limited by the transit time of its transistors.
+The rising and falling crossovers differ by less than 0.8 ps in every case. Our T falls almost in proportion to R_L (3.0 times from 50 to 200 uA), while the paper's fell only 1.6 times. Our delay is set by the load resistor charging the collector, wiring and next-stage capacitance, whereas the old process was also limited by the transit time of its transistors.
 
 Crossover and single-ended delays
 ---------------------------------
 
-The Liberty tables carry single-ended delays, from the input's 50% point to the output's own 50% point, because a timing tool times X and X_N as two nets. The crossover lies between the two single-ended figures of the same input edge. The rising output has the longer transition, since it charges through R_L while the falling output is pulled down by the switch, and at 100 and 200 uA it also crosses its 50% point first. At the reference point the two single-ended figures differ by up to a factor of two at 200 uA.
+The Liberty tables carry single-ended delays, from the input's 50% point to the output's own 50% point, because a timing tool times X and X_N as two nets. The crossover lies between the two single-ended figures of the same input edge. The rising output has the longer transition, since it charges through R_L while the falling output is pulled down by the switch, and at 100 and 200 uA it also crosses its 50% point first. At the reference point the two single-ended figures differ by up to a factor of 1.6 at 200 uA.
 
 .. list-table::
    :header-rows: 1
@@ -70,24 +70,24 @@ The Liberty tables carry single-ended delays, from the input's 50% point to the 
      - A_N to X_N fall
      - crossover, A rising
    * - csw_buf_50
-     - 40.53 ps
-     - 36.07 ps
-     - 37.48 ps
+     - 40.60 ps
+     - 34.88 ps
+     - 36.58 ps
    * - csw_buf_100
-     - 16.72 ps
-     - 23.28 ps
-     - 21.30 ps
+     - 17.31 ps
+     - 21.70 ps
+     - 20.43 ps
    * - csw_buf_200
-     - 7.75 ps
-     - 15.73 ps
-     - 12.78 ps
+     - 8.82 ps
+     - 14.00 ps
+     - 12.22 ps
 
 A T-unit ratio of two arcs therefore uses crossover delays on both sides, never a Liberty entry over a crossover.
 
 Level shifter
 -------------
 
-``make tunits`` also prints every other characterised cell's crossover delays at the reference point, divided by the T of the csw_buf of the same option and corner. For csw_ls the crossover is taken between X2 and X2_N and between X1 and X1_N, from the crossover of A and A_N. The figures below come from the characterise stage of the ``.ci/run`` run at commit 13fb21f on eight cores. The rising and falling crossovers differ by less than 0.03 ps, so one figure stands for both.
+``make tunits`` also prints every other characterised cell's crossover delays at the reference point, divided by the T of the csw_buf of the same option and corner. For csw_ls the crossover is taken between X2 and X2_N and between X1 and X1_N, from the crossover of A and A_N. The figures below come from the characterise stage of the same ``.ci/run`` run at commit 4e27366. The rising and falling crossovers differ by less than 0.02 ps, so one figure stands for both.
 
 .. list-table::
    :header-rows: 1
@@ -98,22 +98,22 @@ Level shifter
      - A to X2 at slow
      - A to X1 at slow
    * - csw_ls_50
-     - 16.10 ps, 0.43 T
-     - 24.24 ps, 0.65 T
-     - 20.07 ps, 0.42 T
-     - 31.62 ps, 0.65 T
+     - 15.92 ps, 0.44 T
+     - 23.96 ps, 0.66 T
+     - 19.20 ps, 0.41 T
+     - 30.18 ps, 0.64 T
    * - csw_ls_100
-     - 8.50 ps, 0.40 T
-     - 13.05 ps, 0.61 T
-     - 11.77 ps, 0.44 T
-     - 18.33 ps, 0.69 T
+     - 8.36 ps, 0.41 T
+     - 12.84 ps, 0.63 T
+     - 11.04 ps, 0.43 T
+     - 17.18 ps, 0.67 T
    * - csw_ls_200
-     - 4.83 ps, 0.38 T
-     - 7.83 ps, 0.61 T
-     - 6.88 ps, 0.44 T
-     - 11.14 ps, 0.72 T
+     - 4.75 ps, 0.39 T
+     - 7.69 ps, 0.63 T
+     - 6.38 ps, 0.42 T
+     - 10.35 ps, 0.69 T
 
-A follower stage costs well under one T, because it drives its load through its own emitter and not through R_L. Its falling side is pulled down by the sink current alone, so the single-ended fall delays in the Liberty are several times the rise delays (29.9 ps against 8.3 ps from A to X2 for csw_ls_50 at the reference point), while the crossover stays symmetric. The T ratios of csw_ls_100 and csw_ls_200 grow by up to 0.11 T from typ to slow, so a slow-corner delay predicted from the typical ratio would come out up to 15% short for these arcs.
+A follower stage costs well under one T, because it drives its load through its own emitter and not through R_L. Its falling side is pulled down by the sink current alone, so the single-ended fall delays in the Liberty are several times the rise delays (29.3 ps against 8.2 ps from A to X2 for csw_ls_50 at the reference point), while the crossover stays symmetric. The T ratios of csw_ls_100 and csw_ls_200 grow by up to 0.06 T from typ to slow, so a slow-corner delay predicted from the typical ratio would come out up to 9% short for these arcs.
 
 Swing
 -----
@@ -131,42 +131,42 @@ The swing is the tail current times R_L. ``make tunits`` reads the tail current 
      - X minus X_N
    * - typ
      - csw_buf_50
-     - 49.89 uA
+     - 50.60 uA
      - 4999.8 Ohm
-     - 249.5 mV
-     - 249.1 mV
+     - 253.0 mV
+     - 252.6 mV
    * - typ
      - csw_buf_100
-     - 99.55 uA
+     - 101.08 uA
      - 2498.9 Ohm
-     - 248.8 mV
-     - 248.4 mV
+     - 252.6 mV
+     - 252.2 mV
    * - typ
      - csw_buf_200
-     - 198.55 uA
+     - 202.07 uA
      - 1249.8 Ohm
-     - 248.1 mV
-     - 247.7 mV
+     - 252.5 mV
+     - 252.1 mV
    * - slow
      - csw_buf_50
-     - 43.22 uA
+     - 46.18 uA
      - 5582.4 Ohm
-     - 241.3 mV
-     - 239.9 mV
+     - 257.8 mV
+     - 256.3 mV
    * - slow
      - csw_buf_100
-     - 86.88 uA
+     - 93.17 uA
      - 2775.0 Ohm
-     - 241.1 mV
-     - 239.7 mV
+     - 258.5 mV
+     - 257.0 mV
    * - slow
      - csw_buf_200
-     - 175.91 uA
+     - 190.06 uA
      - 1372.7 Ohm
-     - 241.5 mV
-     - 240.0 mV
+     - 260.9 mV
+     - 259.3 mV
 
-At the slow corner the tail current falls by about 13% while rppd rises by about 11%, so the swing holds within 3.5% of 250 mV. The output levels differ from I times R_L by 0.2% at typ and 0.6% at slow, which is the base current of the switch and the current that the off side still carries.
+At the slow corner the tail current falls by about 8% while rppd rises by about 11%, so the swing holds within 4.4% of 250 mV. The output levels differ from I times R_L by 0.2% at typ and 0.6% at slow, which is the base current of the switch and the current that the off side still carries.
 
 Checks
 ------
@@ -174,7 +174,7 @@ Checks
 ``tests/test_crosscheck.py`` holds these figures to a second simulation and to the hand figures. It runs its own ngspice deck at the reference point with a fixed 0.2 ps step and finds every time with ngspice's own ``meas`` statements.
 
 - The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps.
-- The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 4.5 ps to 8.0 ps apart at typ in the run at commit b860c5a (the table under Crossover and single-ended delays).
+- The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 4.4 ps to 5.7 ps apart at typ in the run at commit 4e27366 (the table under Crossover and single-ended delays).
 - I times R_L agrees with the output levels within 1% and with 250 mV within 2% at typ, and the extracted R_L with its nominal value within 1%.
 
 A factor of two in T or in the swing fails these checks. The rising and falling crossovers differ by less than 2%, so an edge swapped between them would not show, and it would not change T by more than that either. The single-ended delays are checked by signoff's arcs check.
