@@ -78,10 +78,10 @@ CHARACTERISE_SLEWS = (0.01, 0.02, 0.04, 0.12, 0.36)
 CHARACTERISE_LOADS = (2, 4, 8, 24, 72)
 REFERENCE_SLEW = 0.04
 REFERENCE_LOAD = 8
-CHARACTERISE_OPTIONS = "klu method=gear reltol=1e-4"
+CHARACTERISE_OPTIONS = "klu method=gear reltol=1e-3"
 # The starting points are solved with ngspice's own sparse solver. From 0 V, KLU found the matrix singular on
 # some input states with the bias cell as the fixture.
-STARTING_OPTIONS = "method=gear reltol=1e-4"
+STARTING_OPTIONS = "method=gear reltol=1e-3"
 CHARACTERISE_STEP = 1e-12
 CHARACTERISE_MAX_STEP = 10e-12
 STEPS_PER_RAMP = 20

@@ -61,6 +61,8 @@ Grid and time steps
 
 The reference point for T units and for the Verilog delays is 0.04 ns and 8 fF. Each transient runs for its ramp plus six R_L C time constants (at least 0.5 ns), where C is the load plus 15 fF of the cell's own. The largest time step is the smaller of a twentieth of the ramp and a fiftieth of 2.2 R_L C, between 0.25 ps and 10 ps. A measurement fails when an output does not cross a threshold in the window, moves by more than 1% of its swing in the last tenth of the window, or swings less than half of I times R_L.
 
+The transients run with KLU, Gear integration and a reltol of 1e-3, which is ngspice's default and the value of signoff's own decks. We tried 1e-4 against it in one-off runs of the characteriser on csw_buf_50 and csw_ls_200 at both corners, pinned to two cores with csw_bias as the fixture. No delay or transition moved by more than 0.02 ps, and 1e-4 cost 15% more CPU time.
+
 Before we chose these steps we compared them with a fixed 0.5 ps step (csw_buf_50 at typ) and a fixed 0.25 ps step (csw_buf_200 at slow), in one-off runs of the characteriser's ``run_pair`` on a 6 by 6 grid with its step settings changed. No delay or transition moved by more than 0.64 ps, about a tenth of the arcs check's allowance of 5% or 2 ps, and the cost of a transient in a whole run fell from about 0.29 s, with twice as many steps on the output edge and a window of eight time constants (at least 1 ns), to 0.17 s.
 
 Agreement with signoff
