@@ -85,14 +85,23 @@ def read_toml(path):
         raise SpiceError(f"{path}: {error}") from error
 
 
-def load_config(path=CONFIG):
-    """The configuration with its includes, and the corners merged by name as signoff merges them."""
+def config_parts(path):
+    """A configuration and its include, the include first."""
     path = Path(path)
     main = read_toml(path)
     parts = [main]
     include = main.get("include")
     if include:
         parts.insert(0, read_toml(path.resolve().parent.parent / include))
+    return parts
+
+
+def load_config(path=CONFIG):
+    """The configuration with its includes, the corners merged by name as signoff merges them, and every [[spec]]
+    row."""
+    path = Path(path)
+    parts = config_parts(path)
+    main = parts[-1]
     merged = {}
     for part in parts:
         for entry in part.get("corner", []):
@@ -106,16 +115,13 @@ def load_config(path=CONFIG):
                               entry.get("hbt", "typ"), entry.get("res", "typ"), entry.get("cap", "typ")))
     if not corners:
         raise SpiceError(f"{path} and its include name no corner")
-    return {"library": main.get("library", {}), "cells": main.get("cell", []), "corners": corners}
+    specs = [row for part in parts for row in part.get("spec", [])]
+    return {"library": main.get("library", {}), "cells": main.get("cell", []), "corners": corners, "specs": specs}
 
 
 def spec_limit(figure, bound, path=CONFIG):
     """The min or max of the one [[spec]] row, in a configuration or its include, that judges a figure."""
-    path = Path(path)
-    main = read_toml(path)
-    rows = list(main.get("spec", []))
-    if main.get("include"):
-        rows += read_toml(path.resolve().parent.parent / main["include"]).get("spec", [])
+    rows = [row for part in config_parts(path) for row in part.get("spec", [])]
     found = [row for row in rows if row.get("figure") == figure]
     if len(found) != 1:
         raise SpiceError(f"{path} and its include have {len(found)} spec rows on {figure}, expected one")
@@ -128,6 +134,63 @@ def spec_limit(figure, bound, path=CONFIG):
 def locked_limit(figure, bound):
     """The min or max of the locked specification row that judges a figure."""
     return spec_limit(figure, bound, LIMITS)
+
+
+# ROW POINTS
+
+@dataclass(frozen=True)
+class Point:
+    """One run of a command bench, as signoff sets it in SIGNOFF_CORNER, SIGNOFF_TEMP and SIGNOFF_VDD."""
+    corner: str
+    temp: float
+    vdd: float
+
+    def __post_init__(self):
+        # Rounded so that a supply read back from the environment meets the one written in the rows.
+        object.__setattr__(self, "temp", round(float(self.temp), 6))
+        object.__setattr__(self, "vdd", round(float(self.vdd), 6))
+
+    def __str__(self):
+        return f"{self.corner} {self.temp:g} C {self.vdd:g} V"
+
+
+def row_values(row, key, default):
+    """The values of one key of a row's at, or the corner's own value where at leaves the key out."""
+    value = row.get("at", {}).get(key, default)
+    values = value if isinstance(value, list) else [value]
+    if not values or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in values):
+        raise SpiceError(f"spec row {row.get('name', '?')}: at {key} = {value!r} is not a number or a list of numbers")
+    return values
+
+
+def row_points(row, corners):
+    """Every point at which signoff runs the bench of a row: each combination of its at values at each of its
+    corners."""
+    name = row.get("name", "?")
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        raise SpiceError(f"spec row {name}: at = {at!r} is not a table")
+    unknown = sorted(set(at) - {"temp", "vdd"})
+    if unknown:
+        raise SpiceError(f"spec row {name}: at {', '.join(unknown)} is not temp or vdd")
+    known = {corner.name: corner for corner in corners}
+    wanted = row.get("corners", list(known))
+    if not isinstance(wanted, list) or any(not isinstance(entry, str) or entry not in known for entry in wanted):
+        raise SpiceError(f"spec row {name}: corners = {wanted!r} is not a list of the configuration's corners")
+    return {Point(corner.name, temp, vdd)
+            for corner in (known[entry] for entry in wanted)
+            for temp in row_values(row, "temp", corner.temp)
+            for vdd in row_values(row, "vdd", corner.vdd)}
+
+
+def bench_points(config, bench):
+    """Each figure of a bench that a [[spec]] row reads, with every point at which some row reads it."""
+    found = {}
+    for row in config["specs"]:
+        owner, _, figure = str(row.get("figure", "")).partition(".")
+        if owner == bench:
+            found.setdefault(figure, set()).update(row_points(row, config["corners"]))
+    return found
 
 
 def cell_names(config):

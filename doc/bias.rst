@@ -221,7 +221,7 @@ The table gives the bias bench's judged figures at each corner and combination, 
 - The tail current at slow runs 6% to 9% under nominal, because the reference follows rppd so that the swing holds.
 - The judged swing runs 0.15% to 0.6% above V(X) - V(X_N), because the switch's base current and the current of the off side do not reach the load.
 
-The startup bench, ``python -m clearswing.benches.startup``, reads the collector current of a probe tail of 200 uA. The probe and the other test tails each hang from VCC through three diode-connected npn13G2, as a gate's tail does, so they conduct only once VCC clears three Vbe. On a 100 ns ramp of VCC to the run's supply, with 1 and 64 tails, settle_ns is the time from which the probe current stays within 1% of its final value, or the whole run where that value lies more than 15% from nominal. On a 1 ms ramp to the top of the range, with 1 tail, 64 tails and two cells (both XRREF orders, 10 mV of VEE offset, 128 tails), and on a dip from the bottom of the range to 2.0 V and back with 1 and 64 tails, startup_v is the VCC from which the probe current stays within 15% of nominal. A run that ends outside the band reads the top of its ramp.
+The startup bench, ``python -m clearswing.benches.startup``, reads the collector current of a probe tail of 200 uA. The probe and the other test tails each hang from VCC through three diode-connected npn13G2, as a gate's tail does, so they conduct only once VCC clears three Vbe. On a 100 ns ramp of VCC to the run's supply, with 1 and 64 tails, settle_ns is the time from which the probe current stays within 1% of its final value, or the whole run where that value lies more than 15% from nominal. On a 1 ms ramp to the top of the range, with 1 tail, 64 tails and two cells (both XRREF orders, 10 mV of VEE offset, 128 tails), and on a dip from the bottom of the range to 2.0 V and back with 1 and 64 tails, startup_v is the VCC from which the probe current stays within 15% of nominal. A run that ends outside the band reads the top of its ramp. Each run of the bench takes only the ramps of the figures that a row of the configuration reads at its corner, temperature and supply, because signoff hands a run no more than that point. The 100 ns ramps therefore run at the range ends and the 1 ms ramps at the corner's own supply, and both at slow with 3.135 V, where the two rows meet. A run at a point that no row reads fails, under ``signoff sim --at`` as well.
 
 The table gives the startup bench's figures from the same spec check. startup_v is judged at the corner's own supply, and settle_ns at both ends of the VCC range.
 
@@ -273,7 +273,7 @@ tests/test_bias_hand.py and tests/test_startup.py compare each kind of bench fig
 - startup_v of one tail at typ and 0 C with a DC sweep of VCC up from 0 V in 2 mV steps, within 15 mV, where the middle of the band lies more than 30 mV away
 - settle_ns of 64 tails at slow and 0 C with the same run timed by ngspice's own measure statements, within 1%.
 
-The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset, at both corners and the range ends. It solves these 36 operating points with op, and it steps 64 of the tails on at a 0.2 ns largest step to judge settling and ringing. The sharing stage of the CI run at commit 848596e on 8 cores gave:
+The sharing bench (``python -m clearswing.benches.sharing``) puts two cells with XRREF 1% apart on one VBN net with 128 tails and a VEE offset of 10 mV between them, in both orders and both signs of the offset. It solves these four cases as operating points with op, and it steps 64 of the tails on at a 0.2 ns largest step to judge settling and ringing. The sharing stage of the CI run at commit 848596e on 8 cores, which then solved the operating points at both corners and the range ends, gave:
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,9 @@ The sharing bench, ``make sharing`` (``python -m clearswing.benches.sharing``), 
    * - VBN peak to peak over the last quarter of the step window
      - 0 uV
 
-The operating-point judgements of the sharing bench are rows of the sign-off configuration (sharing_vbc_max, sharing_vce_min and sharing_follower_min), which signoff judges through ``python -m clearswing.benches.sharing --signoff`` at both corners and the range ends. The least follower current of 100 uA is the follower's own 200 uA sink less the 100 uA that a 10 mV VEE offset drives through both ballasts. ``make sharing`` reads its limits from the same rows and runs the load steps as well.
+The operating-point judgements of the sharing bench are rows of the sign-off configuration (sharing_vbc_max, sharing_vce_min and sharing_follower_min), which signoff judges through ``python -m clearswing.benches.sharing --signoff`` at both corners and the range ends. The least follower current of 100 uA is the follower's own 200 uA sink less the 100 uA that a 10 mV VEE offset drives through both ballasts.
+
+``make sharing`` runs the load steps at each corner's own supply and temperature. It reads the limits and the points of the sharing rows from the configuration and solves the operating points only at the conditions that the rows leave out, so that CI solves none of them twice. With the present rows that leaves the four cases of typ at 27 C and 3.3 V. It fails where a load step or one of its own cases fails, and it names the conditions that it leaves to ``signoff run``.
 
 Extracted cell
 --------------

@@ -13,12 +13,13 @@ from clearswing.benches import sharing
 from clearswing.benches.bias import MARKER, BiasError, read_bias
 from clearswing.benches.sharing import (RING_LIMIT, STEPPED, TAILS, Limits, Share, Step, case_key, case_name, cases,
                                         circuit, conditions, failed_case, faults, figures, point_deck, read_cases,
-                                        read_limits, report, ringing, settled, settling, share_table, step_faults,
-                                        step_table, transient, vectors)
+                                        read_limits, report, ringing, settled, settling, share_table, signoff_points,
+                                        step_faults, step_table, transient, vectors)
 from clearswing.spice import SpiceError, load_config, spec_limit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bias"
+CONFIG = ROOT / "signoff" / "clearswing.toml"
 FINAL = 200e-6
 
 # A configuration of the reader's own, because these tests judge the reader and the judgements, not the limits
@@ -543,6 +544,115 @@ def test_make_sharing_takes_the_extraction_once_it_exists(monkeypatch, tmp_path)
     sharing.EXTRACTED.parent.mkdir(parents=True)
     sharing.EXTRACTED.write_text("")
     assert sharing.default_netlist() == sharing.EXTRACTED
+
+
+# POINTS LEFT TO SIGNOFF
+
+RANGE_ENDS = ["typ 0 C 3.135 V", "typ 0 C 3.465 V", "typ 125 C 3.135 V", "typ 125 C 3.465 V",
+              "slow 0 C 3.135 V", "slow 0 C 3.465 V", "slow 125 C 3.135 V", "slow 125 C 3.465 V"]
+AT = "at = {temp = [0, 125], vdd = [3.135, 3.465]}"
+
+
+def rows_at(*ats):
+    """ROWS with an at line under each row's limit, in the order of the rows."""
+    found = ROWS
+    for limit, at in zip(("max = 0.4", "min = 0.3", "min = 100"), ats):
+        found = found.replace(f"{limit}\n", f"{limit}\n{at}\n")
+    return found
+
+
+def own_labels(config):
+    judged = signoff_points(config)
+    return [condition.label for condition in conditions(config["corners"]) if condition.point not in judged]
+
+
+def test_signoff_judges_the_range_ends_and_make_sharing_the_rest():
+    config = load_config(CONFIG)
+    assert sorted(map(str, signoff_points(config))) == sorted(RANGE_ENDS)
+    assert own_labels(config) == ["typ"]
+
+
+@pytest.mark.parametrize("row", [0, 1, 2])
+def test_point_that_one_row_leaves_out_comes_back(configuration, row):
+    ats = [AT] * 3
+    ats[row] = "at = {temp = [0, 125], vdd = [3.135]}"
+    Path(configuration).write_text(f'include = "signoff/clearswing.limits.toml"\n{rows_at(*ats)}')
+    assert own_labels(load_config(configuration)) == ["typ", "typ 0 C 3.465 V", "typ 125 C 3.465 V", "slow 0 C 3.465 V",
+                                                      "slow 125 C 3.465 V"]
+
+
+def test_rows_without_at_leave_the_range_ends_to_make_sharing(configuration):
+    assert own_labels(load_config(configuration)) == ["typ 0 C 3.135 V", "typ 0 C 3.465 V", "typ 125 C 3.135 V",
+                                                      "typ 125 C 3.465 V", "slow 0 C 3.135 V", "slow 0 C 3.465 V",
+                                                      "slow 125 C 3.465 V"]
+
+
+@pytest.fixture
+def recorded(monkeypatch):
+    """The operating points and load steps that make sharing asks for, each answered with a healthy case."""
+    found = {"solved": [], "stepped": []}
+
+    def operating_points(cell, condition, folder):
+        found["solved"].append(condition.label)
+        return [share(condition=condition.label, order=order, offset=offset) for order, offset in cases()]
+
+    def load_step(cell, condition, order, offset, folder):
+        found["stepped"].append((condition.label, order, offset))
+        return Step(condition.label, order, offset, 3e-9, 0.0)
+
+    monkeypatch.setattr(sharing, "operating_points", operating_points)
+    monkeypatch.setattr(sharing, "load_step", load_step)
+    return found
+
+
+def make_sharing(tmp_path, *options):
+    return sharing.main(["--config", str(CONFIG), "--netlist", str(CASES / "csw_bias_core.cdl"),
+                         "--out", str(tmp_path / "run"), *options])
+
+
+def test_make_sharing_solves_only_what_signoff_leaves(recorded, capsys, tmp_path):
+    assert make_sharing(tmp_path) == 0
+    assert recorded["solved"] == ["typ"]
+    assert sorted(recorded["stepped"]) == sorted((label, *case) for label in ("slow", "typ") for case in cases())
+    out = capsys.readouterr().out
+    left = ["typ 0 C 3.135 V", "typ 0 C 3.465 V", "typ 125 C 3.135 V", "typ 125 C 3.465 V", "slow 125 C 3.135 V",
+            "slow 0 C 3.135 V", "slow 0 C 3.465 V", "slow 125 C 3.465 V"]
+    assert f"the operating points of 8 conditions ({', '.join(left)}) are left to the sharing rows" in out
+    assert out.splitlines()[-1].startswith("sharing: 4 operating points and 8 load steps in ")
+
+
+def test_make_sharing_still_judges_its_own_points(recorded, monkeypatch, capsys, tmp_path):
+    judged = sharing.operating_points
+    monkeypatch.setattr(sharing, "operating_points",
+                        lambda *args: [replace(found, reference_vce=(0.29, 0.8)) for found in judged(*args)])
+    assert make_sharing(tmp_path) == 1
+    out = capsys.readouterr().out
+    assert out.count("FAIL, XQR of cell 0 has Vce 0.290 V") == len(cases()) and out.rstrip().endswith("4 failed")
+
+
+def test_make_sharing_with_every_point_left_to_signoff(recorded, capsys, tmp_path):
+    assert make_sharing(tmp_path, "--corner", "slow") == 0
+    assert recorded["solved"] == [] and len(recorded["stepped"]) == len(cases())
+    lines = capsys.readouterr().out.splitlines()
+    assert not any("qf0_ua" in line for line in lines)
+    assert lines[-1].startswith("sharing: 0 operating points and 4 load steps in ")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("max = 0.4\n", 'max = 0.4\nat = {vdd = "high"}\n', "spec row sharing_vbc: at vdd = 'high' is not a number"),
+    ("min = 0.3\n", "min = 0.3\nat = {temp = [0, 125], step = 1}\n",
+     "spec row sharing_vce: at step is not temp or vdd"),
+    ("min = 100\n", 'min = 100\ncorners = ["hot"]\n',
+     "spec row sharing_follower: corners = ['hot'] is not a list of the configuration's corners"),
+])
+def test_make_sharing_with_a_garbled_row_fails(recorded, configuration, capsys, tmp_path, old, new, message):
+    text = Path(configuration).read_text()
+    assert old in text
+    Path(configuration).write_text(text.replace(old, new))
+    assert sharing.main(["--config", configuration, "--netlist", str(CASES / "csw_bias_core.cdl"),
+                         "--out", str(tmp_path / "run")]) == 1
+    assert message in capsys.readouterr().err
+    assert recorded == {"solved": [], "stepped": []}
 
 
 # END TO END

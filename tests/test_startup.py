@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,12 +9,14 @@ from clearswing import template
 from clearswing.benches import startup
 from clearswing.benches.bias import CELL as CELL_NAME
 from clearswing.benches.bias import TRAN_OPTIONS, read_bias
-from clearswing.benches.startup import (LOADS, NOMINAL, NOMINAL_BAND, SETTLE_BAND, Load, StartupError, bench, circuit,
-                                        reduce, report, settle_time, startup_voltage)
-from clearswing.spice import load_config, locked_limit, printed, run
+from clearswing.benches.startup import (FIGURES, LOADS, NOMINAL, NOMINAL_BAND, SETTLE_BAND, Load, StartupError, bench,
+                                        circuit, judged_at, read_point, reduce, report, settle_time, startup_voltage)
+from clearswing.spice import Point, load_config, locked_limit, printed, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / f"{CELL_NAME}.cdl"
+CONFIG = ROOT / "signoff" / "clearswing.toml"
+ROWS = ROOT / "tests" / "cases" / "startup" / "clearswing.toml"
 STEP = 1e-9
 TOP = template.VCC_RANGE[1]
 
@@ -148,21 +151,38 @@ def test_missing_waveform_fails(tmp_path):
 
 # FIGURES
 
-def figures_of(settles, starts):
+def figures_of(settles, starts, judged=tuple(FIGURES)):
     found = {load.name: (settles if load.supply == "power_up" else starts).get(load.name, 0.0) for load in LOADS}
-    return {name: value for name, value, _ in reduce(found)}
+    return {name: value for name, value, _ in reduce(found, judged)}
 
 
+@pytest.mark.parametrize("judged", [("settle_ns",), tuple(FIGURES)], ids=["settling alone", "both figures"])
 @pytest.mark.parametrize("first, second", [(100e-9, 300e-9), (300e-9, 100e-9)], ids=["t64 worse", "t1 worse"])
-def test_settling_is_the_worst_load(first, second):
-    figures = figures_of({"t1": first, "t64": second}, {})
+def test_settling_is_the_worst_load(first, second, judged):
+    figures = figures_of({"t1": first, "t64": second}, {}, judged)
     assert figures["settle_ns"] == pytest.approx(300)
 
 
+@pytest.mark.parametrize("judged", [("startup_v",), tuple(FIGURES)], ids=["start-up alone", "both figures"])
 @pytest.mark.parametrize("first, second", [(2.6, 2.8), (2.8, 2.6)], ids=["pair b worse", "pair a worse"])
-def test_start_up_voltage_is_the_worst_load(first, second):
-    figures = figures_of({}, {"pair_a": first, "pair_b": second, "ramp_t1": 2.5})
+def test_start_up_voltage_is_the_worst_load(first, second, judged):
+    figures = figures_of({}, {"pair_a": first, "pair_b": second, "ramp_t1": 2.5}, judged)
     assert figures["startup_v"] == pytest.approx(2.8)
+
+
+@pytest.mark.parametrize("judged, names", [
+    (("settle_ns",), ["settle_ns", "settle_t1_ns", "settle_t64_ns"]),
+    (("startup_v",), ["startup_v", *(f"startup_{name}_v" for name in FIGURES["startup_v"])]),
+])
+def test_one_figure_prints_its_own_loads_alone(judged, names):
+    found = {load.name: 1e-7 for load in LOADS if load.name in FIGURES[judged[0]]}
+    assert [name for name, _, _ in reduce(found, judged)] == names
+
+
+def test_missing_load_of_the_judged_figure_fails():
+    found = {name: 2.7 for name in FIGURES["startup_v"] if name != "pair_b"}
+    with pytest.raises(StartupError, match="no figure for pair_b$"):
+        reduce(found, ("startup_v",))
 
 
 def test_missing_load_fails():
@@ -187,6 +207,142 @@ def test_figure_that_is_not_finite_fails():
 def test_bench_outside_signoff_fails():
     with pytest.raises(StartupError, match="not set"):
         bench({})
+
+
+# FIGURES AT EACH POINT
+
+SETTLE, START = ("settle_ns",), ("startup_v",)
+
+
+@pytest.mark.parametrize("corner, temp, vdd, expected", [
+    ("typ", 0, 3.135, SETTLE), ("typ", 0, 3.465, SETTLE), ("typ", 125, 3.135, SETTLE), ("typ", 125, 3.465, SETTLE),
+    ("typ", 0, 3.3, START), ("typ", 125, 3.3, START),
+    ("slow", 0, 3.465, SETTLE), ("slow", 125, 3.465, SETTLE),
+    ("slow", 0, 3.135, SETTLE + START), ("slow", 125, 3.135, SETTLE + START),
+])
+def test_figures_that_the_rows_read_at_each_point(corner, temp, vdd, expected):
+    assert judged_at(Point(corner, temp, vdd), CONFIG) == expected
+    assert judged_at(Point(corner, temp, vdd), ROWS) == expected
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("typ", 27, 3.3), ("typ", 0, 3.1351), ("typ", 0.1, 3.135),
+                                               ("fast", 0, 3.135)],
+                         ids=["own point of typ", "supply just past", "temperature just past", "unknown corner"])
+def test_point_that_no_row_reads_fails(corner, temp, vdd):
+    point = Point(corner, temp, vdd)
+    with pytest.raises(StartupError, match=re.escape(f"no spec row of {CONFIG} reads a startup figure at {point}")):
+        judged_at(point, CONFIG)
+
+
+def test_point_as_signoff_writes_it():
+    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_TEMP": "125.0", "SIGNOFF_VDD": "3.4650"}
+    assert read_point(environment) == Point("slow", 125, 3.465)
+    assert judged_at(read_point(environment), CONFIG) == SETTLE
+
+
+def test_row_narrowed_to_one_corner(tmp_path):
+    path = tmp_path / "clearswing.toml"
+    path.write_text(ROWS.read_text().replace("at = {temp = [0, 125]}\n", 'at = {temp = [0, 125]}\ncorners = ["typ"]\n'))
+    assert judged_at(Point("typ", 0, 3.3), path) == START
+    assert judged_at(Point("slow", 0, 3.135), path) == SETTLE
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("at = {temp = [0, 125]}", 'at = {temp = "hot"}', "spec row vbn_startup: at temp = 'hot' is not a number"),
+    ("at = {temp = [0, 125]}", "at = {temp = []}", "spec row vbn_startup: at temp = [] is not a number"),
+    ("at = {temp = [0, 125]}", "at = {temp = [0, 125], cload = 1}",
+     "spec row vbn_startup: at cload is not temp or vdd"),
+    ("at = {temp = [0, 125]}", 'at = {temp = [0, 125]}\ncorners = ["fast"]',
+     "spec row vbn_startup: corners = ['fast'] is not a list of the configuration's corners"),
+    ("at = {temp = [0, 125]}", 'at = {temp = [0, 125]}\ncorners = "typ"',
+     "spec row vbn_startup: corners = 'typ' is not a list of the configuration's corners"),
+    ('figure = "startup.startup_v"', 'figure = "startup.start_v"',
+     "has spec rows on startup.start_v, which the bench does not make"),
+    ("at = {temp = [0, 125]}", "at = {temp = [0, 125]", "clearswing.toml: "),
+])
+def test_garbled_row_fails(tmp_path, old, new, message):
+    path = tmp_path / "clearswing.toml"
+    text = ROWS.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(StartupError, match=re.escape(message)):
+        judged_at(Point("typ", 0, 3.3), path)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(StartupError, match="clearswing.toml is missing"):
+        judged_at(Point("typ", 0, 3.3), tmp_path / "clearswing.toml")
+
+
+@pytest.fixture
+def environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    return {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(ROOT / "tests" / "cases" / "bias" / "csw_bias_core.cdl"),
+            "SIGNOFF_CORNER": "typ", "SIGNOFF_TEMP": "0", "SIGNOFF_VDD": "3.3"}
+
+
+@pytest.fixture
+def simulated(monkeypatch):
+    """The loads that the bench simulates, each with its supply, in place of their runs."""
+    found = []
+
+    def simulate(cell, header, load, vdd, folder):
+        found.append((load.name, vdd))
+        return None, None, None
+
+    monkeypatch.setattr(startup, "simulate", simulate)
+    monkeypatch.setattr(startup, "measure", lambda load, *_: 150e-9 if load.supply == "power_up" else 2.7)
+    return found
+
+
+@pytest.mark.parametrize("corner, temp, vdd, judged", [("typ", "0", "3.3", START), ("typ", "125", "3.465", SETTLE),
+                                                       ("slow", "125", "3.135", SETTLE + START)])
+def test_bench_runs_the_loads_of_the_figures_read_at_its_point(environment, simulated, corner, temp, vdd, judged):
+    environment.update(SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temp, SIGNOFF_VDD=vdd)
+    found = bench(environment, CONFIG)
+    assert sorted(name for name, _ in simulated) == sorted(name for figure in judged for name in FIGURES[figure])
+    assert all(volts == float(vdd) for _, volts in simulated)
+    assert [name for name, _, judged in found if judged] == list(judged)
+    assert sum(not judged for *_, judged in found) == len(simulated)
+
+
+def test_bench_at_a_point_that_no_row_reads_fails(environment, simulated, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    for name, value in {**environment, "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    assert startup.main([]) == 1
+    captured = capsys.readouterr()
+    assert "error: no spec row of signoff/clearswing.toml reads a startup figure at typ 27 C 3.3 V" in captured.err
+    assert "=" not in captured.out and not simulated
+
+
+def test_bench_prints_the_figures_of_its_point(environment, simulated, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert startup.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines if " = " in line] == \
+        ["startup_v", *(f"startup_{name}_v" for name in FIGURES["startup_v"])]
+    assert lines[-1].startswith(f"startup: {len(FIGURES['startup_v'])} runs in ")
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"])
+def test_bench_without_its_point_fails(environment, simulated, missing):
+    del environment[missing]
+    with pytest.raises(StartupError, match=f"{missing} not set"):
+        bench(environment, CONFIG)
+    assert not simulated
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD"])
+def test_bench_with_a_point_that_is_not_a_number_fails(environment, simulated, name):
+    environment[name] = "3.3V"
+    with pytest.raises(StartupError, match=f"{name}='3.3V' is not a number"):
+        bench(environment, CONFIG)
+    assert not simulated
 
 
 # STARVED STATE

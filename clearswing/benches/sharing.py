@@ -17,7 +17,7 @@ from clearswing.benches import tail
 from clearswing.benches.bias import (CELL, MARKER, ORDERS, TRAN_OPTIONS, BiasError, parse, read_bias,
                                      reorder, variants, waveform)
 from clearswing.benches.headroom import outward
-from clearswing.spice import CONFIG, SpiceError, load_config, printed, run, spec_limit, workers
+from clearswing.spice import CONFIG, Point, SpiceError, bench_points, load_config, printed, run, spec_limit, workers
 from clearswing.template import OP_OPTIONS
 
 BENCH = "sharing"  # the [[bench]] name that signoff gives this module's figures
@@ -69,6 +69,10 @@ class Condition:
     def folder(self):
         return f"{self.corner.name}_{self.corner.temp:g}C_{self.corner.vdd:g}V"
 
+    @property
+    def point(self):
+        return Point(self.corner.name, self.corner.temp, self.corner.vdd)
+
 
 @dataclass(frozen=True)
 class Share:
@@ -109,6 +113,13 @@ def read_limits(path=CONFIG):
     return Limits(spec_limit(f"{BENCH}.{VBC_FIGURE}", "max", path),
                   spec_limit(f"{BENCH}.{VCE_FIGURE}", "min", path),
                   spec_limit(f"{BENCH}.{FOLLOWER_FIGURE}", "min", path) / 1e6)
+
+
+def signoff_points(config):
+    """The points at which every sharing row reads its figure, whose operating points signoff solves and judges
+    through the --signoff command."""
+    reads = bench_points(config, BENCH)
+    return set.intersection(*(reads.get(figure, set()) for figure in (VBC_FIGURE, VCE_FIGURE, FOLLOWER_FIGURE)))
 
 
 # CIRCUIT
@@ -445,7 +456,9 @@ def default_netlist():
     return EXTRACTED if EXTRACTED.is_file() else SCHEMATIC
 
 
-def bench(netlist, corners, folder):
+def bench(netlist, corners, folder, judged=frozenset()):
+    """The load steps at each corner's own supply and temperature, and the operating points of every condition
+    whose point is not among those that signoff judges."""
     cell = read_bias(netlist)
     folder = Path(folder)
     every = conditions(corners)
@@ -454,7 +467,7 @@ def bench(netlist, corners, folder):
                              folder / f"step_{condition.folder}_{order}{offset * 1e3:+.0f}mV")
                  for condition in every if condition.nominal for order, offset in cases()]
         points = [pool.submit(operating_points, cell, condition, folder / f"dc_{condition.folder}")
-                  for condition in every]
+                  for condition in every if condition.point not in judged]
         shares = [share for future in points for share in future.result()]
         return shares, [future.result() for future in steps]
 
@@ -467,7 +480,8 @@ def main(argv=None):
                              "and judge nothing")
     parser.add_argument("--netlist", help=f"a netlist holding .subckt {CELL} (default: {EXTRACTED} if it exists, "
                                           f"else {SCHEMATIC})")
-    parser.add_argument("--config", default=str(CONFIG), help="the configuration whose sharing rows give the limits")
+    parser.add_argument("--config", default=str(CONFIG),
+                        help="the configuration whose sharing rows give the limits and the points that signoff judges")
     parser.add_argument("--corner", help="these corners, with commas between them, in place of every corner")
     parser.add_argument("--out", default=str(FOLDER))
     args = parser.parse_args(argv)
@@ -478,21 +492,28 @@ def main(argv=None):
     netlist = Path(args.netlist) if args.netlist else default_netlist()
     try:
         limits = read_limits(args.config)
-        corners = load_config(args.config)["corners"]
+        config = load_config(args.config)
+        corners = config["corners"]
         if args.corner:
             wanted = args.corner.split(",")
             unknown = [name for name in wanted if name not in [corner.name for corner in corners]]
             if unknown:
                 raise BiasError(f"no corner {', '.join(unknown)} in {args.config}")
             corners = [corner for corner in corners if corner.name in wanted]
+        judged = signoff_points(config)
+        left = [str(condition.point) for condition in conditions(corners) if condition.point in judged]
         print(f"sharing: {CELL} from {netlist}")
         print(f"sharing: limits from {args.config}, XQR Vbc at most {limits.vbc_max:g} V and Vce at least "
               f"{limits.vce_min:g} V, XQF at least {limits.follower_min * 1e6:g} uA")
-        shares, steps = bench(netlist, corners, args.out)
+        if left:
+            print(f"sharing: the operating points of {len(left)} conditions ({', '.join(left)}) are left to the "
+                  f"sharing rows of 'signoff run'")
+        shares, steps = bench(netlist, corners, args.out, judged)
     except (BiasError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in [*share_table(shares, limits), "", *step_table(steps)]:
+    tables = [*share_table(shares, limits), ""] if shares else []
+    for line in [*tables, *step_table(steps)]:
         print(line)
     failed = sum(bool(faults(share, limits)) for share in shares) + sum(bool(step_faults(step)) for step in steps)
     print(f"sharing: {len(shares)} operating points and {len(steps)} load steps in {monotonic() - started:.1f} s, "

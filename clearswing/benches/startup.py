@@ -14,9 +14,10 @@ from clearswing.benches import tail
 from clearswing.benches.bias import CELL, ORDERS, TRAN_OPTIONS, BiasError, call, read_bias, reorder, variants, waveform
 from clearswing.benches.bias import report as bias_report
 from clearswing.benches.sharing import VEE_OFFSET
-from clearswing.spice import SpiceError, run, workers
+from clearswing.spice import CONFIG, Point, SpiceError, bench_points, load_config, run, workers
 
-ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+BENCH = "startup"  # the [[bench]] name that signoff gives this module's figures
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 PROBE_OPTION = 200
 NOMINAL = template.OPTIONS[PROBE_OPTION].tail_a
 NOMINAL_BAND = 0.15
@@ -62,6 +63,8 @@ LOADS = (
     Load("dip_t64", "dip", 1, 64, about="64 tails, VCC dipped to 2.0 V and back in 1 ms"),
 )
 SETTLED = tuple(load.name for load in LOADS if load.supply == "power_up")
+# The judged figures and the loads that give each
+FIGURES = {"settle_ns": SETTLED, "startup_v": tuple(load.name for load in LOADS if load.name not in SETTLED)}
 VECTORS = ("v(vcc)", "i(vprobe)")
 
 
@@ -201,17 +204,22 @@ def measure(load, time, supply, current):
 
 # FIGURES
 
-def reduce(found):
-    """The two judged figures, each the worst over its loads, and then every load's own figure."""
-    settles = {name: value for name, value in found.items() if name in SETTLED}
-    starts = {name: value for name, value in found.items() if name not in SETTLED}
-    missing = [load.name for load in LOADS if load.name not in found]
+def reduce(found, judged=tuple(FIGURES)):
+    """The judged figures asked for, each the worst over its loads, and then the own figure of each of their
+    loads."""
+    missing = [name for figure in judged for name in FIGURES[figure] if name not in found]
     if missing:
         raise StartupError(f"no figure for {', '.join(missing)}")
-    figures = [("settle_ns", max(settles.values()) * 1e9, True), ("startup_v", max(starts.values()), True)]
-    figures += [(f"settle_{name}_ns", value * 1e9, False) for name, value in settles.items()]
-    figures += [(f"startup_{name}_v", value, False) for name, value in starts.items()]
-    return figures
+    figures, own = [], []
+    if "settle_ns" in judged:
+        settles = {name: found[name] for name in FIGURES["settle_ns"]}
+        figures.append(("settle_ns", max(settles.values()) * 1e9, True))
+        own += [(f"settle_{name}_ns", value * 1e9, False) for name, value in settles.items()]
+    if "startup_v" in judged:
+        starts = {name: found[name] for name in FIGURES["startup_v"]}
+        figures.append(("startup_v", max(starts.values()), True))
+        own += [(f"startup_{name}_v", value, False) for name, value in starts.items()]
+    return figures + own
 
 
 def report(figures):
@@ -222,16 +230,45 @@ def report(figures):
         raise StartupError(str(error)) from error
 
 
+# POINTS
+
+def read_point(environment):
+    """The corner, temperature and supply of the run that signoff sets."""
+    numbers = {}
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        try:
+            numbers[name] = float(environment[name])
+        except ValueError as error:
+            raise StartupError(f"{name}={environment[name]!r} is not a number") from error
+    return Point(environment["SIGNOFF_CORNER"], numbers["SIGNOFF_TEMP"], numbers["SIGNOFF_VDD"])
+
+
+def judged_at(point, config_path=CONFIG):
+    """The judged figures that some [[spec]] row reads at a point, in the order of FIGURES. signoff runs the
+    bench once for each point of every row and sets no more than the point, so a point that two rows share
+    gets both figures in each of its runs."""
+    try:
+        reads = bench_points(load_config(config_path), BENCH)
+    except SpiceError as error:
+        raise StartupError(str(error)) from error
+    unknown = sorted(set(reads) - set(FIGURES))
+    if unknown:
+        raise StartupError(f"{config_path} has spec rows on {', '.join(f'{BENCH}.{name}' for name in unknown)}, "
+                           f"which the bench does not make")
+    found = tuple(figure for figure in FIGURES if point in reads.get(figure, set()))
+    if not found:
+        raise StartupError(f"no spec row of {config_path} reads a {BENCH} figure at {point}")
+    return found
+
+
 # BENCH
 
-def bench(environment):
+def bench(environment, config_path=CONFIG):
     missing = [name for name in ENVIRONMENT if not environment.get(name)]
     if missing:
         raise StartupError(f"{', '.join(missing)} not set; the bench runs under 'signoff sim'")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise StartupError(f"SIGNOFF_VDD={environment['SIGNOFF_VDD']!r} is not a number") from error
+    point = read_point(environment)
+    judged = judged_at(point, config_path)
     header = Path(environment["SIGNOFF_HEADER"])
     if not header.is_file():
         raise StartupError(f"{header} is missing")
@@ -240,13 +277,14 @@ def bench(environment):
     except BiasError as error:
         raise StartupError(str(error)) from error
     folder = Path(environment["SIGNOFF_DIR"])
+    loads = [load for load in LOADS if any(load.name in FIGURES[figure] for figure in judged)]
 
     def one(load):
-        return load.name, measure(load, *simulate(cell, header, load, vdd, folder / load.name))
+        return load.name, measure(load, *simulate(cell, header, load, point.vdd, folder / load.name))
 
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        found = dict(pool.map(one, LOADS))
-    return reduce(found)
+        found = dict(pool.map(one, loads))
+    return reduce(found, judged)
 
 
 def main(argv=None):
@@ -254,13 +292,14 @@ def main(argv=None):
     parser.parse_args(argv)
     started = monotonic()
     try:
-        lines = report(bench(os.environ))
+        figures = bench(os.environ)
+        lines = report(figures)
     except (StartupError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
-    print(f"startup: {len(LOADS)} runs in {monotonic() - started:.1f} s")
+    print(f"startup: {sum(not judged for *_, judged in figures)} runs in {monotonic() - started:.1f} s")
     return 0
 
 

@@ -38,7 +38,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 | `verilog` | writes each logic model, with specify delays from the typical Liberty, into build/verilog |
 | `tunits` | prints the T unit and the swing of each csw_buf option at both corners |
 | `windows` | prints the output windows of each csw_ls option, derived from the characterisation at both corners |
-| `sharing` | runs two csw_bias (the extracted one once it is built) on one VBN net with their references 1% apart and a 10 mV VEE offset, and fails where a sharing row of the configuration or a load step fails |
+| `sharing` | steps 64 of 128 tails on two csw_bias (the extracted one once it is built) on one VBN net, with their references 1% apart and a 10 mV VEE offset, at each corner's own supply and temperature, and fails where a load step fails. It solves operating points only at the conditions that no sharing row of the configuration reads, because `signoff run` judges the others, and fails where one of its own breaks a row's limit |
 | `signoff` | runs the whole sign-off |
 | `test` | runs the tests and the whole sign-off |
 
