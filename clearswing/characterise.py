@@ -10,6 +10,7 @@ from time import monotonic
 import numpy as np
 
 from clearswing import cells, template
+from clearswing.logic import LogicError, side_state
 from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, level, load_config, printed, run, workers
 from clearswing.views.lef import AbstractError, ports
 
@@ -32,6 +33,7 @@ class Cell:
     directions: dict
     functions: dict
     pairs: tuple
+    sides: dict  # the state of the other pairs' true pins while a pair's true pin switches
     levels: dict
     fixture: str
     option: template.Option
@@ -44,6 +46,15 @@ class Cell:
     def related(self, pin):
         """The outputs whose function reads the input pin."""
         return [output for output in self.outputs if re.search(rf"\b{re.escape(pin)}\b", self.functions[output])]
+
+    def side_terms(self, pair):
+        """The other pairs' pins at their side state, as Liberty condition terms."""
+        terms = []
+        for true, complement in self.pairs:
+            if (true, complement) != pair:
+                high = self.sides[pair[0]][true]
+                terms.append(f"{true} & !{complement}" if high else f"!{true} & {complement}")
+        return terms
 
 
 def legal_pairs(expression):
@@ -79,7 +90,15 @@ def describe(name, config, root=Path(".")):
                 raise CharacteriseError(f"{name}: the legal pair names {pin}, which is not an input")
             if pin not in levels:
                 raise CharacteriseError(f"{name}: no levels for the input {pin}")
-    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, levels, settings.get("fixture", ""),
+    pinned = {pin for pair in pairs for pin in pair}
+    loose = [pin for pin in order if directions[pin] == "INPUT" and pin not in pinned and pin != "VBN"]
+    if loose:
+        raise CharacteriseError(f"{name}: the inputs {' '.join(loose)} are in no legal pair")
+    try:
+        sides = {pair[0]: side_state(family.FUNCTIONS, pairs, pair) for pair in pairs}
+    except LogicError as error:
+        raise CharacteriseError(f"{name}: {error}") from error
+    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, sides, levels, settings.get("fixture", ""),
                 template.OPTIONS[option], lef_area(root / "build" / "lef" / f"{name}.lef"))
 
 
@@ -228,9 +247,13 @@ def circuit(cell, corner, pair, netlist, title):
         f"v{true.lower()} {true.lower()} 0 pwl(0 {{first}} {{start}} {{first}} {{start + slew / {RAMP_SHARE:g}}} {{second}})",
         f"v{complement.lower()} {complement.lower()} 0 pwl(0 {{second}} {{start}} {{second}} {{start + slew / {RAMP_SHARE:g}}} {{first}})",
     ]
-    for pin in cell.order:
-        if cell.directions[pin] == "INPUT" and pin not in pair and pin != "VBN":
-            raise CharacteriseError(f"{cell.name}: no side state for the input {pin}")
+    for other, other_complement in cell.pairs:
+        if other == true:
+            continue
+        other_low, other_high = (level(value, corner.vdd) for value in cell.levels[other])
+        high = cell.sides[true][other]
+        lines += [f"v{other.lower()} {other.lower()} 0 {other_high if high else other_low:g}",
+                  f"v{other_complement.lower()} {other_complement.lower()} 0 {other_low if high else other_high:g}"]
     for pin in cell.outputs:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {{load}}")
     return lines, (low, high)
@@ -382,16 +405,21 @@ def assemble(cell, corner, pair_results, slews, loads):
 
         for output in (*cell.related(true), *cell.related(complement)):
             found = [m["outputs"][output] for m in measured.values()]
-            settled_levels[output] = {"zero_highest_v": round(max(level["low"] for level in found), 5),
-                                      "one_lowest_v": round(min(level["high"] for level in found), 5)}
+            earlier = settled_levels.get(output, {"zero_highest_v": -np.inf, "one_lowest_v": np.inf})
+            settled_levels[output] = {
+                "zero_highest_v": round(max(earlier["zero_highest_v"], *(level["low"] for level in found)), 5),
+                "one_lowest_v": round(min(earlier["one_lowest_v"], *(level["high"] for level in found)), 5)}
 
         first = edge(0, 0, "rise")
-        leakage[f"!{true} & {complement}"] = first["static_before"]
-        leakage[f"{true} & !{complement}"] = first["static_after"]
+        side = "".join(f" & {term}" for term in cell.side_terms(pair))
+        leakage[f"!{true} & {complement}{side}"] = first["static_before"]
+        leakage[f"{true} & !{complement}{side}"] = first["static_after"]
 
         for related, input_edge in ((true, {"rise": "rise", "fall": "fall"}), (complement, {"rise": "fall", "fall": "rise"})):
             for output in cell.related(related):
                 arc = {"from": related, "to": output}
+                if cell.side_terms(pair):
+                    arc["when"] = " & ".join(cell.side_terms(pair))
                 senses = set()
                 for run_edge in EDGES:
                     output_edge = edge(0, 0, run_edge)["outputs"][output]["edge"]
@@ -411,7 +439,7 @@ def assemble(cell, corner, pair_results, slews, loads):
 
         for output in edge(0, 0, "rise").get("crossover", {}):
             for which in EDGES:
-                crossover.setdefault(output, {})[which] = tables_of(
+                crossover.setdefault(true, {}).setdefault(output, {})[which] = tables_of(
                     measured, slews, loads, lambda m, i, j: round(m[f"s{i}_l{j}_{which}.txt"]["crossover"][output] * 1e9, 6))
 
     pin_list = []

@@ -11,28 +11,29 @@ from clearswing.spice import SpiceError, fixture_lines, level, load_config, load
 PAPER = {50: (0.811, 3200), 100: (0.580, 1600), 200: (0.508, 800)}
 
 
-def t_unit(results, name, output="X"):
-    """The worst crossover delay of one output pair at the reference slew and load, in ns."""
+def t_unit(results, name, start="A", output="X"):
+    """The worst crossover delay from one input pair to one output pair at the reference slew and load, in ns."""
     row, column = build.reference_entry()
     if name not in results["cells"]:
         raise CharacteriseError(f"{name} is not in the characterisation results")
-    crossover = results["cells"][name].get("crossover_ns", {}).get(output, {})
+    crossover = results["cells"][name].get("crossover_ns", {}).get(start, {}).get(output, {})
     if sorted(crossover) != ["fall", "rise"]:
-        raise CharacteriseError(f"{name} has no rise and fall crossover tables for {output}")
+        raise CharacteriseError(f"{name} has no rise and fall crossover tables from {start} to {output}")
     rise, fall = crossover["rise"][row][column], crossover["fall"][row][column]
     return max(rise, fall), rise, fall
 
 
 def in_t_units(results, name):
-    """Each output pair's crossover delay of a cell over the T of the csw_buf of its option, as (output, worst, rise, fall)."""
+    """Each arc's crossover delay over the T of the csw_buf of the cell's option, as (input, output, worst, rise, fall)."""
     _, option = cells.family(name)
     reference, _, _ = t_unit(results, f"csw_buf_{option}")
     if not reference > 0:
         raise CharacteriseError(f"csw_buf_{option} has a T of {reference} ns")
     found = []
-    for output in results["cells"][name].get("crossover_ns", {}):
-        worst, rise, fall = t_unit(results, name, output)
-        found.append((output, worst / reference, rise / reference, fall / reference))
+    for start, outputs in results["cells"][name].get("crossover_ns", {}).items():
+        for output in outputs:
+            worst, rise, fall = t_unit(results, name, start, output)
+            found.append((start, output, worst / reference, rise / reference, fall / reference))
     if not found:
         raise CharacteriseError(f"{name} has no crossover tables")
     return found
@@ -95,8 +96,9 @@ def arc_rows(config_path, results_folder):
         results = json.loads((Path(results_folder) / f"{corner.name}.json").read_text())
         for name in [cell for cell in cells.names()
                      if cell in results["cells"] and not cell.startswith("csw_buf_") and not cells.benched(cell)]:
-            for output, worst, rise, fall in in_t_units(results, name):
-                rows.append({"corner": corner.name, "cell": name, "output": output, "t": worst, "rise_t": rise, "fall_t": fall})
+            for start, output, worst, rise, fall in in_t_units(results, name):
+                rows.append({"corner": corner.name, "cell": name, "input": start, "output": output, "t": worst,
+                             "rise_t": rise, "fall_t": fall})
     return rows
 
 
@@ -120,9 +122,9 @@ def main(argv=None):
               f"{row['paper_ns'] * 1e3:10.0f}{row['tail_ua']:9.2f}{row['load_ohm']:9.1f}{row['swing_mv']:10.1f}{row['simulated_mv']:8.1f}")
     print()
     print("Crossover delays of the other cells in T units of the csw_buf of the same option and corner")
-    print(f"{'corner':8}{'cell':13}{'pair':6}{'T':>7}{'rise':>7}{'fall':>7}")
+    print(f"{'corner':8}{'cell':14}{'input':7}{'output':7}{'T':>7}{'rise':>7}{'fall':>7}")
     for row in arcs:
-        print(f"{row['corner']:8}{row['cell']:13}{row['output']:6}{row['t']:7.2f}{row['rise_t']:7.2f}{row['fall_t']:7.2f}")
+        print(f"{row['corner']:8}{row['cell']:14}{row['input']:7}{row['output']:7}{row['t']:7.2f}{row['rise_t']:7.2f}{row['fall_t']:7.2f}")
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "tunits.json").write_text(json.dumps({"t_units": rows, "arcs": arcs}, indent=1) + "\n")
     return 0

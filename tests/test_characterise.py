@@ -179,7 +179,7 @@ def cell():
     order = ("A", "A_N", "X", "X_N", "VBN", "VCC", "VEE")
     directions = dict(zip(order, ("INPUT", "INPUT", "OUTPUT", "OUTPUT", "INPUT", "INOUT", "INOUT")))
     return Cell(name="csw_test_50", order=order, directions=directions, functions={"X": "A", "X_N": "A_N"},
-                pairs=(("A", "A_N"),), levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
+                pairs=(("A", "A_N"),), sides={"A": {}}, levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
                 fixture="", option=template.OPTIONS[50], area_um2=10.0)
 
 
@@ -228,7 +228,7 @@ def test_measure_edge_pairs_each_output_with_its_complement():
     order = ("A", "A_N", "X2", "X2_N", "X1", "X1_N", "VBN", "VCC", "VEE")
     directions = dict(zip(order, ("INPUT", "INPUT") + ("OUTPUT",) * 4 + ("INPUT", "INOUT", "INOUT")))
     shifter = Cell(name="csw_test_50", order=order, directions=directions,
-                   functions={"X2": "A", "X2_N": "A_N", "X1": "A", "X1_N": "A_N"}, pairs=(("A", "A_N"),),
+                   functions={"X2": "A", "X2_N": "A_N", "X1": "A", "X1_N": "A_N"}, pairs=(("A", "A_N"),), sides={"A": {}},
                    levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
                    fixture="", option=template.OPTIONS[50], area_um2=10.0)
     waveform = edge_waveform()
@@ -447,3 +447,30 @@ def test_bias_entry_with_an_input(bias_root):
     (bias_root / "cells" / "csw_bias.cdl").write_text(BIAS_CDL.replace("VBN:O", "VBN:I"))
     with pytest.raises(CharacteriseError, match="only bias outputs"):
         bias_entry("csw_bias", TYPICAL, bias_root / "csw_bias.spice", bias_root / "run", bias_root)
+
+
+# SIDE STATES
+
+TWO_PAIRS = dict(name="csw_and2_50", order=("A", "A_N", "B", "B_N", "X", "X_N", "VBN", "VCC", "VEE"),
+                 directions={"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "X": "OUTPUT", "X_N": "OUTPUT",
+                             "VBN": "INPUT", "VCC": "INOUT", "VEE": "INOUT"},
+                 functions={"X": "A & B", "X_N": "A_N | B_N"}, pairs=(("A", "A_N"), ("B", "B_N")),
+                 sides={"A": {"B": True}, "B": {"A": True}},
+                 levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"], "B": ["vdd - 1.0", "vdd - 0.75"],
+                         "B_N": ["vdd - 1.0", "vdd - 0.75"]},
+                 fixture="", option=template.OPTIONS[50], area_um2=10.0)
+
+
+def test_side_terms():
+    cell = Cell(**TWO_PAIRS)
+    assert cell.side_terms(("A", "A_N")) == ["B & !B_N"]
+    low = Cell(**{**TWO_PAIRS, "sides": {"A": {"B": False}, "B": {"A": True}}})
+    assert low.side_terms(("A", "A_N")) == ["!B & B_N"]
+
+
+def test_grid_deck_holds_the_other_pair_at_its_side_state(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt csw_and2_50 A A_N B B_N X X_N VBN VCC VEE\n.ends\n")
+    text, _ = characterise.deck(Cell(**TWO_PAIRS), TYPICAL, ("A", "A_N"), netlist, [("p.txt", 0.04, 8, True)])
+    assert "vb b 0 2.55" in text.splitlines() and "vb_n b_n 0 2.3" in text.splitlines()
+    assert not any(line.startswith("va ") and "pwl" not in line for line in text.splitlines())

@@ -83,7 +83,7 @@ def test_crossover_against_second_simulation(name, results, second):
     for rising, edge in ((True, "rise"), (False, "fall")):
         found = second[(name, rising)]
         expected = found["tcross"] - found["tin"]
-        assert entry(results["cells"][name]["crossover_ns"]["X"][edge]) * 1e-9 == pytest.approx(expected, rel=0.02, abs=0.3e-12)
+        assert entry(results["cells"][name]["crossover_ns"]["A"]["X"][edge]) * 1e-9 == pytest.approx(expected, rel=0.02, abs=0.3e-12)
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -182,3 +182,15 @@ def test_bias_cell_model_with_an_analog_input(tmp_path):
 def test_bias_cell_model_asks_for_delays(library, tmp_path):
     with pytest.raises(ValueError, match="no logic output has no delays"):
         verilog.write("csw_bias", ROOT / "cells" / "csw_bias.cdl", {}, tmp_path / "csw_bias.v", library, (0, 0), analog=("VBN",))
+
+
+# CONDITIONAL ARCS
+
+def test_arc_condition_written_on_timing_and_power(tmp_path):
+    results = copy.deepcopy(RESULTS)
+    arc(results, "csw_buf_50", "A")["when"] = "!B & B_N"
+    text = liberty.write(results, tmp_path / "clearswing_typ.lib").read_text()
+    body = text[text.index("  cell (csw_buf_50) {"):text.index("  cell (csw_buf_100) {")]
+    assert re.findall(r'timing \(\) \{\s+related_pin : "A";\s+when : "!B & B_N";\s+timing_sense', body)
+    assert re.findall(r'internal_power \(\) \{\s+related_pin : "A";\s+when : "!B & B_N";', body)
+    assert body.count("when : \"!B & B_N\"") == 2

@@ -25,7 +25,7 @@ def crossover(rise, fall):
         table = [[0.0] * (column + 1) for _ in range(row + 1)]
         table[row][column] = value
         tables[edge] = table
-    return {"cells": {"csw_buf_50": {"crossover_ns": {"X": tables}}}}
+    return {"cells": {"csw_buf_50": {"crossover_ns": {"A": {"X": tables}}}}}
 
 
 # T UNIT
@@ -37,7 +37,7 @@ def test_t_unit_is_the_slower_edge_in_either_order():
 
 def test_t_unit_needs_both_edges():
     results = crossover(0.04, 0.03)
-    del results["cells"]["csw_buf_50"]["crossover_ns"]["X"]["fall"]
+    del results["cells"]["csw_buf_50"]["crossover_ns"]["A"]["X"]["fall"]
     with pytest.raises(CharacteriseError):
         tunits.t_unit(results, "csw_buf_50")
 
@@ -47,17 +47,17 @@ def shifter_results(buffer, x2, x1):
     results = crossover(*buffer)
     shifter = {}
     for output, edges in (("X2", x2), ("X1", x1)):
-        shifter[output] = crossover(*edges)["cells"]["csw_buf_50"]["crossover_ns"]["X"]
-    results["cells"]["csw_ls_50"] = {"crossover_ns": shifter}
+        shifter[output] = crossover(*edges)["cells"]["csw_buf_50"]["crossover_ns"]["A"]["X"]
+    results["cells"]["csw_ls_50"] = {"crossover_ns": {"A": shifter}}
     return results
 
 
 @pytest.mark.parametrize("buffer", [(0.040, 0.030), (0.030, 0.040)], ids=["rise slower", "fall slower"])
 def test_arcs_in_t_units_of_the_same_option(buffer):
     found = tunits.in_t_units(shifter_results(buffer, (0.016, 0.020), (0.030, 0.026)), "csw_ls_50")
-    assert [row[0] for row in found] == ["X2", "X1"]
-    assert found[0][1:] == pytest.approx((0.5, 0.4, 0.5))
-    assert found[1][1:] == pytest.approx((0.75, 0.75, 0.65))
+    assert [row[:2] for row in found] == [("A", "X2"), ("A", "X1")]
+    assert found[0][2:] == pytest.approx((0.5, 0.4, 0.5))
+    assert found[1][2:] == pytest.approx((0.75, 0.75, 0.65))
 
 
 def test_arcs_in_t_units_need_the_buffer_of_the_option():

@@ -19,8 +19,8 @@ module csw_ls_50 (A, A_N, X2, X2_N, X1, X1_N, VBN, VCC, VEE);
   // Delays from clearswing_typ.lib at input transition 0.04 ns and load 8 fF
   specify
     (A => X2) = (0.0082, 0.0293);
-    (A_N => X2_N) = (0.0082, 0.0293);
+    (A_N => X2_N) = (0.0082, 0.0292);
     (A => X1) = (0.0139, 0.0436);
-    (A_N => X1_N) = (0.0139, 0.0437);
+    (A_N => X1_N) = (0.0139, 0.0436);
   endspecify
 endmodule

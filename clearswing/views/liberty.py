@@ -125,13 +125,14 @@ def cell_lines(name, cell, shape, source):
             lines.append(f'      function : "{need(pin, "function", f"{where} pin {pin_name}")}";')
         for arc in (arc for arc in arcs if arc["to"] == pin_name):
             arc_where = f"{where} arc {arc['from']} -> {pin_name}"
-            lines += ["      timing () {", f'        related_pin : "{arc["from"]}";',
+            condition = [f'        when : "{arc["when"]}";'] if "when" in arc else []
+            lines += ["      timing () {", f'        related_pin : "{arc["from"]}";', *condition,
                       f"        timing_sense : {need(arc, 'sense', arc_where)};"]
             for kind, key in TABLES.items():
                 lines += table_lines(kind, "delay_template", checked_table(arc, key, shape, arc_where), "        ")
             lines.append("      }")
             if any(key in arc for key in ENERGIES.values()):
-                lines += ["      internal_power () {", f'        related_pin : "{arc["from"]}";']
+                lines += ["      internal_power () {", f'        related_pin : "{arc["from"]}";', *condition]
                 for kind, key in ENERGIES.items():
                     lines += table_lines(kind, "energy_template", checked_table(arc, key, shape, arc_where), "        ")
                 lines.append("      }")
