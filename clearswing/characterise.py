@@ -34,6 +34,8 @@ class Cell:
     functions: dict
     pairs: tuple
     sides: dict  # the state of the other pairs' true pins while a pair's true pin switches
+    self_load: float  # capacitance of the cell's own on each output, for the settling window
+    settle_scale: dict  # a factor on the settling window after an edge of each listed true input
     levels: dict
     fixture: str
     option: template.Option
@@ -98,7 +100,8 @@ def describe(name, config, root=Path(".")):
         sides = {pair[0]: side_state(family.FUNCTIONS, pairs, pair) for pair in pairs}
     except LogicError as error:
         raise CharacteriseError(f"{name}: {error}") from error
-    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, sides, levels, settings.get("fixture", ""),
+    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, sides,
+                getattr(family, "SELF_LOAD", template.SELF_LOAD), dict(getattr(family, "SETTLE_SCALE", {})), levels, settings.get("fixture", ""),
                 template.OPTIONS[option], lef_area(root / "build" / "lef" / f"{name}.lef"))
 
 
@@ -213,16 +216,16 @@ def measure_edge(waveform, cell, pair, rising, vdd):
 
 # DECKS
 
-def window(cell, slew, load):
+def window(cell, slew, load, pin=None):
     """Ramp start, stop time and largest time step of one run.
 
     The window is long enough for the output to settle. The step follows the faster of the input ramp
     and the output's RC edge, because the delay error of a fixed step grows as the edge gets shorter.
     """
     ramp = slew / RAMP_SHARE
-    tau = cell.option.load_ohm * (load + template.SELF_LOAD)
+    tau = cell.option.load_ohm * (load + cell.self_load)
     start = 2 * template.CHARACTERISE_STEP + ramp / 2
-    settle = max(template.SETTLE_FLOOR, template.SETTLE_TAUS * tau)
+    settle = max(template.SETTLE_FLOOR, template.SETTLE_TAUS * tau) * cell.settle_scale.get(pin, 1)
     step = min(ramp / template.STEPS_PER_RAMP, 2.2 * tau / template.STEPS_PER_EDGE)
     step = min(max(step, template.CHARACTERISE_STEP / 4), template.CHARACTERISE_MAX_STEP)
     return start, start + ramp + settle, step
@@ -251,9 +254,9 @@ def circuit(cell, corner, pair, netlist, title):
         if other == true:
             continue
         other_low, other_high = (level(value, corner.vdd) for value in cell.levels[other])
-        high = cell.sides[true][other]
-        lines += [f"v{other.lower()} {other.lower()} 0 {other_high if high else other_low:g}",
-                  f"v{other_complement.lower()} {other_complement.lower()} 0 {other_low if high else other_high:g}"]
+        asserted = cell.sides[true][other]
+        lines += [f"v{other.lower()} {other.lower()} 0 {other_high if asserted else other_low:g}",
+                  f"v{other_complement.lower()} {other_complement.lower()} 0 {other_low if asserted else other_high:g}"]
     for pin in cell.outputs:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {{load}}")
     return lines, (low, high)
@@ -322,7 +325,7 @@ def deck(cell, corner, pair, netlist, points, starting=None):
     ]
     for (name, slew, load, rising) in points:
         first, second = (low, high) if rising else (high, low)
-        start, stop, step = window(cell, slew * 1e-9, load * 1e-15)
+        start, stop, step = window(cell, slew * 1e-9, load * 1e-15, pair[0])
         lines += [
             f"alterparam slew={slew:g}n",
             f"alterparam load={load:g}f",
@@ -355,8 +358,9 @@ def run_pair(cell, corner, pair, netlist, folder, slews, loads):
         run(starting_deck(cell, corner, pair, netlist), folder / "start", "start.sp")
         for rising in (True, False):
             edge_folder = folder / ("rise" if rising else "fall")
-            text, signals = deck(cell, corner, pair, netlist, [point for point in points if point[3] == rising],
-                                 nodesets(folder / "start" / start_file(rising)))
+            edge_points = [point for point in points if point[3] == rising]
+            starting = nodesets(folder / "start" / start_file(rising))
+            text, signals = deck(cell, corner, pair, netlist, edge_points, starting)
             run(text, edge_folder, "characterise.sp")
             for name, slew, load, point_rising in points:
                 if point_rising != rising:

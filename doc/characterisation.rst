@@ -61,7 +61,7 @@ Grid and time steps
    * - load on each output (index_2)
      - 2, 4, 8, 24 and 72 fF
 
-The reference point for T units and for the Verilog delays is 0.04 ns and 8 fF. Each transient runs for its ramp plus six R_L C time constants (at least 0.5 ns), where C is the load plus 15 fF of the cell's own. The largest time step is the smaller of a twentieth of the ramp and a fiftieth of 2.2 R_L C, between 0.25 ps and 10 ps. A measurement fails when an output does not cross a threshold in the window, moves by more than 1% of its swing in the last tenth of the window, or swings less than half of I times R_L.
+The reference point for T units and for the Verilog delays is 0.04 ns and 8 fF. Each transient runs for its ramp plus six R_L C time constants (at least 0.5 ns), where C is the load plus 15 fF of the cell's own. The largest time step is the smaller of a twentieth of the ramp and a fiftieth of 2.2 R_L C, between 0.25 ps and 10 ps. A select edge of csw_mux4 first charges the emitter node of the data pair that it turns on, so its output settles more slowly than R_L C alone. In our first characterisation of csw_mux4 the 50 uA option's output still rose with a time constant of about 140 ps at 2 fF after S1 moved, against 85 ps for R_L C, and the least window is therefore 0.75 ns after an S0 edge and 1.0 ns after an S1 edge (``SETTLE_SCALE`` of the family). A measurement fails when an output does not cross a threshold in the window, moves by more than 1% of its swing in the last tenth of the window, or swings less than half of I times R_L.
 
 The transients run with KLU, Gear integration and a reltol of 1e-3, which is ngspice's default and the value of signoff's own decks. We tried 1e-4 against it in one-off runs of the characteriser on csw_buf_50 and csw_ls_200 at both corners, pinned to two cores with csw_bias as the fixture. No delay or transition moved by more than 0.02 ps, and 1e-4 cost 15% more CPU time.
 

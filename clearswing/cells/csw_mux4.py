@@ -18,6 +18,11 @@ TIER_PLAN = {
     "level1": {2: "XQS1N", 4: "XQS1"},
     "tail": {3: "XQT"},
 }
+# Each output carries four data collectors, so the characteriser's settling window counts more of the cell's
+# own capacitance than csw_buf's. A select edge also charges the emitter node of the data pair it turns on first,
+# which leaves a slower tail after S0 and slower still after S1.
+SELF_LOAD = 30e-15
+SETTLE_SCALE = {"S0": 1.25, "S1": 1.5}
 COLUMNS = 8
 DATA = ("A0", "A1", "A2", "A3")
 SELECTS = {"level2": "S0", "level1": "S1"}

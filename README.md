@@ -69,6 +69,7 @@ A family module in clearswing/cells is named after its cell (`csw_buf.py` draws 
 | `draw(option, rules, devices)` | the layout of one tail current option on the row template, as a `Canvas` |
 | `FUNCTIONS` | each output's function of the inputs, for the Verilog model and the characteriser |
 | `WINDOWED` | optional, the outputs whose `levels` windows are derived per option by `make windows` |
+| `SETTLE_SCALE` | optional, a factor on the least settling window of the characteriser after an edge of each listed input |
 | `ANALOG` | for a family without logic (`BENCHED` in clearswing/cells/__init__.py), the outputs that carry a bias level, which the Verilog model leaves undriven |
 
 A new family touches these files:
