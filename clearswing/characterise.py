@@ -10,7 +10,7 @@ from time import monotonic
 import numpy as np
 
 from clearswing import cells, template
-from clearswing.logic import LogicError, side_state
+from clearswing.logic import LogicError, side_state, states_reaching
 from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, level, load_config, printed, run, workers
 from clearswing.views.lef import AbstractError, ports
 
@@ -34,6 +34,7 @@ class Cell:
     functions: dict
     pairs: tuple
     sides: dict  # the state of the other pairs' true pins while a pair's true pin switches
+    mirrored: dict  # a state in which the pair's outputs follow it inverted, for arcs taken by symmetry, or None
     self_load: float  # capacitance of the cell's own on each output, for the settling window
     settle_scale: dict  # a factor on the settling window after an edge of each listed true input
     levels: dict
@@ -49,13 +50,13 @@ class Cell:
         """The outputs whose function reads the input pin."""
         return [output for output in self.outputs if re.search(rf"\b{re.escape(pin)}\b", self.functions[output])]
 
-    def side_terms(self, pair):
-        """The other pairs' pins at their side state, as Liberty condition terms."""
+    def side_terms(self, pair, state=None):
+        """The other pairs' pins at their side state, or at another state, as Liberty condition terms."""
+        state = self.sides[pair[0]] if state is None else state
         terms = []
         for true, complement in self.pairs:
             if (true, complement) != pair:
-                high = self.sides[pair[0]][true]
-                terms.append(f"{true} & !{complement}" if high else f"!{true} & {complement}")
+                terms.append(f"{true} & !{complement}" if state[true] else f"!{true} & {complement}")
         return terms
 
 
@@ -96,11 +97,15 @@ def describe(name, config, root=Path(".")):
     loose = [pin for pin in order if directions[pin] == "INPUT" and pin not in pinned and pin != "VBN"]
     if loose:
         raise CharacteriseError(f"{name}: the inputs {' '.join(loose)} are in no legal pair")
+    sides, mirrored = {}, {}
     try:
-        sides = {pair[0]: side_state(family.FUNCTIONS, pairs, pair) for pair in pairs}
+        for pair in pairs:
+            same, inverted = states_reaching(family.FUNCTIONS, pairs, pair)
+            sides[pair[0]] = side_state(family.FUNCTIONS, pairs, pair)
+            mirrored[pair[0]] = inverted if same is not None else None
     except LogicError as error:
         raise CharacteriseError(f"{name}: {error}") from error
-    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, sides,
+    return Cell(name, tuple(order), directions, dict(family.FUNCTIONS), pairs, sides, mirrored,
                 getattr(family, "SELF_LOAD", template.SELF_LOAD), dict(getattr(family, "SETTLE_SCALE", {})), levels, settings.get("fixture", ""),
                 template.OPTIONS[option], lef_area(root / "build" / "lef" / f"{name}.lef"))
 
@@ -440,6 +445,18 @@ def assemble(cell, corner, pair_results, slews, loads):
                     raise CharacteriseError(f"{cell.name}: {related} to {output} is neither positive nor negative unate")
                 arc["sense"] = "positive_unate" if senses.pop() else "negative_unate"
                 arcs.append(arc)
+
+        # A select also reaches the outputs inverted, in a state with its data inputs the other way round. The
+        # cell is the same with X and X_N swapped there, so those arcs take the other output's tables of this run.
+        if cell.mirrored.get(true):
+            own = {(arc["from"], arc["to"]): arc for arc in arcs[-2 * len(cell.related(true)):]}
+            for output, other in zip(cell.related(true), cell.related(complement)):
+                for related, source in ((true, own[complement, other]), (complement, own[true, output])):
+                    target = output if related == true else other
+                    mirror = {"from": related, "to": target, "when": " & ".join(cell.side_terms(pair, cell.mirrored[true]))}
+                    mirror.update({key: value for key, value in source.items() if key.startswith(("cell_", "rise_transition", "fall_transition"))})
+                    mirror["sense"] = "negative_unate" if source["sense"] == "positive_unate" else "positive_unate"
+                    arcs.append(mirror)
 
         for output in edge(0, 0, "rise").get("crossover", {}):
             for which in EDGES:

@@ -118,12 +118,12 @@ def pair_values(pairs, state):
             for index, pin in enumerate((true, complement))}
 
 
-def side_state(functions, pairs, pair):
-    """A state of the other input pairs under which the pair's true input reaches an output that reads it.
+def states_reaching(functions, pairs, pair):
+    """The first state of the other pairs under which an output follows the pair's true input in the same sense,
+    and the first under which one follows it inverted, each None where there is none.
 
-    States with the fewest true pins come first, and among those the earliest in port order. A state where an
-    output follows the input in the same sense is taken before one where it follows inverted. The result maps
-    each other pair's true pin to its state.
+    States with the fewest true pins come first, and among those the earliest in port order. Each state maps the
+    other pairs' true pins to their values.
     """
     others = [other for other in pairs if other != pair]
     reached = [expression for expression in functions.values() if pair[0] in names(Parser(expression).parse())]
@@ -131,19 +131,21 @@ def side_state(functions, pairs, pair):
         raise LogicError(f"no output function reads {pair[0]}")
     candidates = sorted(itertools.product((False, True), repeat=len(others)),
                         key=lambda state: (sum(state), [not high for high in state]))
-    inverted = None
+    found = {True: None, False: None}
     for state in candidates:
         fixed = pair_values(others, state)
-        senses = set()
         for expression in reached:
             low = evaluate(expression, {**fixed, **pair_values([pair], (False,))})
             high = evaluate(expression, {**fixed, **pair_values([pair], (True,))})
-            if low != high:
-                senses.add(high)
-        if True in senses:
-            return {true: high for (true, _), high in zip(others, state)}
-        if senses and inverted is None:
-            inverted = {true: high for (true, _), high in zip(others, state)}
-    if inverted is None:
+            if low != high and found[high] is None:
+                found[high] = {true: value for (true, _), value in zip(others, state)}
+    return found[True], found[False]
+
+
+def side_state(functions, pairs, pair):
+    """A state of the other input pairs under which the pair's true input reaches an output that reads it, in the
+    same sense where there is such a state."""
+    same, inverted = states_reaching(functions, pairs, pair)
+    if same is None and inverted is None:
         raise LogicError(f"no state of the other inputs lets {pair[0]} reach an output")
-    return inverted
+    return same if same is not None else inverted

@@ -10,6 +10,8 @@ Each input pair is driven as it is in a block. A and A_N get straight ramps of o
 
 A cell with more than one input pair, such as csw_mux4, is characterised one pair at a time while the other pairs stay at a side state. ``clearswing.logic`` reads the output functions and takes the state of the other pairs with the fewest true pins under which the switching pair reaches an output in the same sense, and the first such state in port order. The Liberty arcs of that pair carry the state as their ``when`` condition, with both pins of every other pair, and so do the leakage states of its runs. signoff's arcs check then simulates exactly that state.
 
+A select of csw_mux4 also reaches X inverted, in the state with the two selected data inputs the other way round (S0 rising with A0 high and A1 low pulls X down). With the data inputs reversed the cell is the same circuit with X and X_N exchanged, so the characteriser writes those arcs from the other output's tables of the same run, with their own ``when`` condition and the opposite sense, instead of running the state again. The extracted wiring of X and X_N differs by about 3% (the cell note, section csw_mux4), and signoff's arcs check simulates these arcs in their own state.
+
 Every cell, corner and input pair gets three ngspice processes. The first solves the operating point of each input state. The other two run every grid point of one input edge each, changing slew and load with ``alterparam`` and ``reset`` and writing each transient with ``wrdata``. Every process has its own run folder and one thread, and the processes are spread over all the cores that the scheduler gives the job.
 
 Each grid point starts from a nodeset of every net inside the cell and the bias cell, taken from the first process. From 0 V the operating point of a cell on csw_bias needs gmin stepping, about 1,100 Newton iterations, and on some input states KLU finds the matrix singular, so the first process uses ngspice's own sparse solver. With the nodeset the operating point takes under ten iterations. Top-level nets are left out of the nodeset, because KLU refuses one on a net held by a source. A one-off run of the first grid point of csw_buf_50 at typ with and without the nodeset gave waveforms that differ by at most 1e-9 in any column.

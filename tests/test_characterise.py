@@ -179,7 +179,7 @@ def cell():
     order = ("A", "A_N", "X", "X_N", "VBN", "VCC", "VEE")
     directions = dict(zip(order, ("INPUT", "INPUT", "OUTPUT", "OUTPUT", "INPUT", "INOUT", "INOUT")))
     return Cell(name="csw_test_50", order=order, directions=directions, functions={"X": "A", "X_N": "A_N"},
-                pairs=(("A", "A_N"),), sides={"A": {}}, self_load=template.SELF_LOAD, settle_scale={}, levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
+                pairs=(("A", "A_N"),), sides={"A": {}}, mirrored={"A": None}, self_load=template.SELF_LOAD, settle_scale={}, levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
                 fixture="", option=template.OPTIONS[50], area_um2=10.0)
 
 
@@ -228,7 +228,7 @@ def test_measure_edge_pairs_each_output_with_its_complement():
     order = ("A", "A_N", "X2", "X2_N", "X1", "X1_N", "VBN", "VCC", "VEE")
     directions = dict(zip(order, ("INPUT", "INPUT") + ("OUTPUT",) * 4 + ("INPUT", "INOUT", "INOUT")))
     shifter = Cell(name="csw_test_50", order=order, directions=directions,
-                   functions={"X2": "A", "X2_N": "A_N", "X1": "A", "X1_N": "A_N"}, pairs=(("A", "A_N"),), sides={"A": {}}, self_load=template.SELF_LOAD, settle_scale={},
+                   functions={"X2": "A", "X2_N": "A_N", "X1": "A", "X1_N": "A_N"}, pairs=(("A", "A_N"),), sides={"A": {}}, mirrored={"A": None}, self_load=template.SELF_LOAD, settle_scale={},
                    levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"]},
                    fixture="", option=template.OPTIONS[50], area_um2=10.0)
     waveform = edge_waveform()
@@ -455,7 +455,7 @@ TWO_PAIRS = dict(name="csw_and2_50", order=("A", "A_N", "B", "B_N", "X", "X_N", 
                  directions={"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "X": "OUTPUT", "X_N": "OUTPUT",
                              "VBN": "INPUT", "VCC": "INOUT", "VEE": "INOUT"},
                  functions={"X": "A & B", "X_N": "A_N | B_N"}, pairs=(("A", "A_N"), ("B", "B_N")),
-                 sides={"A": {"B": True}, "B": {"A": True}}, self_load=25e-15, settle_scale={"B": 1.5},
+                 sides={"A": {"B": True}, "B": {"A": True}}, mirrored={"A": None, "B": None}, self_load=25e-15, settle_scale={"B": 1.5},
                  levels={"A": ["vdd - 0.25", "vdd"], "A_N": ["vdd - 0.25", "vdd"], "B": ["vdd - 1.0", "vdd - 0.75"],
                          "B_N": ["vdd - 1.0", "vdd - 0.75"]},
                  fixture="", option=template.OPTIONS[50], area_um2=10.0)

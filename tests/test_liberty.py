@@ -194,3 +194,14 @@ def test_arc_condition_written_on_timing_and_power(tmp_path):
     assert re.findall(r'timing \(\) \{\s+related_pin : "A";\s+when : "!B & B_N";\s+timing_sense', body)
     assert re.findall(r'internal_power \(\) \{\s+related_pin : "A";\s+when : "!B & B_N";', body)
     assert body.count("when : \"!B & B_N\"") == 2
+
+
+def test_one_specify_path_for_arcs_in_both_senses(tmp_path):
+    results = copy.deepcopy(RESULTS)
+    first = arc(results, "csw_buf_50", "A")
+    mirror = copy.deepcopy(first)
+    first["when"], mirror["when"], mirror["sense"] = "!B & B_N", "B & !B_N", "negative_unate"
+    results["cells"]["csw_buf_50"]["arcs"].append(mirror)
+    lib = liberty.write(results, tmp_path / "clearswing_typ.lib")
+    text = verilog.write("csw_buf_50", ROOT / "cells" / "csw_buf_50.cdl", csw_buf.FUNCTIONS, tmp_path / "csw_buf_50.v", lib, (0, 2)).read_text()
+    assert [line for line in text.splitlines() if "=> X)" in line] == ["    (A => X) = (0.1451, 0.1398);"]

@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from clearswing.logic import LogicError, evaluate, pair_values, side_state
+from clearswing.logic import LogicError, evaluate, pair_values, side_state, states_reaching
 
 MUX = {"X": "S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)", "X_N": "S1_N ? (S0_N ? A0_N : A1_N) : (S0_N ? A2_N : A3_N)"}
 MUX_PAIRS = [("A0", "A0_N"), ("A1", "A1_N"), ("A2", "A2_N"), ("A3", "A3_N"), ("S0", "S0_N"), ("S1", "S1_N")]
@@ -84,3 +84,14 @@ def test_input_that_is_always_masked():
     pairs = [("A", "A_N"), ("B", "B_N")]
     with pytest.raises(LogicError, match="no state of the other inputs lets B reach an output"):
         side_state({"X": "A | (B & !B)", "X_N": "A_N"}, pairs, pairs[1])
+
+
+@pytest.mark.parametrize("pair, same, inverted", [
+    ("A0", {"A1": False, "A2": False, "A3": False, "S0": False, "S1": False}, None),
+    ("S0", {"A0": False, "A1": True, "A2": False, "A3": False, "S1": False},
+     {"A0": True, "A1": False, "A2": False, "A3": False, "S1": False}),
+    ("S1", {"A0": False, "A1": False, "A2": True, "A3": False, "S0": False},
+     {"A0": True, "A1": False, "A2": False, "A3": False, "S0": False}),
+])
+def test_states_in_both_senses(pair, same, inverted):
+    assert states_reaching(MUX, MUX_PAIRS, next(p for p in MUX_PAIRS if p[0] == pair)) == (same, inverted)

@@ -22,7 +22,8 @@ def specify_lines(name, order, outputs, liberty, entry):
 
     row, column = entry
     paths = []
-    for start, end in pairs:
+    # A pin with arcs in both senses under different conditions gets one path, with the delays of its first arc.
+    for start, end in dict.fromkeys(pairs):
         delays = []
         for table in ("cell_rise", "cell_fall"):
             values, slews, loads = read_table(liberty, name, end, start, table)
