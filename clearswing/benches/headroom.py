@@ -233,7 +233,9 @@ def deck(cell, header, states, tails=0):
     lines += load(tails) if tails else []
 
     names = vectors(cell)
-    lines += ["", ".control", "set num_threads=1", "option numdgt=9"]
+    # With ngspice's own sparse solver one state of csw_mux4_100 at typ, 125 C and 3.135 V found the matrix
+    # singular at an idle branch and had no solution. KLU solved every state, and the others agreed within 0.1 uV.
+    lines += ["", ".option klu", ".control", "set num_threads=1", "option numdgt=9"]
     for index, (_, drive) in enumerate(states):
         lines += [f"alter vin_{pin.lower()} dc={volts:.6g}" for pin, volts in drive.items()]
         lines += ["op", f"echo {MARKER} {index}"]
