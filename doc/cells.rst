@@ -244,7 +244,7 @@ signoff's arcs check compares the delays of both sides of a pair, so the true an
 - X_N runs on a Metal2 bus 0.5 um over the data collectors and X on a bus 1 um above it, both across the same eight columns. At the Metal2 spacing the two buses coupled 5.8 fF, which a differential output sees twice over. At 1 um they couple 1.8 fF.
 - The data pairs use the input pair of csw_buf, whose complement pin drops 0.6 um clear of the true pin's via.
 
-The extracted wiring capacitance of csw_mux4_50 is given below in fF, each side summed over all its coupling. The other options differ by less than 0.02 fF on these nets.
+The extracted wiring capacitance of csw_mux4_50 is given below in fF, each side summed over all its coupling, from signoff's extraction at commit b495e96. The other options differ by less than 0.02 fF on these nets.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ The extracted wiring capacitance of csw_mux4_50 is given below in fF, each side 
      - 5.42
      - 5.58
 
-The three options are drawn and pass drc, lvs, pex, lef and original. They are not characterised yet, so there is no Liberty or Verilog view of csw_mux4.
+The three options pass drc, lvs, pex, lef, original, logic, liberty and arcs, and their Liberty and Verilog views are generated like those of the other cells (the characterisation note, section Method, for the side states of the arcs). The headroom bench holds every device of the cell in all 64 input states. In the abutment check the array of every junction holds more npn13G2 emitters than the kit recommends for a chip, which stands open as a 'tool:' row of the pending list.
 
 csw_bias
 --------

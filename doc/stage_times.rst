@@ -290,3 +290,70 @@ Drawing csw_bias put its extraction under the bias, startup and headroom benches
 
 The benches cost more on the extraction than on the schematic, and the sharing stage now reads the extraction too. Scaled as in the projection above, with spec at 1,250 CPU-s, logic at 410, abutment at 573 for 500 junctions, the sharing stage at 308 and the other parts as before, the full library comes to 5,440 CPU-s, about 50 minutes on two cores at the 91% use of this run. That is over the 45 minutes of the budget, and it stays open in the pending list until the benches on the extraction and the sharing stage are made cheaper. The whole 2-core run of the present library took 967 s, well inside the 60-minute limit.
 
+
+csw_bias as the fixture and csw_mux4
+------------------------------------
+
+The extracted csw_bias now feeds VBN in every cell's fixture, in our characterisation and in signoff's logic and arcs checks, and csw_mux4 joined the library in three options. The bias cell's 27 npn13G2, 25 rppd bodies and 788 extracted capacitors are solved at every time point of every transient, so a characterisation transient costs about seven times as much as with the plain reference.
+
+We measured ``.ci/run`` under ``taskset -c 2,3`` on a clean clone at commit ee0529a, before csw_mux4, while other work ran on the other cores. Its only failure was the rebuilt check, because the committed Liberty of that commit was still characterised at reltol 1e-4 (commit 1239308 regenerated it). Each check alone was timed under ``taskset -c 2,3`` in the clean clone of commit 4e27366, with the same commands as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 2 cores, wall
+     - 2 cores, CPU-s
+     - at commit 1253496, CPU-s
+   * - venv, devices, views, extract
+     - 94 s
+     - 43
+     - 40 (at 848596e)
+   * - characterise stage, 600 transients
+     - 524 s
+     - 699
+     - 140
+   * - sharing stage
+     - 115 s
+     - 228
+     - 308
+   * - test stage
+     - 562 s
+     - 1,032
+     - 1,259
+   * - whole run
+     - 1,295 s
+     - 2,002
+     - 1,755
+   * - drc check alone
+     - 19.8 s
+     - 29.8
+     - 28.9 (at 832fa68)
+   * - abutment check alone, 105 junctions
+     - 66.7 s
+     - 112.2
+     - 120.4
+   * - logic check alone
+     - 111.0 s
+     - 207.6
+     - 212.3
+   * - arcs check alone
+     - 80.4 s
+     - 144.2
+     - 26.5 (at 832fa68)
+   * - spec check alone, before the startup bench change
+     - 578.5 s
+     - 910.4
+     - 943.0
+   * - faults check alone, two faults
+     - 109.6 s
+     - 202.9
+     - 233.4
+
+- A characterisation transient cost 1.17 CPU-s on two cores, against 0.17 s with the plain reference. The characterise stage now holds most of the run's growth.
+- The arcs check costs 5.4 times as much, because every item simulates the bias cell too. The logic check barely moved, because its transients are short and the bias bench dominates it.
+- The sharing stage fell from 308 to 228 CPU-s once ``make sharing`` left the points of the sharing rows to signoff. In a pinned trial on cores 6 and 7, the spec check fell from 1,044 to 657 CPU-s once the startup bench ran only the ramps of the rows read at each point.
+
+MUXSECTION
+
+Scaled as in the projection above, the full library now comes to about 9,750 CPU-s on two cores, some 90 minutes at the use of these runs. The largest part is the characterisation of 3,450 transients at 1.17 CPU-s each and 1.3 times that for the wider cells, about 5,250 CPU-s. The arcs check grows to about 820 CPU-s and the logic check to about 500. This is over the 45 minutes of the budget and over the 60-minute CI limit, so the budget row stays open. Characterising on a plain reference would save about 4,000 CPU-s but gave arcs errors of up to 24% against the extracted bias cell (the characterisation note, section The bias cell as the fixture). A smaller grid is no way out either, because dropping any one slew or load from the 5 by 5 grid left interpolation errors of 2 to 8 times the arcs check's allowance at the dropped points, measured on the characterisation at commit a618c17. Bringing the library back inside the budget needs a decision on a characterisation fixture that is cheaper and still within the arcs check's allowance of the extracted bias cell, or on the budget itself.

@@ -6,7 +6,7 @@ import pytest
 from clearswing.benches import headroom
 from clearswing.benches.headroom import (LOAD_TAILS, REFERENCE, RUNNING_CURRENT, HeadroomError, Record, describe, parse,
                                          read_devices, reduce, report, same_subcircuit, simulate, states)
-from clearswing.spice import kit_root, load_config, locked_limit, printed, run
+from clearswing.spice import SpiceError, kit_root, load_config, locked_limit, printed, run
 from clearswing.template import RE_DROP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -274,3 +274,37 @@ def test_tail_vce_against_hand_figure(tmp_path):
     vbe = diode_vbe(typical, tail.ic, tmp_path / "diode")
     hand = typical.vdd - 3 * vbe - RE_DROP
     assert abs(tail.vce - hand) < HAND_TOLERANCE, f"tail Vce {tail.vce:.4f} V, hand {hand:.4f} V with Vbe {vbe:.4f} V"
+
+
+# SOLVER FALLBACK
+
+def test_failed_run_is_solved_again_with_klu(tmp_path, monkeypatch):
+    cell = describe("csw_buf_50", load_config(ROOT / "signoff" / "clearswing.toml"), 3.3, ROOT)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    calls = []
+
+    def fake_run(text, folder, name="deck.sp"):
+        calls.append((Path(folder).relative_to(tmp_path).as_posix(), ".option klu" in text.splitlines()))
+        raise SpiceError(f"ngspice reported 'Error: Transient op failed, timestep too small' in {folder}")
+
+    monkeypatch.setattr(headroom, "run", fake_run)
+    with pytest.raises(HeadroomError, match="csw_buf_50: .*op failed.* in .*/run/klu"):
+        headroom.solve(cell, cell.states, header, tmp_path / "run")
+    assert calls == [("run", False), ("run/klu", True)]
+
+
+def test_run_that_solves_is_not_repeated(tmp_path, monkeypatch):
+    cell = describe("csw_buf_50", load_config(ROOT / "signoff" / "clearswing.toml"), 3.3, ROOT)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    calls = []
+
+    def fake_run(text, folder, name="deck.sp"):
+        calls.append(Path(folder).name)
+        return "no values\n"
+
+    monkeypatch.setattr(headroom, "run", fake_run)
+    with pytest.raises(HeadroomError, match="see .*run/ngspice.out"):
+        headroom.solve(cell, cell.states, header, tmp_path / "run")
+    assert calls == ["run"]

@@ -216,7 +216,7 @@ def load(tails):
     return [f"vload load_c 0 {{{tail.COLLECTOR}}}", *tail.tails("load", "vbn", "load_c", "vee", tails)]
 
 
-def deck(cell, header, states, tails=0):
+def deck(cell, header, states, tails=0, klu=False):
     lines = [
         f"* headroom of {cell.name}",
         f".include {Path(header).resolve()}",
@@ -233,9 +233,7 @@ def deck(cell, header, states, tails=0):
     lines += load(tails) if tails else []
 
     names = vectors(cell)
-    # With ngspice's own sparse solver one state of csw_mux4_100 at typ, 125 C and 3.135 V found the matrix
-    # singular at an idle branch and had no solution. KLU solved every state, and the others agreed within 0.1 uV.
-    lines += ["", ".option klu", ".control", "set num_threads=1", "option numdgt=9"]
+    lines += ["", *([".option klu"] if klu else []), ".control", "set num_threads=1", "option numdgt=9"]
     for index, (_, drive) in enumerate(states):
         lines += [f"alter vin_{pin.lower()} dc={volts:.6g}" for pin, volts in drive.items()]
         lines += ["op", f"echo {MARKER} {index}"]
@@ -265,10 +263,17 @@ def records(cell, states, values):
 
 
 def solve(cell, states, header, folder, tails=0):
+    # An idle branch of csw_mux4_100 left one state without a solution with ngspice's own sparse solver at typ,
+    # 125 C and 3.135 V, and KLU failed on others at 3.465 V. A cell whose run fails is solved once more with KLU,
+    # which agreed with the sparse solver within 0.1 uV on every state that both solved.
     try:
         output = run(deck(cell, header, states, tails), folder, "headroom.sp")
-    except SpiceError as error:
-        raise HeadroomError(f"{cell.name}: {error}") from error
+    except SpiceError:
+        folder = Path(folder) / "klu"
+        try:
+            output = run(deck(cell, header, states, tails, klu=True), folder, "headroom.sp")
+        except SpiceError as error:
+            raise HeadroomError(f"{cell.name}: {error}") from error
     try:
         return records(cell, states, parse(output, vectors(cell), len(states)))
     except HeadroomError as error:
