@@ -30,7 +30,7 @@ The table below lists every fault that the first two design reviews of the archi
      - An idle level 3 pair under a branch that is switched off carries nanoamps and rests at Vbe - 2 dV. The hold pair of a transparent latch reached 0.13 V at 125 C and 3.465 V, so no legal swing could keep every device at 0.3 V or more.
      - The 0.3 V floor covers devices carrying at least 1% of their cell's tail current. Every device keeps its base-collector forward bias at or under 0.4 V.
      - Headroom bench on csw_dlat and csw_mux4 in every input state, giving headroom.vce_min_v and headroom.vbc_max_v.
-     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in every run (the headroom note, section Results). csw_mux4 joined the bench in all 64 of its input states, idle pairs included, and the three rows are met at every point in the sign-off run at commit 1cf3028 on 6 cores. csw_dlat is not built yet, and the bench does not yet hold a latch in its storing state.
+     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in every run (the headroom note, section Results). csw_mux4 joined the bench in all 64 of its input states, idle pairs included, and the three rows are met at every point in the spec check at commit fcbda2d on 6 cores. csw_dlat is not built yet, and the bench does not yet hold a latch in its storing state.
    * - R4
      - high
      - At placement density 0.65, a cell with empty sites on both sides had a VBN track that reached nothing unless a strap happened to cross it. The kit's fill cells are 3.78 um tall and cannot fill our 30.24 um row.

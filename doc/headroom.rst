@@ -10,6 +10,8 @@ The headroom bench is ``python -m clearswing.benches.headroom``. signoff runs it
 
 In each run the bench reads every cell of the sign-off configuration, the [library] list and every [[cell]] entry, so a new cell joins it without any change to the bench. For every cell with a layout it takes the extracted netlist from build/extracted, and a cell with no layout yet is taken from its schematic. The report names the source of each cell. For every logic cell the bench builds one ngspice deck. The deck holds the corner's model header from signoff, the cell, VCC at the run's supply and the cell's own VBN fixture. The deck solves one operating point for every input state. Each legal input pair is driven true high and true low at the input levels of the configuration, and every combination of the pairs is one state. The cells run side by side, one ngspice process and one thread each, in their own run folders.
 
+The states run with ngspice's own sparse solver. An idle branch of csw_mux4 left one state without a solution at typ, 125 C and 3.135 V, where KLU solved it, and KLU in turn failed on other points. A cell whose run fails is therefore solved once more with KLU, in a run folder of its own, and the bench stops only when both fail. On the states that both solved, the two agreed within 0.1 uV.
+
 From each operating point the bench reads the terminal voltages and the collector current of every npn13G2 in the cell.
 
 .. list-table::

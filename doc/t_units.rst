@@ -118,7 +118,7 @@ A follower stage costs well under one T, because it drives its load through its 
 Multiplexer
 -----------
 
-The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T from S0 and 2.29 T from S1 (section 3 of "Bipolar VLSI, an application for a high performance microcontroller"). The figures below are the worst crossover delays of csw_mux4 over its four data inputs and from each select, printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit RUNCOMMIT. Each is taken in the side state that its Liberty arc names, and the selects in their same-sense state.
+The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T from S0 and 2.29 T from S1 (section 3 of "Bipolar VLSI, an application for a high performance microcontroller"). The figures below are the worst crossover delays of csw_mux4 over its four data inputs and from each select, printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit 32c6e87 on two cores (``taskset -c 6,7``). Each is taken in the side state that its Liberty arc names, and the selects in their same-sense state.
 
 .. list-table::
    :header-rows: 1
