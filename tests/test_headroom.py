@@ -278,10 +278,15 @@ def test_tail_vce_against_hand_figure(tmp_path):
 
 # SOLVER FALLBACK
 
-def test_failed_run_is_solved_again_with_klu(tmp_path, monkeypatch):
+@pytest.fixture
+def buffer_run(tmp_path):
     cell = describe("csw_buf_50", load_config(ROOT / "signoff" / "clearswing.toml"), 3.3, ROOT)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
+    return cell, header, tmp_path / "run"
+
+
+def test_failed_run_is_solved_again_with_klu(buffer_run, tmp_path, monkeypatch):
     calls = []
 
     def fake_run(text, folder, name="deck.sp"):
@@ -289,15 +294,13 @@ def test_failed_run_is_solved_again_with_klu(tmp_path, monkeypatch):
         raise SpiceError(f"ngspice reported 'Error: Transient op failed, timestep too small' in {folder}")
 
     monkeypatch.setattr(headroom, "run", fake_run)
+    cell, header, folder = buffer_run
     with pytest.raises(HeadroomError, match="csw_buf_50: .*op failed.* in .*/run/klu"):
-        headroom.solve(cell, cell.states, header, tmp_path / "run")
+        headroom.solve(cell, cell.states, header, folder)
     assert calls == [("run", False), ("run/klu", True)]
 
 
-def test_run_that_solves_is_not_repeated(tmp_path, monkeypatch):
-    cell = describe("csw_buf_50", load_config(ROOT / "signoff" / "clearswing.toml"), 3.3, ROOT)
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
+def test_run_that_solves_is_not_repeated(buffer_run, monkeypatch):
     calls = []
 
     def fake_run(text, folder, name="deck.sp"):
@@ -305,6 +308,7 @@ def test_run_that_solves_is_not_repeated(tmp_path, monkeypatch):
         return "no values\n"
 
     monkeypatch.setattr(headroom, "run", fake_run)
+    cell, header, folder = buffer_run
     with pytest.raises(HeadroomError, match="see .*run/ngspice.out"):
-        headroom.solve(cell, cell.states, header, tmp_path / "run")
+        headroom.solve(cell, cell.states, header, folder)
     assert calls == ["run"]
