@@ -10,7 +10,7 @@ from time import monotonic
 import numpy as np
 
 from clearswing import cells, template
-from clearswing.logic import LogicError, side_state, states_reaching
+from clearswing.logic import LogicError, states_reaching
 from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, level, load_config, printed, run, workers
 from clearswing.views.lef import AbstractError, ports
 
@@ -101,7 +101,7 @@ def describe(name, config, root=Path(".")):
     try:
         for pair in pairs:
             same, inverted = states_reaching(family.FUNCTIONS, pairs, pair)
-            sides[pair[0]] = side_state(family.FUNCTIONS, pairs, pair)
+            sides[pair[0]] = same if same is not None else inverted
             mirrored[pair[0]] = inverted if same is not None else None
     except LogicError as error:
         raise CharacteriseError(f"{name}: {error}") from error
@@ -488,8 +488,8 @@ def assemble(cell, corner, pair_results, slews, loads):
 def bias_entry(name, corner, netlist, folder, root=Path(".")):
     """The Liberty entry of a cell without logic: area, its static power with VBN unloaded, and its bias pins.
 
-    The cell draws from its own VCC pin, so its power is that pin's current times VDD. Like a tail, VBN carries
-    an analog level, and it is written as an output with no function.
+    The cell draws from its own VCC pin, so its power is that pin's current times VDD. VBN carries an analog
+    level, and it is written as an output with no function.
     """
     try:
         order, directions = ports(root / "cells" / f"{name}.cdl", name)

@@ -120,7 +120,8 @@ def pair_values(pairs, state):
 
 def states_reaching(functions, pairs, pair):
     """The first state of the other pairs under which an output follows the pair's true input in the same sense,
-    and the first under which one follows it inverted, each None where there is none.
+    and the first under which one follows it inverted, each None where there is none. The characteriser runs the
+    first, or the second where there is no first.
 
     States with the fewest true pins come first, and among those the earliest in port order. Each state maps the
     other pairs' true pins to their values.
@@ -139,13 +140,6 @@ def states_reaching(functions, pairs, pair):
             high = evaluate(expression, {**fixed, **pair_values([pair], (True,))})
             if low != high and found[high] is None:
                 found[high] = {true: value for (true, _), value in zip(others, state)}
-    return found[True], found[False]
-
-
-def side_state(functions, pairs, pair):
-    """A state of the other input pairs under which the pair's true input reaches an output that reads it, in the
-    same sense where there is such a state."""
-    same, inverted = states_reaching(functions, pairs, pair)
-    if same is None and inverted is None:
+    if found[True] is None and found[False] is None:
         raise LogicError(f"no state of the other inputs lets {pair[0]} reach an output")
-    return same if same is not None else inverted
+    return found[True], found[False]

@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from clearswing.logic import LogicError, evaluate, pair_values, side_state, states_reaching
+from clearswing.logic import LogicError, evaluate, pair_values, states_reaching
 
 MUX = {"X": "S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)", "X_N": "S1_N ? (S0_N ? A0_N : A1_N) : (S0_N ? A2_N : A3_N)"}
 MUX_PAIRS = [("A0", "A0_N"), ("A1", "A1_N"), ("A2", "A2_N"), ("A3", "A3_N"), ("S0", "S0_N"), ("S1", "S1_N")]
@@ -49,6 +49,12 @@ def test_multiplexer_functions_complement_each_other():
 
 
 # SIDE STATES
+
+def side_state(functions, pairs, pair):
+    """The state the characteriser runs: the same-sense one, else the inverted one."""
+    same, inverted = states_reaching(functions, pairs, pair)
+    return same if same is not None else inverted
+
 
 @pytest.mark.parametrize("pair, expected", [
     ("A0", {"A1": False, "A2": False, "A3": False, "S0": False, "S1": False}),
