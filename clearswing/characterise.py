@@ -10,6 +10,7 @@ from time import monotonic
 import numpy as np
 
 from clearswing import cells, template
+from clearswing.bias_model import ModelError, linear_model
 from clearswing.logic import LogicError, states_reaching
 from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, level, load_config, printed, run, workers
 from clearswing.views.lef import AbstractError, ports
@@ -236,7 +237,7 @@ def window(cell, slew, load, pin=None):
     return start, start + ramp + settle, step
 
 
-def circuit(cell, corner, pair, netlist, title):
+def circuit(cell, corner, pair, netlist, title, fixture=None):
     true, complement = pair
     low, high = (level(value, corner.vdd) for value in cell.levels[true])
     nodes = {"VCC": "vcc_cell", "VBN": "vbn_cell"}
@@ -250,7 +251,7 @@ def circuit(cell, corner, pair, netlist, title):
         "vvee vee 0 0",
         "vsupply vcc vcc_cell 0",
         "vbias vbn vbn_cell 0",
-        *fixture_lines(cell.fixture),
+        *(fixture_lines(cell.fixture) if fixture is None else fixture),
         "",
         f"v{true.lower()} {true.lower()} 0 pwl(0 {{first}} {{start}} {{first}} {{start + slew / {RAMP_SHARE:g}}} {{second}})",
         f"v{complement.lower()} {complement.lower()} 0 pwl(0 {{second}} {{start}} {{second}} {{start + slew / {RAMP_SHARE:g}}} {{first}})",
@@ -267,9 +268,9 @@ def circuit(cell, corner, pair, netlist, title):
     return lines, (low, high)
 
 
-def starting_deck(cell, corner, pair, netlist):
+def starting_deck(cell, corner, pair, netlist, fixture=None):
     """Operating points of both input states, each printed to a file of its own."""
-    lines, (low, high) = circuit(cell, corner, pair, netlist, "starting points")
+    lines, (low, high) = circuit(cell, corner, pair, netlist, "starting points", fixture)
     lines += ["", f".option {template.STARTING_OPTIONS}", ".control", "set num_threads=1", "option numdgt=9"]
     for rising in (True, False):
         first, second = (low, high) if rising else (high, low)
@@ -308,13 +309,13 @@ def nodesets(path):
     return found
 
 
-def deck(cell, corner, pair, netlist, points, starting=None):
+def deck(cell, corner, pair, netlist, points, starting=None, fixture=None):
     """One ngspice run of grid points of one input edge.
 
     Every run begins at the same operating point. A nodeset of every node at that point spares each run the
     gmin stepping that the bias cell's fixture otherwise needs from a start at 0 V, and it changes no result.
     """
-    lines, (low, high) = circuit(cell, corner, pair, netlist, "grid points")
+    lines, (low, high) = circuit(cell, corner, pair, netlist, "grid points", fixture)
     if starting:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in starting.items()))
     signals = [f"v({pin.lower()})" for pin in (*pair, *cell.outputs)]
@@ -353,19 +354,19 @@ def grid_points(slews, loads):
             for i, slew in enumerate(slews) for j, load in enumerate(loads) for edge in EDGES]
 
 
-def run_pair(cell, corner, pair, netlist, folder, slews, loads):
+def run_pair(cell, corner, pair, netlist, folder, slews, loads, fixture=None):
     """All grid points of one input pair, in one ngspice process for each input edge after one for both starting points."""
     points = grid_points(slews, loads)
     folder = Path(folder)
     started = monotonic()
     measured = {}
     try:
-        run(starting_deck(cell, corner, pair, netlist), folder / "start", "start.sp")
+        run(starting_deck(cell, corner, pair, netlist, fixture), folder / "start", "start.sp")
         for rising in (True, False):
             edge_folder = folder / ("rise" if rising else "fall")
             edge_points = [point for point in points if point[3] == rising]
             starting = nodesets(folder / "start" / start_file(rising))
-            text, signals = deck(cell, corner, pair, netlist, edge_points, starting)
+            text, signals = deck(cell, corner, pair, netlist, edge_points, starting, fixture)
             run(text, edge_folder, "characterise.sp")
             for name, slew, load, point_rising in points:
                 if point_rising != rising:
@@ -532,27 +533,82 @@ def bias_entry(name, corner, netlist, folder, root=Path(".")):
     }
 
 
+# LINEAR FIXTURE
+
+def fixture_bias_cells(fixture):
+    """The cells without logic that a fixture instantiates."""
+    found = []
+    for line in (fixture or "").strip().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][:1].upper() == "X" and words[-1] in cells.names() and cells.benched(words[-1]) and words[-1] not in found:
+            found.append(words[-1])
+    return found
+
+
+def linear_fixture(fixture, models):
+    """The fixture's SPICE lines with every bias cell swapped for its linear model at one corner."""
+    kept, swapped, used = [], [], []
+    for line in (fixture or "").strip().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        model = [word for word in words if "=" not in word][-1]
+        if words[0][:1].upper() == "X" and model in fixture_bias_cells(line):
+            if model not in models:
+                raise CharacteriseError(f"the fixture instantiates {model}, and it has no linear model")
+            swapped.append(" ".join(f"{word}_linear" if word == model else word for word in words))
+            used += [model] if model not in used else []
+        else:
+            kept.append(line)
+    return [line for model in used for line in models[model]] + fixture_lines("\n".join(kept)) + swapped
+
+
+def bias_models(names, corners, out, root=Path(".")):
+    """The linear model of every bias cell at every corner, solved side by side."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {}
+        for corner in corners:
+            for name in names:
+                netlist = root / "build" / "extracted" / f"{name}.spice"
+                if not netlist.is_file():
+                    raise CharacteriseError(f"{netlist} is missing; run 'make extract' first")
+                try:
+                    order, _ = ports(root / "cells" / f"{name}.cdl", name)
+                except AbstractError as error:
+                    raise CharacteriseError(str(error)) from error
+                futures[corner.name, name] = pool.submit(linear_model, name, order, corner, netlist, Path(out) / corner.name / f"{name}-linear")
+        try:
+            return {key: future.result() for key, future in futures.items()}
+        except ModelError as error:
+            raise CharacteriseError(str(error)) from error
+
+
+# LIBRARY
+
 def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loads=template.CHARACTERISE_LOADS, root=Path(".")):
     config = load_config(config_path)
     benched = [name for name in names if cells.benched(name)]
     cells_with_logic = [describe(name, config, root) for name in names if name not in benched]
+    started = monotonic()
+    fixture_cells = sorted({name for cell in cells_with_logic for name in fixture_bias_cells(cell.fixture)})
+    models = bias_models(fixture_cells, config["corners"], out, root)
     jobs = []
     for corner in config["corners"]:
         for cell in cells_with_logic:
             netlist = root / "build" / "extracted" / f"{cell.name}.spice"
             if not netlist.is_file():
                 raise CharacteriseError(f"{netlist} is missing; run 'make extract' first")
+            fixture = linear_fixture(cell.fixture, {name: models[corner.name, name][0] for name in fixture_cells})
             for pair in cell.pairs:
                 folder = Path(out) / corner.name / f"{cell.name}-{pair[0]}"
-                jobs.append((corner, cell, pair, netlist, folder))
+                jobs.append((corner, cell, pair, netlist, folder, fixture))
 
-    started = monotonic()
     for name in benched:
         if not (root / "build" / "extracted" / f"{name}.spice").is_file():
             raise CharacteriseError(f"build/extracted/{name}.spice is missing; run 'make extract' first")
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [pool.submit(run_pair, cell, corner, pair, netlist, folder, slews, loads)
-                   for corner, cell, pair, netlist, folder in jobs]
+        futures = [pool.submit(run_pair, cell, corner, pair, netlist, folder, slews, loads, fixture)
+                   for corner, cell, pair, netlist, folder, fixture in jobs]
         supplies = {(corner.name, name): pool.submit(bias_entry, name, corner, root / "build" / "extracted" / f"{name}.spice",
                                                      Path(out) / corner.name / name, root)
                     for corner in config["corners"] for name in benched}
@@ -567,9 +623,10 @@ def characterise(names, config_path, out, slews=template.CHARACTERISE_SLEWS, loa
     written = []
     for corner in config["corners"]:
         results = {"generator": "clearswing.characterise", "corner": corner.as_dict(), "thresholds": THRESHOLDS,
-                   "slews_ns": list(slews), "loads_ff": list(loads), "cells": {}}
+                   "slews_ns": list(slews), "loads_ff": list(loads),
+                   "fixture_models": {name: models[corner.name, name][1] for name in fixture_cells}, "cells": {}}
         for cell in cells_with_logic:
-            pair_results = [(pair, found) for (job_corner, job_cell, pair, _, _), found in zip(jobs, measured)
+            pair_results = [(pair, found) for (job_corner, job_cell, pair, _, _, _), found in zip(jobs, measured)
                             if job_corner == corner and job_cell == cell]
             results["cells"][cell.name] = assemble(cell, corner, pair_results, slews, loads)
         for name in benched:

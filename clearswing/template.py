@@ -90,6 +90,13 @@ SETTLE_TAUS = 6
 SETTLE_FLOOR = 0.5e-9
 SELF_LOAD = 15e-15
 
+# LINEAR BIAS MODEL
+# The characteriser feeds VBN from a linear model of the extracted bias cell, fitted to its output impedance
+# from 1 MHz to 1 THz. VBN moves a few millivolts in a transient, where the cell is linear.
+BIAS_MODEL_SWEEP = (1e6, 1e12, 40)
+BIAS_MODEL_PAIRS = 6
+BIAS_MODEL_ERROR = 0.01
+
 # OPERATING POINTS OF THE BIAS CELL
 # The operating points keep ngspice's default reltol. With the 1e-4 of the transients, gmin stepping met a
 # self-heating NaN at typ 125 C 3.135 V and csw_buf_200 on two cells had no solution. With 1e-3 every load

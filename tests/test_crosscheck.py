@@ -86,6 +86,15 @@ def test_crossover_against_second_simulation(name, results, second):
         assert entry(results["cells"][name]["crossover_ns"]["A"]["X"][edge]) * 1e-9 == pytest.approx(expected, rel=0.02, abs=0.3e-12)
 
 
+# The characteriser feeds VBN from the bias cell's linear model, and the second simulation from the extracted cell.
+@pytest.mark.parametrize("name", CELLS)
+def test_delay_against_second_simulation(name, results, second):
+    arc = next(arc for arc in results["cells"][name]["arcs"] if arc["from"] == "A" and arc["to"] == "X")
+    for rising, key in ((True, "cell_rise_ns"), (False, "cell_fall_ns")):
+        found = second[(name, rising)]
+        assert entry(arc[key]) * 1e-9 == pytest.approx(found["tx"] - found["tin"], rel=0.02, abs=0.3e-12)
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_crossover_between_single_ended_points(name, second):
     for rising in (True, False):
