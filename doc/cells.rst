@@ -152,6 +152,121 @@ The table gives the windows in volts under VCC. The signoff logic check passes o
 
 The narrowest window is X1 of csw_ls_50, 20 mV wide. Its lowest 1 is set by the typical corner, where Vbe is largest and the 1 settles 1.541 V under VCC. Its highest 0 is set by the slow corner, where Vbe is smallest and the 0 settles 1.587 V under VCC. These levels come from the characterise stage of the CI run at commit 235341c.
 
+csw_mux4
+--------
+
+csw_mux4 is the 4:1 multiplexer, X = A[S1 S0]. One tail current is steered down a three-level tree. The S1 pair at level 1 picks a half, the S0 pair of that half at level 2 picks a data pair, and the data pair at level 3 steers the current into one of the loads. The device bodies, loads and emitter resistor are those of csw_buf of the same option.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - role
+     - device
+   * - XQA0, XQA0N to XQA3, XQA3N
+     - data pairs at level 3, bases Ak and Ak_N, collectors X_N and X, emitters E0 to E3
+     - npn13G2, Nx = 1
+   * - XQS0L, XQS0LN
+     - S0 pair at level 2 under data pairs 0 and 1, bases S0 and S0_N, collectors E1 and E0, emitters L0
+     - npn13G2, Nx = 1
+   * - XQS0H, XQS0HN
+     - S0 pair at level 2 under data pairs 2 and 3, bases S0 and S0_N, collectors E3 and E2, emitters L1
+     - npn13G2, Nx = 1
+   * - XQS1, XQS1N
+     - S1 pair at level 1, bases S1 and S1_N, collectors L1 and L0, emitters T
+     - npn13G2, Nx = 1
+   * - XQT
+     - tail, base on VBN
+     - npn13G2, Nx = 1, 2 or 4
+   * - XRX, XRXN
+     - loads R_L from VCC
+     - rppd, 0.5 um wide
+   * - XRE
+     - tail emitter resistor to VEE
+     - rppd, 0.5 um wide
+
+The switches stand in eight columns at the npn pitch, so every option is 96 sites wide (46.08 um), the fewest that hold the eight data switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tier
+     - devices by column, from 0 at the left edge
+   * - level 3
+     - XQA0, XQA0N, XQA1, XQA1N, XQA2, XQA2N, XQA3, XQA3N in columns 0 to 7
+   * - level 2
+     - XQS0LN, XQS0L, XQS0HN, XQS0H in columns 2 to 5
+   * - level 1
+     - XQS1N in column 2, XQS1 in column 4
+   * - tail
+     - XQT in column 3, with XRE lying across the tier to its right
+
+Each collector rises on Metal2 into the emitter bar of the pair above it. XQS0L and XQS0HN sit under the pairs they feed, while XQS0LN and XQS0H jog one column outwards to data pairs 0 and 3. The tail collector rises into the Metal2 bar that joins the S1 emitters. The loads lie end to end in the band under VCC, with their output heads either side of the cell's middle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+     - place
+   * - A0 to A3, A0_N to A3_N
+     - input, level 3
+     - Metal2
+     - tracks 12, 35, 58 and 82 and the next ones, between the bases of each data pair
+   * - S0, S0_N
+     - input, level 2
+     - Metal2
+     - tracks 47 and 48, under the level 2 bases
+   * - S1, S1_N
+     - input, level 1
+     - Metal2
+     - tracks 41 and 42, under the level 1 bases
+   * - X, X_N
+     - output, level 3
+     - Metal2
+     - tracks 47 and 48, X rising from its bus and X_N falling from its bus
+   * - VBN
+     - bias input
+     - Metal3
+     - the VBN track
+   * - VCC, VEE
+     - supply
+     - Metal1
+     - the rails
+
+Symmetry
+~~~~~~~~
+
+signoff's arcs check compares the delays of both sides of a pair, so the true and complement wiring of each pair is drawn alike.
+
+- The S0 switches alternate S0_N and S0, so both S0 lines reach two bases 11.2 um apart. The S0_N bases drop on Metal1 to a line just under them, and the S0 bases reach a line 0.6 um lower through Via1 and Metal2, so each line crosses the other's drops on the other metal. S1 is wired the same way, with its pins midway between its two bases and the tail riser beside them.
+- X_N runs on a Metal2 bus 0.5 um over the data collectors and X on a bus 1 um above it, both across the same eight columns. At the Metal2 spacing the two buses coupled 5.8 fF, which a differential output sees twice over. At 1 um they couple 1.8 fF.
+- The data pairs use the input pair of csw_buf, whose complement pin drops 0.6 um clear of the true pin's via.
+
+The extracted wiring capacitance of csw_mux4_50 is given below in fF, each side summed over all its coupling, from signoff's extraction at commit b495e96. The other options differ by less than 0.02 fF on these nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - true
+     - complement
+   * - A0 to A3
+     - 0.76 to 0.82
+     - 0.80 to 0.84
+   * - S0
+     - 2.90
+     - 2.64
+   * - S1
+     - 1.29
+     - 1.32
+   * - X
+     - 5.42
+     - 5.58
+
+The three options pass drc, lvs, pex, lef, original, logic, liberty and arcs, and their Liberty and Verilog views are generated like those of the other cells (the characterisation note, section Method, for the side states of the arcs). The headroom bench holds every device of the cell in all 64 input states. In the abutment check the array of every junction holds more npn13G2 emitters than the kit recommends for a chip, which stands open as a 'tool:' row of the pending list.
+
 csw_bias
 --------
 

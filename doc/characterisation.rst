@@ -8,7 +8,7 @@ Method
 
 Each input pair is driven as it is in a block. A and A_N get straight ramps of opposite sense between the levels of the configuration, so the input crossover and both inputs' 50% points fall at the same time. Both outputs carry the same load capacitor to VEE. The cell's VCC and VBN pins are fed through zero-volt sources, so the cell's own supply current is told apart from the fixture's.
 
-A cell with more than one input pair, such as csw_mux4 at commit d4ab80b (held back from the library by the CI budget), is characterised one pair at a time while the other pairs stay at a side state. ``clearswing.logic`` reads the output functions and takes the state of the other pairs with the fewest true pins under which the switching pair reaches an output in the same sense, and the first such state in port order. The Liberty arcs of that pair carry the state as their ``when`` condition, with both pins of every other pair, and so do the leakage states of its runs. signoff's arcs check then simulates exactly that state.
+A cell with more than one input pair, such as csw_mux4, is characterised one pair at a time while the other pairs stay at a side state. ``clearswing.logic`` reads the output functions and takes the state of the other pairs with the fewest true pins under which the switching pair reaches an output in the same sense, and the first such state in port order. The Liberty arcs of that pair carry the state as their ``when`` condition, with both pins of every other pair, and so do the leakage states of its runs. signoff's arcs check then simulates exactly that state.
 
 A select of csw_mux4 also reaches X inverted, in the state with the two selected data inputs the other way round (S0 rising with A0 high and A1 low pulls X down). With the data inputs reversed the cell is the same circuit with X and X_N exchanged, so the characteriser writes those arcs from the other output's tables of the same run, with their own ``when`` condition and the opposite sense, instead of running the state again. The extracted wiring of X and X_N differs by about 3% (the cell note, section csw_mux4), and signoff's arcs check simulates these arcs in their own state.
 

@@ -30,7 +30,7 @@ The table below lists every fault that the first two design reviews of the archi
      - An idle level 3 pair under a branch that is switched off carries nanoamps and rests at Vbe - 2 dV. The hold pair of a transparent latch reached 0.13 V at 125 C and 3.465 V, so no legal swing could keep every device at 0.3 V or more.
      - The 0.3 V floor covers devices carrying at least 1% of their cell's tail current. Every device keeps its base-collector forward bias at or under 0.4 V.
      - Headroom bench on csw_dlat and csw_mux4 in every input state, giving headroom.vce_min_v and headroom.vbc_max_v.
-     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in every run (the headroom note, section Results). csw_mux4 met the three rows in all 64 of its input states, idle pairs included, at every point in the spec check at commit fcbda2d on 6 cores, but it is held back from the library by the CI budget (pending list). csw_dlat is not built yet, and the bench does not yet hold a latch in its storing state.
+     - The headroom bench (headroom note) judges every npn13G2 of csw_buf and csw_ls in every input state, with the floor taken over devices at 1% of their cell's tail current or more. All three rows are met in every run (the headroom note, section Results). csw_mux4 joined the bench in all 64 of its input states, idle pairs included, and the three rows are met at every point in the spec check at commit fcbda2d on 6 cores. csw_dlat is not built yet, and the bench does not yet hold a latch in its storing state.
    * - R4
      - high
      - At placement density 0.65, a cell with empty sites on both sides had a VBN track that reached nothing unless a strap happened to cross it. The kit's fill cells are 3.78 um tall and cannot fill our 30.24 um row.
@@ -54,7 +54,7 @@ The table below lists every fault that the first two design reviews of the archi
      - A single window asking for a 1 at or above VCC - 0.03 V failed csw_ls, whose X2 is high at 2.51 V at typ. Level 2 and level 1 inputs driven rail to rail lifted a level 1 pair's emitters above level 2 and saturated it. Vbe moves about 0.1 V from typ to slow, which leaves 40 to 70 mV of window on X1.
      - Levels are given for every pin of every cell by level, with the csw_ls windows spelled out. A window that ``levels`` cannot hold at both corners stays open with a 'tool:' reason, and our own level bench takes its place.
      - ``signoff run --only logic`` on csw_ls, csw_mux4 and csw_div2 at both corners.
-     - The csw_buf pins have their level 3 windows. Each csw_ls option has its own X2 and X1 windows, derived from its simulated levels at both corners with 10 mV of margin, and logic passes on csw_buf and csw_ls at both corners with them (the cells note, section Output windows). No 'tool:' row is needed. At commit d4ab80b csw_mux4 drove S0 and S1 at the typical X2 and X1 levels of csw_ls of its option and passed logic at both corners, but it is held back from the library by the CI budget. csw_div2 is not built yet.
+     - The csw_buf pins have their level 3 windows. Each csw_ls option has its own X2 and X1 windows, derived from its simulated levels at both corners with 10 mV of margin, and logic passes on csw_buf and csw_ls at both corners with them (the cells note, section Output windows). No 'tool:' row is needed. csw_mux4 drives S0 and S1 at the typical X2 and X1 levels of csw_ls of its option, and logic passes on it at both corners. csw_div2 is not built yet.
    * - R8
      - medium
      - A schematic csw_div2_50 sat at its balanced point and took its phase from rounding error, so it needed 2 ns to reach full swing. The logic check would pass or fail on parasitic imbalance, and a Verilog model without an initial value stays X.

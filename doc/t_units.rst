@@ -115,6 +115,49 @@ Level shifter
 
 A follower stage costs well under one T, because it drives its load through its own emitter and not through R_L. Its falling side is pulled down by the sink current alone, so the single-ended fall delays in the Liberty are several times the rise delays (29.3 ps against 8.2 ps from A to X2 for csw_ls_50 at the reference point), while the crossover stays symmetric. The T ratios of csw_ls_100 and csw_ls_200 grow by up to 0.06 T from typ to slow, so a slow-corner delay predicted from the typical ratio would come out up to 9% short for these arcs.
 
+Multiplexer
+-----------
+
+The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T from S0 and 2.29 T from S1 (section 3 of "Bipolar VLSI, an application for a high performance microcontroller"). The figures below are the worst crossover delays of csw_mux4 over its four data inputs and from each select, printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit 32c6e87 on two cores (``taskset -c 6,7``). Each is taken in the side state that its Liberty arc names, and the selects in their same-sense state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option and corner
+     - data
+     - S0
+     - S1
+   * - csw_mux4_50, typ
+     - 2.35 T
+     - 3.47 T
+     - 4.56 T
+   * - csw_mux4_100, typ
+     - 2.02 T
+     - 3.06 T
+     - 3.94 T
+   * - csw_mux4_200, typ
+     - 1.89 T
+     - 2.67 T
+     - 3.21 T
+   * - csw_mux4_50, slow
+     - 2.26 T
+     - 3.37 T
+     - 4.45 T
+   * - csw_mux4_100, slow
+     - 1.97 T
+     - 3.01 T
+     - 3.92 T
+   * - csw_mux4_200, slow
+     - 1.82 T
+     - 2.60 T
+     - 3.23 T
+   * - the paper
+     - 1.39 T
+     - 1.76 T
+     - 2.29 T
+
+Every arc of csw_mux4 is slower in T units than the paper's. X and X_N each carry the collectors of four data switches and a 46 um bus, where csw_buf's carry one collector, and our T is set by the load charging rather than by transit time, so the extra capacitance shows in full. Each select level adds about one T at 50 uA and about 0.7 T at 200 uA, against the paper's 0.37 T and 0.53 T. A select edge must first charge the emitter node of the data pair it turns on, which is a larger share of a faster gate's delay in our process. The ratios move by at most 0.1 T between typ and slow.
+
 Swing
 -----
 

@@ -75,6 +75,20 @@ def track(x):
     return (x - template.PIN_TRACK_OFFSET) / template.PIN_TRACK_PITCH
 
 
+# VBN TAP
+
+def vbn_reaches(canvas, rules, base):
+    """True where a Via2 on the VBN track, a Metal2 riser, a Via1 and a Metal1 strap lead to the base pin."""
+    track = (0, VBN_LOW, canvas.width, VBN_HIGH)
+    metal1, metal2 = boxes(canvas.cell, rules.layer("Metal1")), boxes(canvas.cell, rules.layer("Metal2"))
+    for high in (cut for cut in boxes(canvas.cell, rules.layer("Via2")) if inside(cut, track)):
+        for riser in (box for box in metal2 if inside(high, box)):
+            for low in (cut for cut in boxes(canvas.cell, rules.layer("Via1")) if inside(cut, riser)):
+                if any(inside(low, strap) and overlapping(strap, base) for strap in metal1):
+                    return True
+    return False
+
+
 # ROW TEMPLATE
 
 def template_faults(canvas, rules):

@@ -2,8 +2,7 @@ from collections import Counter
 
 import gdstk
 import pytest
-from layout_checks import (ROOT, VBN_HIGH, VBN_LOW, boxes, edited_rules, inside, labelled_pin, overlapping,
-                           signal_nets, template_faults)
+from layout_checks import ROOT, boxes, edited_rules, labelled_pin, signal_nets, template_faults, vbn_reaches
 
 from clearswing import template
 from clearswing.cells import csw_ls
@@ -59,18 +58,6 @@ def sink_bases(canvas, rules, devices, option):
         x, y = sink.origin
         bases.append((base[0] + x, base[1] + y, base[2] + x, base[3] + y))
     return bases
-
-
-def vbn_reaches(canvas, rules, base):
-    """True where a Via2 on the VBN track, a Metal2 riser, a Via1 and a Metal1 strap lead to the base pin."""
-    track = (0, VBN_LOW, canvas.width, VBN_HIGH)
-    metal1, metal2 = boxes(canvas.cell, rules.layer("Metal1")), boxes(canvas.cell, rules.layer("Metal2"))
-    for high in (cut for cut in boxes(canvas.cell, rules.layer("Via2")) if inside(cut, track)):
-        for riser in (box for box in metal2 if inside(high, box)):
-            for low in (cut for cut in boxes(canvas.cell, rules.layer("Via1")) if inside(cut, riser)):
-                if any(inside(low, strap) and overlapping(strap, base) for strap in metal1):
-                    return True
-    return False
 
 
 def without(canvas, rules, layer, chosen):

@@ -15,9 +15,13 @@ DEVICES = ROOT / "build" / "devices"
 OPTIONS = sorted(template.OPTIONS)
 CELLS = sorted(cells.names())
 BODIES = {"csw_buf": {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rppd_emitter_{}"},
-          "csw_ls": {"XRH": "rppd_head_{}", "XRHN": "rppd_head_{}", "XRS": "rppd_emitter_{}", "XRSN": "rppd_emitter_{}"}}
+          "csw_ls": {"XRH": "rppd_head_{}", "XRHN": "rppd_head_{}", "XRS": "rppd_emitter_{}", "XRSN": "rppd_emitter_{}"},
+          "csw_mux4": {"XRX": "rppd_load_{}", "XRXN": "rppd_load_{}", "XRE": "rppd_emitter_{}"}}
+MUX4_SWITCHES = ("XQA0", "XQA0N", "XQA1", "XQA1N", "XQA2", "XQA2N", "XQA3", "XQA3N", "XQS0L", "XQS0LN", "XQS0H", "XQS0HN",
+                 "XQS1", "XQS1N")
 SIZES = {"csw_buf": {"XQT": "tail"},
-         "csw_ls": {"XQF": 1, "XQFN": 1, "XQD": 1, "XQDN": 1, "XQS": "tail", "XQSN": "tail"}}  # npn13G2 Nx, or the option's tail_nx
+         "csw_ls": {"XQF": 1, "XQFN": 1, "XQD": 1, "XQDN": 1, "XQS": "tail", "XQSN": "tail"},
+         "csw_mux4": {**dict.fromkeys(MUX4_SWITCHES, 1), "XQT": "tail"}}  # npn13G2 Nx, or the option's tail_nx
 TOLERANCE = 0.0001
 GRID = 0.005
 
@@ -167,6 +171,19 @@ def test_doctored_level_shifter_is_caught(instance, change, tmp_path, index):
     cdl = doctored(tmp_path, "csw_ls_100", instance, change)
     assert cdl.read_text() != (ROOT / "cells" / "csw_ls_100.cdl").read_text()
     assert len(schematic_mismatches(cdl, "csw_ls_100", index)) == 1
+
+
+@pytest.mark.parametrize("instance, change", [
+    ("XRXN", stretched(GRID)),
+    ("XRE", stretched(-GRID)),
+    ("XQT", lambda line: line.replace("Nx=2", "Nx=4")),
+    ("XQS0H", lambda line: line.replace("Nx=1", "Nx=2")),
+    ("XQA3N", lambda line: None),
+], ids=["load long", "emitter short", "tail too large", "select switch", "no data switch"])
+def test_doctored_multiplexer_is_caught(instance, change, tmp_path, index):
+    cdl = doctored(tmp_path, "csw_mux4_100", instance, change)
+    assert cdl.read_text() != (ROOT / "cells" / "csw_mux4_100.cdl").read_text()
+    assert len(schematic_mismatches(cdl, "csw_mux4_100", index)) == 1
 
 
 @pytest.mark.parametrize("instance, change", [

@@ -3,7 +3,7 @@ import importlib
 from clearswing import template
 
 # Every drawn family, one generator module each. The Makefile, the build and the tests read this list.
-FAMILIES = ("csw_buf", "csw_ls", "csw_bias")
+FAMILIES = ("csw_buf", "csw_ls", "csw_mux4", "csw_bias")
 
 # Families drawn as one cell under the family's own name
 SINGLE = ("csw_bias",)
