@@ -5,6 +5,7 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
+CAPACITOR = "cap_cmim"
 
 
 class SchematicError(Exception):
@@ -80,3 +81,22 @@ def series_bodies(name, limit, grid, heads=0.0):
             pieces = resistor_segments(microns(instance.parameters["l"]), limit, grid, heads)
             found[instance.name] = [(rppd_body(width, piece), width, piece) for piece in pieces]
     return found
+
+
+def cmim_body(width, length):
+    """The device body name of one cap_cmim size, in nm."""
+    return f"cmim_w{round(width * 1000)}_l{round(length * 1000)}"
+
+
+def capacitor_body(instance):
+    """The body, width and length of one cap_cmim instance."""
+    missing = [key for key in ("w", "l") if key not in instance.parameters]
+    if missing:
+        raise SchematicError(f"{instance.name} has no {' or '.join(missing)}")
+    width, length = microns(instance.parameters["w"]), microns(instance.parameters["l"])
+    return cmim_body(width, length), width, length
+
+
+def capacitor_bodies(name):
+    """The cap_cmim bodies of one cell's schematic, {instance: (body, width, length)}."""
+    return {instance.name: capacitor_body(instance) for instance in instances(name) if instance.model == CAPACITOR}

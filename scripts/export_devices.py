@@ -7,11 +7,14 @@ import klayout.db as db
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root))
 from clearswing.rules import load_rules  # noqa: E402
-from clearswing.schematic import head_length, series_bodies  # noqa: E402
+from clearswing.schematic import capacitor_bodies, head_length, series_bodies  # noqa: E402
 from clearswing.template import BIAS_SEGMENT, OPTIONS, SITE_WIDTH  # noqa: E402
 
 rules = load_rules()
 pin_layers = {rules.layer(metal, "pin") for metal in ("Metal1", "Metal2", "Metal3")}
+# The cmim PCell draws no pin shapes, so its plates stand for its pins: PLUS on the top plate's TopMetal1 and
+# MINUS on the Metal5 bottom plate.
+PLATES = {"cmim": (("PLUS", "TopMetal1"), ("MINUS", "Metal5"))}
 
 out = Path(globals().get("out", "build/devices"))
 sizes = out / "resistors.json"
@@ -34,6 +37,9 @@ heads = head_length([(size["ohms"], size["l"]) for size in resistors.values()])
 for pieces in series_bodies("csw_bias", BIAS_SEGMENT, rules.grid, heads).values():
     for name, width, length in pieces:
         devices[name] = ("rppd", {"w": f"{width:g}u", "l": f"{length:.3f}u", "b": "0"})
+# The bias cell's MIM capacitors
+for name, width, length in capacitor_bodies("csw_bias").values():
+    devices[name] = ("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
 
 # EXPORT
 summary = {}
@@ -55,6 +61,12 @@ for name, (pcell, parameters) in devices.items():
         for shape in db.Region(top.begin_shapes_rec(index)).merged().each():
             box = shape.bbox().to_dtype(layout.dbu)
             pins.append({"layer": [info.layer, info.datatype], "box": [box.left, box.bottom, box.right, box.top]})
+    for pin, metal in PLATES.get(pcell, ()):
+        plate = db.Region(top.begin_shapes_rec(layout.layer(*rules.layer(metal)))).merged()
+        if plate.count() != 1:
+            raise SystemExit(f"{name}: the {pcell} PCell drew {plate.count()} {metal} plates, not one")
+        box = plate.bbox().to_dtype(layout.dbu)
+        pins.append({"name": pin, "layer": list(rules.layer(metal)), "box": [box.left, box.bottom, box.right, box.top]})
     box = top.dbbox()
     summary[name] = {"pcell": pcell, "parameters": {key: str(value) for key, value in parameters.items()},
                      "box": [box.left, box.bottom, box.right, box.top], "pins": pins}

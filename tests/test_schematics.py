@@ -8,7 +8,7 @@ from clearswing import cells, sizing, template
 from clearswing.cells import csw_buf
 from clearswing.layout import Devices
 from clearswing.rules import load_rules
-from clearswing.schematic import head_length, resistor_segments, rppd_body
+from clearswing.schematic import CAPACITOR, cmim_body, head_length, resistor_segments, rppd_body
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "devices"
@@ -41,12 +41,21 @@ def instances(cdl):
     return found
 
 
+def models(cdl):
+    found = {}
+    for line in cdl.read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].upper().startswith("X"):
+            found[words[0].upper()] = words[-1]
+    return found
+
+
 def schematic_mismatches(cdl, cell, index):
     module, option = cells.family(cell)
     family = module.__name__.rpartition(".")[2]
     netlist = instances(cdl)
     if family not in BODIES:
-        return segment_mismatches(netlist, index)
+        return segment_mismatches(netlist, models(cdl), index)
     mismatches = []
     for instance, pattern in BODIES[family].items():
         body = pattern.format(option)
@@ -71,8 +80,9 @@ def schematic_mismatches(cdl, cell, index):
     return mismatches
 
 
-def segment_mismatches(netlist, index):
-    """Each rppd against the series segments exported for it, and each npn13G2 against a body of its Nx."""
+def segment_mismatches(netlist, kinds, index):
+    """Each rppd against the series segments exported for it, each npn13G2 against a body of its Nx, and each
+    cap_cmim against a body of its size."""
     heads = head_length([(ohms, microns(index[body]["parameters"]["l"])) for body, ohms in sizing.targets().items()])
     mismatches = []
     for instance, parameters in netlist.items():
@@ -84,6 +94,10 @@ def segment_mismatches(netlist, index):
             mismatches.append(f"{instance} has no w or no l")
             continue
         width, length = microns(parameters["w"]), microns(parameters["l"])
+        if kinds[instance] == CAPACITOR:
+            if cmim_body(width, length) not in index:
+                mismatches.append(f"devices.json has no {cmim_body(width, length)} for {instance}")
+            continue
         pieces = resistor_segments(length, template.BIAS_SEGMENT, GRID, heads)
         missing = [rppd_body(width, piece) for piece in pieces if rppd_body(width, piece) not in index]
         if missing:
@@ -173,6 +187,7 @@ def test_doctored_level_shifter_is_caught(instance, change, tmp_path, index):
     ("XRSU", stretched(1.0)),
     ("XRBAL", lambda line: line.replace("w=4u", "w=3u")),
     ("XQB2", lambda line: line.replace("Nx=4", "Nx=8")),
-], ids=["start-up resistor long", "ballast narrow", "core pair too large"])
+    ("XCC", stretched(GRID)),
+], ids=["start-up resistor long", "ballast narrow", "core pair too large", "capacitor long"])
 def test_doctored_bias_cell_is_caught(instance, change, tmp_path, index):
     assert len(schematic_mismatches(doctored(tmp_path, "csw_bias", instance, change), "csw_bias", index)) == 1

@@ -29,7 +29,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 
 | target | what it does |
 |---|---|
-| `devices` | sizes the rppd bodies on the kit's ngspice model, splits the bias cell's rppd from its schematic into the segments that its layout draws, then exports npn13G2, rppd and ptap1 bodies with `klayout -zz` into build/devices |
+| `devices` | sizes the rppd bodies on the kit's ngspice model, splits the bias cell's rppd from its schematic into the segments that its layout draws, then exports npn13G2, rppd, ptap1 and the bias cell's cmim bodies with `klayout -zz` into build/devices |
 | `gds` | draws each cell into build/gds |
 | `lef` | writes each abstract from its layout into build/lef |
 | `extract` | writes the extracted netlists into build/extracted with `signoff extract` |
