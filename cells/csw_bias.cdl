@@ -34,6 +34,8 @@ XQEB BD T2 EP VEE npn13G2 Nx=1
 XQBD G G BD VEE npn13G2 Nx=1
 XRTAIL EP VEE VEE rppd w=0.5u l=24.4u
 XRG VCC G VEE rppd w=0.5u l=43u
+* COMPENSATION
+XCC G VCC cap_cmim w=16.8u l=12u
 * REFERENCE SOURCE
 XQS S G SE VEE npn13G2 Nx=1
 XRS SE F VEE rppd w=0.5u l=7.6u

@@ -8,8 +8,9 @@ import gdstk
 from clearswing import template
 from clearswing.rules import RuleError
 
-CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
-CUT_SIZES = {"Via1": "V1_a", "Via2": "Vn_a"}
+CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5"),
+        "TopVia1": ("Metal5", "TopMetal1")}
+CUT_SIZES = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a", "Via4": "Vn_a", "TopVia1": "TV1_a"}
 BANDED = ("Metal2", "Metal3")
 EPSILON = 1e-6
 
@@ -123,6 +124,25 @@ class Canvas:
         pads = {}
         for metal, (side, cap) in ((lower, enclosures.enclosure_below), (upper, enclosures.enclosure_above)):
             pads[metal] = self.rect(metal, x - half - cap, y - half - side, x + half + cap, y + half + side)
+            self.pads.append((metal, pads[metal]))
+        return pads
+
+    def stack(self, cuts, x, y, least=None):
+        """Cuts stacked at (x, y), with one square pad a metal that holds the enclosure of every cut on it and is
+        at least as wide as least gives for that metal. Returns the pads by metal."""
+        least = least or {}
+        halves = {}
+        for cut in cuts:
+            lower, upper = CUTS[cut]
+            half = self.rules.value(CUT_SIZES[cut]) / 2
+            self.rect(cut, x - half, y - half, x + half, y + half)
+            enclosures = self.rules.cut(cut)
+            for metal, enclosure in ((lower, enclosures.enclosure_below), (upper, enclosures.enclosure_above)):
+                halves[metal] = max(halves.get(metal, 0.0), half + max(enclosure), least.get(metal, 0.0) / 2)
+        pads = {}
+        for metal, half in halves.items():
+            half = math.ceil(round(half / self.grid, 6)) * self.grid
+            pads[metal] = self.rect(metal, x - half, y - half, x + half, y + half)
             self.pads.append((metal, pads[metal]))
         return pads
 

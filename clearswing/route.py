@@ -89,6 +89,17 @@ class Router:
             self.obstacle(layer, box, net)
         self.nets[net].groups.append(list(shapes))
 
+    def carries(self, net):
+        """Whether a device shape of the net is a terminal, which a new terminal can be routed to."""
+        return net in self.nets and bool(self.nets[net].groups)
+
+    def free_column(self, layer, i, j, count):
+        """Whether count nodes upward from node (i, j) on one layer, and the legs between them, are free for any net."""
+        l = LAYERS.index(layer)
+        if i < 0 or j < 0 or i >= len(self.xs) or j + count > len(self.ys):
+            return False
+        return bool(np.all(self.node[l, i, j:j + count] == FREE) and np.all(self.along[l, i, j:j + count - 1] == FREE))
+
     # SEARCH
 
     def _touching(self, owner, shapes):

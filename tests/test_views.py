@@ -15,6 +15,7 @@ CELLS = sorted(cells.names())
 LOGIC = sorted(cells.names(logic=True))
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 TINY = ".SUBCKT tiny A X\n*.PININFO A:I X:O\n.ENDS\n"
+ABOVE_PINS = ("Metal4", "Metal5", "TopMetal1")
 
 
 # SCHEMATIC PORTS
@@ -77,6 +78,33 @@ def test_lef_macro(name, fresh, rules):
     width, height = (float(value) for value in re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M).groups())
     assert (left, bottom) == (0, 0)
     assert abs(width - right) < 1e-6 and abs(height - top) < 1e-6
+
+
+def obstructions(text, metal):
+    """The OBS shapes of one metal in a LEF macro, as polygons."""
+    found, layer = [], None
+    for line in text.split("  OBS\n", 1)[1].splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif layer == metal and words[:1] == ["RECT"]:
+            left, bottom, right, top = (float(word) for word in words[1:5])
+            found.append(gdstk.rectangle((left, bottom), (right, top)))
+        elif layer == metal and words[:1] == ["POLYGON"]:
+            values = [float(word) for word in words[1:-1]]
+            found.append(gdstk.Polygon(list(zip(values[0::2], values[1::2]))))
+    return found
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lef_obstructs_the_metal_above_the_pins_where_drawn(name, fresh, rules):
+    text = (fresh / "lef" / f"{name}.lef").read_text()
+    library = gdstk.read_gds(str(fresh / "gds" / f"{name}.gds"))
+    flat = next(cell for cell in library.cells if cell.name == name).copy(name + "_flat").flatten()
+    for metal in ABOVE_PINS:
+        drawn = flat.get_polygons(layer=rules.layer(metal)[0], datatype=rules.layer(metal)[1])
+        apart = gdstk.boolean(drawn, obstructions(text, metal), "xor", precision=1e-4)
+        assert sum(polygon.area() for polygon in apart) < 1e-4, f"{name}: {metal} obstruction differs from the drawn metal"
 
 
 def test_lef_missing_layout(tmp_path, rules):

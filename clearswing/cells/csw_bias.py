@@ -1,9 +1,9 @@
 import math
 
 from clearswing import sizing, template
-from clearswing.layout import Box, Canvas, LayoutError, check_site, npn_terminals, resistor_heads, substrate_ties, supplies, wiring
+from clearswing.layout import CUT_SIZES, Box, Canvas, LayoutError, check_site, npn_terminals, resistor_heads, substrate_ties, supplies, wiring
 from clearswing.route import LAYERS, Router
-from clearswing.schematic import head_length, instances, series_bodies
+from clearswing.schematic import CAPACITOR, capacitor_body, head_length, instances, series_bodies
 
 FUNCTIONS = {}
 ANALOG = ("VBN",)
@@ -23,6 +23,11 @@ COLUMN_PITCH = template.NPN_PITCH / 10
 ROWS_PER_TIER = 11
 RESISTOR_COLUMNS = 3
 RESISTOR_TOP = 28.40
+
+# Via stacks from the router's Metal2 up to the plates of the compensation capacitor
+TOP_PLATE_CUTS = ("Via2", "Via3", "Via4", "TopVia1")
+BOTTOM_PLATE_CUTS = ("Via2", "Via3", "Via4")
+FOOT_SEARCH = 6.0  # um from the preferred place of a foot
 
 
 def draw(option, rules, devices):
@@ -47,6 +52,9 @@ def draw(option, rules, devices):
     planned = [device for tier in TIER_PLAN for device in tier]
     if sorted(planned) != sorted(npns):
         raise LayoutError(f"{name}: the tier plan places {sorted(set(planned) ^ set(npns))} differently from the schematic")
+    capacitors = [item for item in schematic.values() if item.model == CAPACITOR]
+    if len(capacitors) > 1:
+        raise LayoutError(f"{name}: the layout has room for one {CAPACITOR}, and the schematic holds {len(capacitors)}")
 
     # FLOORPLAN
     body = devices.entry("npn13G2_nx1")["box"]
@@ -185,6 +193,10 @@ def draw(option, rules, devices):
     router.obstacle("Metal1", upper, "VBN")
     router.obstacle("Metal2", bar, "VBN")
 
+    # COMPENSATION CAPACITOR
+    for capacitor in capacitors:
+        compensation(canvas, router, capacitor, last_right)
+
     # WIRING
     router.draw(router.route())
 
@@ -193,6 +205,71 @@ def draw(option, rules, devices):
 
     canvas.boundary()
     return canvas
+
+
+def compensation(canvas, router, instance, strip_right):
+    """A cap_cmim in the upper half, its bottom plate ending with the resistor strip. Each plate is reached by a via
+    stack from a Metal2 foot that the router joins to the plate's net. The top plate takes a TopMetal1 strap to a
+    TopVia1 left of the bottom plate, and the bottom plate takes Via4 from under it."""
+    name, rules, devices = canvas.name, canvas.rules, canvas.devices
+    top_net, bottom_net = instance.nets[:2]
+    unreachable = [net for net in (top_net, bottom_net) if not router.carries(net)]
+    if unreachable:
+        raise LayoutError(f"{name}: {instance.name} is on {' and '.join(unreachable)}, which no device terminal of the router carries")
+    body_name, _, _ = capacitor_body(instance)
+    entry = devices.entry(body_name)
+    plates = {pin["name"]: pin["box"] for pin in entry["pins"] if "name" in pin}
+    if sorted(plates) != ["MINUS", "PLUS"]:
+        raise LayoutError(f"{body_name} does not have the cap_cmim plates PLUS and MINUS")
+
+    # PLACEMENT
+    box = entry["box"]
+    low, high = template.VBN_Y + template.VBN_WIDTH / 2, canvas.height - rules.rail_band()
+    if box[3] - box[1] > high - low:
+        raise LayoutError(f"{name}: the {box[3] - box[1]:g} um plate of {instance.name} does not fit between the VBN track and the VCC rail band")
+    placed = canvas.place(body_name, strip_right - box[2], (low + high - box[1] - box[3]) / 2)
+
+    def moved(corners):
+        return Box(corners[0] + placed.x, corners[1] + placed.y, corners[2] + placed.x, corners[3] + placed.y)
+
+    plate, top = moved(box), moved(plates["PLUS"])
+    wide_space = rules.value("Mn_f")
+    if plate.left < wide_space / 2 or plate.right > canvas.width - wide_space / 2:
+        raise LayoutError(f"{name}: the plate of {instance.name} reaches a side edge")
+
+    # FEET
+    # A foot is a Metal2 wire over two free nodes of one column, its stack on the lower node. The TopVia1 lands on a
+    # Metal5 island that keeps the wide-metal space from the bottom plate.
+    strap = rules.value("TM1_a")
+    via = rules.cut("TopVia1")
+    island = rules.value(CUT_SIZES["TopVia1"]) / 2 + max(via.enclosure_below)
+    top_foot = foot(router, plate.left - wide_space - island, top.bottom + strap / 2,
+                    lambda x, y: x <= plate.left - wide_space - island and top.bottom + strap / 2 <= y <= top.top - strap / 2)
+    inset = rules.value(CUT_SIZES["Via4"]) / 2 + max(rules.cut("Via4").enclosure_above)
+    bottom_foot = foot(router, plate.right, plate.top,
+                       lambda x, y: plate.left + inset <= x <= plate.right - inset and plate.bottom + inset <= y <= plate.top - inset)
+    if top_foot is None or bottom_foot is None:
+        raise LayoutError(f"{name}: no free Metal2 foot for the {'top' if top_foot is None else 'bottom'} plate of {instance.name}")
+
+    # STACKS
+    side = math.sqrt(rules.value("Mn_d"))
+    half = router.width / 2
+    for net, (i, j), cuts in ((top_net, top_foot, TOP_PLATE_CUTS), (bottom_net, bottom_foot, BOTTOM_PLATE_CUTS)):
+        x, y = router.xs[i], router.ys[j]
+        router.terminal(net, [("Metal2", canvas.rect("Metal2", x - half, y - half, x + half, router.ys[j + 1] + half))])
+        canvas.stack(cuts, x, y, {"Metal3": side, "Metal4": side})
+    x, y = router.xs[top_foot[0]], router.ys[top_foot[1]]
+    canvas.rect("TopMetal1", x - strap / 2, y - strap / 2, top.left + strap, y + strap / 2)
+
+
+def foot(router, x, y, allowed):
+    """The free Metal2 foot nearest (x, y) whose stack node passes allowed, as node indices, or None."""
+    found = [(abs(router.xs[i] - x) + abs(router.ys[j] - y), i, j) for i in range(len(router.xs)) for j in range(len(router.ys) - 1)
+             if abs(router.xs[i] - x) <= FOOT_SEARCH and abs(router.ys[j] - y) <= FOOT_SEARCH and allowed(router.xs[i], router.ys[j])]
+    for _, i, j in sorted(found):
+        if router.free_column("Metal2", i, j, 2):
+            return i, j
+    return None
 
 
 def overlaps(first, second):

@@ -5,6 +5,7 @@ import gdstk
 from clearswing import template
 
 METALS = ("Metal1", "Metal2", "Metal3")
+OBSTRUCTED = METALS + ("Metal4", "Metal5", "TopMetal1")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VCC": "POWER", "VEE": "GROUND", "VBN": "ANALOG"}
 OPENING = 0.001
@@ -105,9 +106,9 @@ def write(gds, name, cdl, rules, target):
             lines += shapes_lines(metal, polygons, "      ")
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for metal in METALS:
+    for metal in OBSTRUCTED:
         drawn = [p for p in cell.polygons if (p.layer, p.datatype) == rules.layer(metal)]
-        rest = gdstk.boolean(drawn, covered[metal], "not", precision=1e-4) if covered[metal] else gdstk.boolean(drawn, [], "or", precision=1e-4)
+        rest = gdstk.boolean(drawn, covered[metal], "not", precision=1e-4) if covered.get(metal) else gdstk.boolean(drawn, [], "or", precision=1e-4)
         # Pieces that meet only along a pin's edge come back as one polygon with a zero-width bridge, so a
         # small opening parts them again. No drawn shape is narrower than twice the opening.
         rest = gdstk.offset(gdstk.offset(rest, -OPENING, join="miter", precision=1e-4), OPENING, join="miter", precision=1e-4)
