@@ -22,6 +22,8 @@ Its feed from N is the sink XQN on LOC, so the core current follows the referenc
 
 The error loop's input offset rises with temperature. The error pair's output current has to cover the pull-up XRG, whose voltage grows as the Vbe stack under G shrinks, so the pair is further from balance at 0 C than at 125 C. We set R_B2 a little under the flat point of the band gap, so that V_BG rises slightly with temperature and the swing stays flat. tests/test_bias_hand.py holds V_BG at typ within 2% of the hand figure above, and the reference current within 3% of the drop across XRREF over its resistance.
 
+The loop is compensated at G by XCC, a cap_cmim from G to VCC of about 0.30 pF at typ. The schematic alone settles, but the drawn cell's parasitics close the loop through S, S2, G and LOC, and without XCC the extracted cell rang at about 1.12 GHz with tens of mV at VBN after a current step of a few uA. A capacitor of 0.1 pF from G to VCC settled every case and 0.05 pF was marginal, so we took about three times the least value.
+
 Levels
 ------
 

@@ -181,6 +181,9 @@ csw_bias makes VBN for up to 64 tails. A band gap hung from VCC sets a target dr
    * - XQEA, XQEB, XRTAIL, XQA1, XQA2, XQBD, XRG
      - error pair with its tail resistor, its fill diodes and the pull-up XRG on the loop output G
      - npn13G2, rppd
+   * - XCC
+     - compensation of the loop, from G to VCC
+     - cap_cmim, 16.8 um by 12 um
    * - XQS, XRS
      - reference source, fed from S and driving the top of the reference stack F
      - npn13G2, rppd
@@ -237,6 +240,8 @@ The reference XQR sits between the mirror devices on LOC (XQKS, XQKT and the Nx 
 A resistor longer than 25.5 um is drawn as equal rppd bodies in series, which snake through columns side by side. Every joint adds the two heads of a body, so the segments together are shorter than the schematic's length by about 0.27 um a joint, taken from the fit of the sized bodies. The extracted resistance then stays that of one body, and the drawn length stays within the 1% that LVS allows after it merges series resistors (XRSU, the worst case, is 0.93% short).
 
 The wiring is Metal1 and Metal2 only. A maze router in clearswing/route.py lays it on a grid of a tenth of the npn pitch across and an eleventh of the tier pitch up, so two neighbouring wires always keep the kit's spacing. A wire either overlaps a device shape of its own net or keeps the spacing from it, which leaves no notch. No Metal2 enters the rail bands.
+
+The capacitor XCC is drawn because the schematic holds it. It lies over the resistor strip in the upper half of the cell, with its Metal5 bottom plate between the VBN track and the VCC rail band and ending with the strip. Each plate is reached by a via stack from a short Metal2 foot, which the router joins to the plate's net like any device terminal. The top plate (G) takes a TopMetal1 strap to a TopVia1 on a Metal5 island left of the bottom plate, and the bottom plate (VCC) takes a Via4 from under it. The two stacks are the cell's only Metal3 besides the VBN track and its only Metal4, because a block's power straps run on Metal4. The generator refuses a capacitor on a net that no device terminal carries, and the LEF obstructs Metal4, Metal5 and TopMetal1 where the cell draws them.
 
 Views and fixture
 ~~~~~~~~~~~~~~~~~
