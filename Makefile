@@ -67,7 +67,7 @@ $(EXTRACTED): $(GDS) $(CELLS:%=cells/%.cdl) $(CONFIG)
 # CHARACTERISATION AND LIBERTY
 characterise: $(RESULTS)
 
-$(RESULTS) &: $(EXTRACTED) $(LEF) clearswing/characterise.py clearswing/spice.py clearswing/template.py $(CONFIG) $(LIMITS)
+$(RESULTS) &: $(EXTRACTED) $(LEF) clearswing/characterise.py clearswing/bias_model.py clearswing/spice.py clearswing/template.py $(CONFIG) $(LIMITS)
 	$(PY) -m clearswing.characterise
 
 lib: $(LIB)

@@ -18,7 +18,7 @@ module csw_ls_100 (A, A_N, X2, X2_N, X1, X1_N, VBN, VCC, VEE);
 
   // Delays from clearswing_typ.lib at input transition 0.04 ns and load 8 fF
   specify
-    (A => X2) = (0.0056, 0.0117);
+    (A => X2) = (0.0055, 0.0117);
     (A_N => X2_N) = (0.0055, 0.0116);
     (A => X1) = (0.0091, 0.0173);
     (A_N => X1_N) = (0.0091, 0.0172);
