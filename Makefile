@@ -45,7 +45,7 @@ build/devices/devices.json: build/devices/resistors.json scripts/export_devices.
 # LAYOUT
 gds: $(GDS)
 
-build/gds/%.gds: build/devices/devices.json clearswing/*.py clearswing/cells/*.py $(VENV)/.installed
+build/gds/%.gds: cells/%.cdl build/devices/devices.json clearswing/*.py clearswing/cells/*.py $(VENV)/.installed
 	$(PY) -m clearswing.build gds $*
 
 # ABSTRACTS

@@ -100,3 +100,24 @@ def capacitor_body(instance):
 def capacitor_bodies(name):
     """The cap_cmim bodies of one cell's schematic, {instance: (body, width, length)}."""
     return {instance.name: capacitor_body(instance) for instance in instances(name) if instance.model == CAPACITOR}
+
+
+def emitters(name, folder=CELLS):
+    """The npn13G2 emitters of one cell's CDL, one for each unit of Nx."""
+    count = 0
+    for instance in instances(name, folder):
+        if instance.model != "npn13G2":
+            continue
+        nx = instance.parameters.get("Nx", "1")
+        if not re.fullmatch(r"[1-9]\d*", nx):
+            raise SchematicError(f"{name}: {instance.name} has Nx={nx!r}, not a whole number of emitters")
+        count += int(nx)
+    return count
+
+
+def chip_emitters(counts, limit):
+    """The emitters of a chip that holds each cell of `counts` once, refused over the kit's recommended limit."""
+    total = sum(counts.values())
+    if total > limit:
+        raise SchematicError(f"{total} npn13G2 emitters, over the kit's recommended {limit:g} for a chip")
+    return total

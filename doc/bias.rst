@@ -325,6 +325,55 @@ The drawn csw_bias (the cell note, section csw_bias) keeps the schematic's figur
 
 On the extraction the sharing rows read at most -0.044 V of XQR Vbc, at least 0.72 V of XQR Vce and at least 223 uA of follower current over their eight points in the same run. The wiring capacitance of the drawn cell (273 fF in signoff's pex) lengthens settling by about 0.3 ns.
 
+Loop stability
+--------------
+
+The drawn cell without XCC oscillated. With VBN loaded by 1 fF to 300 fF and kicked by a load step of a few uA, the extracted netlist rang up to a limit cycle at about 1.12 GHz, with up to 99 mV peak to peak on VBN, enough to move a tail current by tens of percent. The schematic settled in the same runs, so the parasitics of the drawn cell close the loop through S, S2, G and LOC at that frequency. Loads of 1 pF and more settled, which is why the 64-tail step of the bias bench never showed it, but one csw_bias feeding a few gates rings.
+
+The ringing row judges it. The deck clearswing/benches/ringing.sp steps a 2 uA load onto VBN with 1 fF or 300 fF beside it, and reads the peak-to-peak VBN from 15 ns to 25 ns after the step (ringing.vbn_ringing_mv, at most 0.1 mV, about 0.1% of tail current), at both corners, 0 C and 125 C and both ends of VCC. The fault compensation_removed plants the cell without XCC, and the row must fail on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature, VCC
+     - without XCC, 1 fF
+     - without XCC, 300 fF
+     - with XCC, worst of both loads
+   * - typ, 0 C, 3.135 V
+     - 30.89 mV
+     - 12.10 mV
+     - under 0.00012 mV
+   * - typ, 0 C, 3.465 V
+     - 98.04 mV
+     - 97.99 mV
+     - under 0.00012 mV
+   * - typ, 125 C, 3.135 V
+     - 1.89 mV
+     - 0.13 mV
+     - under 0.00012 mV
+   * - typ, 125 C, 3.465 V
+     - 99.09 mV
+     - 27.59 mV
+     - under 0.00012 mV
+   * - slow, 0 C, 3.135 V
+     - 4.56 mV
+     - 1.65 mV
+     - under 0.00012 mV
+   * - slow, 0 C, 3.465 V
+     - 93.98 mV
+     - 93.82 mV
+     - under 0.00012 mV
+   * - slow, 125 C, 3.135 V
+     - 0.24 mV
+     - 0.06 mV
+     - under 0.00012 mV
+   * - slow, 125 C, 3.465 V
+     - 78.66 mV
+     - 4.68 mV
+     - under 0.00012 mV
+
+The figures without XCC come from ``signoff sim signoff/clearswing.toml ringing`` on the layout of commit afbe4d8. The figures with XCC come from the spec check of ``make test`` at commit 219b089 on 8 cores, where the worst of the 16 points read 0.00011 mV (slow, 125 C, 3.465 V, 300 fF). In that run settle_ns read at most 102.3 ns and startup_v at most 2.801 V, so the dominant pole at G costs about 2 ns of settling.
+
 Candidates
 ----------
 

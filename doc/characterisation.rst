@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections, VBN fixture and input levels that signoff's own arcs check uses. The fixture is the extracted csw_bias, with its VCC pin on a supply of its own (``VFIX FIXVCC 0 {vdd}``). ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
+Every cell is characterised on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the same kit model sections and input levels that signoff's own arcs check uses. signoff's fixture is the extracted csw_bias, with its VCC pin on a supply of its own (``VFIX FIXVCC 0 {vdd}``). The characteriser feeds VBN from a linear model of that extracted cell at each corner (section Linear model of the bias cell). ``make characterise`` runs ``python -m clearswing.characterise`` at the typical and the slow corner of the locked limits file and writes one results file a corner into build/characterise. ``make lib`` turns each into lib/clearswing_CORNER.lib, and ``make verilog`` takes the specify delays of every model from the typical Liberty.
 
 Method
 ------
@@ -14,7 +14,7 @@ A select of csw_mux4 also reaches X inverted, in the state with the two selected
 
 Every cell, corner and input pair gets three ngspice processes. The first solves the operating point of each input state. The other two run every grid point of one input edge each, changing slew and load with ``alterparam`` and ``reset`` and writing each transient with ``wrdata``. Every process has its own run folder and one thread, and the processes are spread over all the cores that the scheduler gives the job.
 
-Each grid point starts from a nodeset of every net inside the cell and the bias cell, taken from the first process. From 0 V the operating point of a cell on csw_bias needs gmin stepping, about 1,100 Newton iterations, and on some input states KLU finds the matrix singular, so the first process uses ngspice's own sparse solver. With the nodeset the operating point takes under ten iterations. Top-level nets are left out of the nodeset, because KLU refuses one on a net held by a source. A one-off run of the first grid point of csw_buf_50 at typ with and without the nodeset gave waveforms that differ by at most 1e-9 in any column.
+Each grid point starts from a nodeset of every net inside the cell and the fixture, taken from the first process. On the extracted csw_bias, the operating point from 0 V needed gmin stepping, about 1,100 Newton iterations, and on some input states KLU found the matrix singular, so the first process uses ngspice's own sparse solver. With the nodeset the operating point takes under ten iterations. Top-level nets are left out of the nodeset, because KLU refuses one on a net held by a source. A one-off run of the first grid point of csw_buf_50 at typ with and without the nodeset gave waveforms that differ by at most 1e-9 in any column.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,9 @@ Before we chose these steps we compared them with a fixed 0.5 ps step (csw_buf_5
 Agreement with signoff
 ----------------------
 
-In the CI run at commit 235341c on 8 cores, signoff's arcs check simulated every delay and slew table of csw_buf and csw_ls again at one grid point and at the bends it picked, 438 items in all. Every item passed and used at most 36% of its allowance of 5% or 2 ps. The largest error was 1.8%, on a rising transition of csw_buf_50 at slow and 0.36 ns input transition, and the largest of csw_ls was 1.6%, on the A to X1 transition of csw_ls_200 at slow. The input capacitances agreed within 5.7%, against the check's factor of 1.35, and the energy items pass.
+In the ``make test`` run at commit 219b089 on 8 cores, with the linear model in the characterisation and the extracted csw_bias in signoff's fixture, all 1,554 arcs items of csw_buf, csw_ls and csw_mux4 passed. Every delay and slew item of csw_buf stayed within 43% of its allowance of 5% or 2 ps, and every one of csw_ls within 21%. The closest were the select slews of csw_mux4_100 at slow, 0.12 ns and 2 fF, where the table read 5.4% over ngspice for S1_N to X_N (67.25 ps against 63.80 ps) and passed the check. The linear model moves these entries by under 0.02%, so the gap lies between our measurement of a select edge and signoff's, not in the fixture.
+
+Earlier, in the CI run at commit 235341c on 8 cores, signoff's arcs check simulated every delay and slew table of csw_buf and csw_ls again at one grid point and at the bends it picked, 438 items in all. Every item passed and used at most 36% of its allowance of 5% or 2 ps. The largest error was 1.8%, on a rising transition of csw_buf_50 at slow and 0.36 ns input transition, and the largest of csw_ls was 1.6%, on the A to X1 transition of csw_ls_200 at slow. The input capacitances agreed within 5.7%, against the check's factor of 1.35, and the energy items pass.
 
 signoff's leakage item sums the power of every source on the cell's own ports and inputs. While the fixture's reference of about 48 uA hung from the cell's VCC node, the item charged it to the cell and read 330 uW for csw_buf_50 at typ in the CI run at commit a539f8d on 8 cores, so the leakage items of csw_buf_50, csw_buf_100 and csw_ls_50 stood open with a 'tool:' reason. The fixture now draws from a supply of its own, the three 'tool:' rows are removed, and every leakage item of csw_buf and csw_ls passes in the CI run at commit aa59641 on 8 cores. The Liberty as committed at 235341c gives csw_buf_50 164.5 uW and csw_ls_50, with its two sinks, 328 uW at typ. tests/test_crosscheck.py also holds each Liberty state within 2% of VCC times the nominal tail current, and for csw_ls within 2% of VCC times both sink currents.
 
@@ -80,6 +82,34 @@ The bias cell as the fixture
 ----------------------------
 
 Until commit a618c17 a plain reference fed VBN (an rppd from FIXVCC into a diode-connected npn13G2 with the Re of a 50 uA tail). We ran signoff's arcs check with csw_bias as the fixture against the Liberty characterised on that reference, in a scratch copy of commit d2fcfb4 with only the fixture changed, on 8 cores. All 36 leakage items and every capacitance and energy item passed, but 62 of the 528 delay and slew items failed, by up to 24%. The largest errors were on small delays at 0.12 ns input transition and 2 fF (csw_buf_100 read 16.1 ps against the table's 12.5 ps at slow). The bias cell holds VBN through a 50 Ohm ballast from its follower, where the reference was a diode of several hundred Ohm, so the tail current moves differently while the input pair switches. After the characterisation on csw_bias every arcs item passed in the same scratch copy.
+
+Linear model of the bias cell
+-----------------------------
+
+A transient on the extracted csw_bias solves its 27 npn13G2 at every time step. VBN moves only a few millivolts while a cell switches, and in that range the bias cell is linear. ``make characterise`` therefore solves, at each corner, the open-circuit VBN of the extracted csw_bias and its output impedance from 1 MHz to 1 THz (``clearswing.bias_model``). It fits a rational impedance to the samples by vector fitting and writes it as a linear subcircuit (``csw_bias_linear``), a voltage source behind a state-space network of capacitors, resistors and controlled sources. The characteriser swaps that subcircuit for csw_bias in every fixture. signoff's logic and arcs checks keep the extracted cell itself.
+
+The fit is refused if it misses any sample by more than 1%, or if its real part falls below zero anywhere from 1 kHz to 10 THz, because a load could then make the model oscillate. The drawn csw_bias failed that test before it had its compensation capacitor (the bias cell note, section Loop stability).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - open-circuit VBN
+     - resistance at DC
+     - worst fit error
+     - poles
+   * - typ
+     - 0.8719 V
+     - 56.78 Ohm
+     - 0.0053%
+     - 12
+   * - slow
+     - 0.7738 V
+     - 73.47 Ohm
+     - 0.0129%
+     - 12
+
+The figures come from ``make`` at commit 219b089, which writes them into build/characterise/CORNER.json. We characterised csw_buf_100, csw_ls_50 and csw_mux4_100 at both corners once more with the extracted csw_bias in the fixture, in a one-off run of the characteriser at the same commit with the model swap left out. Over the whole grid no delay or transition moved by more than 0.03% or 0.02 ps, and that run took 1.54 s of ngspice time a transient against 0.37 s with the model. tests/test_crosscheck.py holds the typical delay and crossover of each csw_buf option at the reference point within 2% of a second simulation on the extracted csw_bias, and tests/test_bias_model.py holds the realised subcircuit within 0.01% of its fit in an ngspice AC run.
 
 Cost and the full library
 -------------------------

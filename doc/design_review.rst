@@ -198,7 +198,7 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - The bias bench ran power-up transients in logic, in spec at ten points, and again in every fault that reruns logic. With the three planned faults this bench alone came to about 10,800 CPU-seconds, 90 minutes on 2 cores.
      - The bias bench solves operating points only and stands in for the logic of csw_bias. The ramps move to a bench of their own, startup, which runs only at the points of its rows, and each fault names the cheapest item that catches it.
      - CPU-seconds of every stage and check, and a projection for the full library on 2 cores of at most 45 minutes, in the stage time note.
-     - Open again. The bias bench solves operating points only, the startup bench runs its ramps only at the points of its rows, the sharing bench solves its points with op, and the follower-sink fault names its cheapest item. The stage time note gives the CPU-seconds of every CI stage at commit 848596e and of every signoff check alone at commit 832fa68, on 8 cores and pinned to 2, and projects the full library to 4,160 CPU-s, 40.5 minutes on two cores. The routed block and the demonstrator's exhaustive run are estimates there until they are built. Drawing csw_bias, measured at commit 1253496, raised the projection to about 50 minutes (the stage time note, section With the drawn csw_bias). With the extracted csw_bias as every cell's fixture a characterisation transient costs about seven times as much, and the projection rises further (the stage time note, section csw_bias as the fixture and csw_mux4), so the budget stays open.
+     - Open again. The bias bench solves operating points only, the startup bench runs its ramps only at the points of its rows, the sharing bench solves its points with op, and the follower-sink fault names its cheapest item. The stage time note gives the CPU-seconds of every CI stage at commit 848596e and of every signoff check alone at commit 832fa68, on 8 cores and pinned to 2, and projects the full library to 4,160 CPU-s, 40.5 minutes on two cores. The routed block and the demonstrator's exhaustive run are estimates there until they are built. Drawing csw_bias, measured at commit 1253496, raised the projection to about 50 minutes (the stage time note, section With the drawn csw_bias). With the extracted csw_bias as every cell's fixture a characterisation transient cost about seven times as much (the stage time note, section csw_bias as the fixture and csw_mux4). The characteriser now feeds VBN from a linear model of the extracted cell, within 0.03% of it over the whole grid (the characterisation note, section Linear model of the bias cell), and the stage time note, section The linear bias model, gives the CI run with csw_mux4 on two cores. The projection for the full library is still over 45 minutes, so the budget stays open.
    * - R22
      - high
      - A cell with VBN shorted to VEE carries no tail current at any time, so its current already equals its own end value at t = 0, and a settling or start-up figure measured against the end value passes it. A kick that lifts the tail at 2.0 V and then collapses would read 2.0 V, its first crossing.
@@ -217,3 +217,24 @@ After the third landing we ran the csw_bias schematic on benches of our own outs
      - The sharing judgements become rows of the configuration (reference Vbc at most 0.4 V, a least follower current), so that signoff judges them at every corner.
      - Sharing rows in ``signoff run``.
      - Met on the extracted csw_bias. The sharing rows sharing_vbc_max, sharing_vce_min and sharing_follower_min are judged by signoff at both corners and the range ends, and all pass in the spec check of ``make test`` at commit 545490c on 8 cores (the bias cell note, section Extracted cell).
+
+Found on the drawn cells
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 20 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - R25
+     - high
+     - The drawn csw_bias oscillated at about 1.12 GHz. With 1 fF to 300 fF on VBN, a load step of a few uA grew into a limit cycle of up to 99 mV peak to peak at 15 of 16 points of corner, temperature and VCC. The schematic settled, and so did every load of 1 pF or more, so the 64-tail step of the bias bench passed. The same ringing had run through every characterisation and check that used csw_bias as the fixture.
+     - A compensation capacitor XCC (cap_cmim, about 0.30 pF) from the error loop's output G to VCC, drawn over the resistor strip of the cell. 0.1 pF was the least value that settled every case.
+     - The vbn_ringing row, with its bench on a 2 uA step and 1 fF or 300 fF on VBN at both corners, 0 C and 125 C and both ends of VCC, and the fault compensation_removed.
+     - Met on the extracted cell in the ``make test`` run at commit 219b089 on 8 cores, at most 0.00011 mV against 0.1 mV (the bias cell note, section Loop stability).
+

@@ -16,7 +16,7 @@ As in the paper, T is taken between differential crossovers, from the point wher
    * - input drive
      - A and A_N as opposite straight ramps between VCC - 0.25 V and VCC, 40 ps from 20% to 80%
    * - load
-     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ and 8.5 fF to 8.9 fF at slow in the Liberty of the CI run at commit 4e27366)
+     - 8 fF on X and on X_N, about one csw_buf input (7.5 fF to 7.7 fF at typ and 8.5 fF to 8.9 fF at slow in the Liberty of ``make`` at commit 219b089)
    * - T
      - the slower of the rising and the falling input
 
@@ -25,7 +25,7 @@ The characteriser measures the crossover at every grid point, and ``make tunits`
 Results
 -------
 
-The figures below were printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit 4e27366 on six cores (``taskset -c 0-5``), with the extracted csw_bias as the VBN fixture. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
+The figures below were printed by ``make tunits`` at commit 219b089 on 8 cores, on the characteriser's linear model of the extracted csw_bias. The paper's T is from its own bipolar process, with 160 mV of swing and the load resistors given in the table.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The figures below were printed by ``make tunits`` in the characterise stage of t
      - 580 ps (1.6 kOhm)
    * - csw_buf_200
      - 1.25 kOhm
-     - 12.22 ps
+     - 12.23 ps
      - 15.04 ps
      - 1.23
      - 508 ps (800 Ohm)
@@ -80,14 +80,14 @@ The Liberty tables carry single-ended delays, from the input's 50% point to the 
    * - csw_buf_200
      - 8.82 ps
      - 14.00 ps
-     - 12.22 ps
+     - 12.23 ps
 
 A T-unit ratio of two arcs therefore uses crossover delays on both sides, never a Liberty entry over a crossover.
 
 Level shifter
 -------------
 
-``make tunits`` also prints every other characterised cell's crossover delays at the reference point, divided by the T of the csw_buf of the same option and corner. For csw_ls the crossover is taken between X2 and X2_N and between X1 and X1_N, from the crossover of A and A_N. The figures below come from the characterise stage of the same ``.ci/run`` run at commit 4e27366. The rising and falling crossovers differ by less than 0.02 ps, so one figure stands for both.
+``make tunits`` also prints every other characterised cell's crossover delays at the reference point, divided by the T of the csw_buf of the same option and corner. For csw_ls the crossover is taken between X2 and X2_N and between X1 and X1_N, from the crossover of A and A_N. The figures below come from the same ``make tunits`` run at commit 219b089. The rising and falling crossovers differ by less than 0.02 ps, so one figure stands for both.
 
 .. list-table::
    :header-rows: 1
@@ -98,17 +98,17 @@ Level shifter
      - A to X2 at slow
      - A to X1 at slow
    * - csw_ls_50
-     - 15.92 ps, 0.44 T
-     - 23.96 ps, 0.66 T
+     - 15.91 ps, 0.44 T
+     - 23.96 ps, 0.65 T
      - 19.20 ps, 0.41 T
      - 30.18 ps, 0.64 T
    * - csw_ls_100
      - 8.36 ps, 0.41 T
      - 12.84 ps, 0.63 T
-     - 11.04 ps, 0.43 T
+     - 11.03 ps, 0.43 T
      - 17.18 ps, 0.67 T
    * - csw_ls_200
-     - 4.75 ps, 0.39 T
+     - 4.74 ps, 0.39 T
      - 7.69 ps, 0.63 T
      - 6.38 ps, 0.42 T
      - 10.35 ps, 0.69 T
@@ -118,7 +118,7 @@ A follower stage costs well under one T, because it drives its load through its 
 Multiplexer
 -----------
 
-The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T from S0 and 2.29 T from S1 (section 3 of "Bipolar VLSI, an application for a high performance microcontroller"). The figures below are the worst crossover delays of csw_mux4 over its four data inputs and from each select, printed by ``make tunits`` in the characterise stage of the ``.ci/run`` run at commit 32c6e87 on two cores (``taskset -c 6,7``). Each is taken in the side state that its Liberty arc names, and the selects in their same-sense state.
+The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T from S0 and 2.29 T from S1 (section 3 of "Bipolar VLSI, an application for a high performance microcontroller"). The figures below are the worst crossover delays of csw_mux4 over its four data inputs and from each select, printed by the same ``make tunits`` run at commit 219b089. The characterisation of the CI run at commit 32c6e87 on the extracted csw_bias without its compensation capacitor gave the same figures within 0.01 T. Each is taken in the side state that its Liberty arc names, and the selects in their same-sense state.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T f
      - S0
      - S1
    * - csw_mux4_50, typ
-     - 2.35 T
+     - 2.34 T
      - 3.47 T
      - 4.56 T
    * - csw_mux4_100, typ
@@ -150,7 +150,7 @@ The source paper gives its 4:1 multiplexer as 1.39 T from a data input, 1.76 T f
    * - csw_mux4_200, slow
      - 1.82 T
      - 2.60 T
-     - 3.23 T
+     - 3.24 T
    * - the paper
      - 1.39 T
      - 1.76 T
@@ -216,8 +216,8 @@ Checks
 
 ``tests/test_crosscheck.py`` holds these figures to a second simulation and to the hand figures. It runs its own ngspice deck at the reference point with a fixed 0.2 ps step and finds every time with ngspice's own ``meas`` statements.
 
-- The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps.
+- The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps, and so does the single-ended delay from A to X. The second simulation feeds VBN from the extracted csw_bias, where the characteriser uses its linear model.
 - The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 4.4 ps to 5.7 ps apart at typ in the run at commit 4e27366 (the table under Crossover and single-ended delays).
 - I times R_L agrees with the output levels within 1% and with 250 mV within 2% at typ, and the extracted R_L with its nominal value within 1%.
 
-A factor of two in T or in the swing fails these checks. The rising and falling crossovers differ by less than 2%, so an edge swapped between them would not show, and it would not change T by more than that either. The single-ended delays are checked by signoff's arcs check.
+A factor of two in T or in the swing fails these checks. The rising and falling crossovers differ by less than 2%, so an edge swapped between them would not show, and it would not change T by more than that either. signoff's arcs check also simulates the single-ended delays again.

@@ -33,7 +33,7 @@ make test   # the unit tests, then signoff run signoff/clearswing.toml
 | `gds` | draws each cell into build/gds |
 | `lef` | writes each abstract from its layout into build/lef |
 | `extract` | writes the extracted netlists into build/extracted with `signoff extract` |
-| `characterise` | simulates every arc of every cell on its extracted netlist, fed from the extracted csw_bias, at both corners into build/characterise, and solves the operating point of csw_bias itself |
+| `characterise` | fits a linear model to the output impedance of the extracted csw_bias at each corner, simulates every arc of every cell on its extracted netlist with VBN fed from that model, at both corners into build/characterise, and solves the operating point of csw_bias itself |
 | `lib` | writes build/lib/clearswing_typ.lib and clearswing_slow.lib from the characterisation |
 | `verilog` | writes each logic model, with specify delays from the typical Liberty, into build/verilog |
 | `tunits` | prints the T unit and the swing of each csw_buf option at both corners |
@@ -48,10 +48,10 @@ The LEF, Liberty and Verilog views under `lef/`, `lib/` and `verilog/` are gener
 
 | folder | contents |
 |---|---|
-| clearswing | rule table, row template, drawing primitives, the wiring router and schematic reader of the bias cell, sizing, the build command, characteriser, T-unit and window reports |
+| clearswing | rule table, row template, drawing primitives, the wiring router and schematic reader of the bias cell, sizing, the build command, characteriser and linear bias model, T-unit and window reports |
 | clearswing/cells | one generator module per cell family and the list of families |
 | clearswing/views | the LEF, Liberty and Verilog writers |
-| clearswing/benches | the project's own benches: headroom, bias, startup, sharing and the test tails they share |
+| clearswing/benches | the project's own benches: headroom, bias, startup, sharing and the test tails they share, and the ringing deck |
 | lef, lib, verilog | the generated views |
 | cells | the hand-written CDL schematic of every cell |
 | scripts | the KLayout device export |
