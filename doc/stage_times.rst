@@ -354,6 +354,46 @@ We measured ``.ci/run`` under ``taskset -c 2,3`` on a clean clone at commit ee05
 - The arcs check costs 5.4 times as much, because every item simulates the bias cell too. The logic check barely moved, because its transients are short and the bias bench dominates it.
 - The sharing stage fell from 308 to 228 CPU-s once ``make sharing`` left the points of the sharing rows to signoff. In a pinned trial on cores 6 and 7, the spec check fell from 1,044 to 657 CPU-s once the startup bench ran only the ramps of the rows read at each point.
 
-With csw_mux4 the characterisation holds 2,400 transients, 1,800 of them for the three multiplexers, whose select arcs also run longer windows. In ``.ci/run`` at commit 32c6e87 under ``taskset -c 6,7``, while our own sign-off runs used cores 0 to 5, the characterise stage alone took 2,308 s of wall time (1.91 s of ngspice time a transient), and the whole run took more than 74 minutes. That is over the 60-minute CI limit on two cores, though part of it is the load of the other runs on the shared host. The same commit's liberty items failed for want of the select arcs of the inverted sense, which commit 3779be4 added.
+With csw_mux4 the characterisation holds 2,400 transients, 1,800 of them for the three multiplexers, whose select arcs also run longer windows. In ``.ci/run`` at commit 32c6e87 under ``taskset -c 6,7``, while our own sign-off runs used cores 0 to 5, the characterise stage alone took 2,308 s of wall time (1.91 s of ngspice time a transient), and the whole run took 4,669 s with 8,685 CPU-s, of which the characterise stage used 4,449 and the test stage 3,952. At full use of two cores that is still 72 minutes, over the 60-minute CI limit. The same commit's liberty items failed for want of the select arcs of the inverted sense, which commit 3779be4 added.
 
-Scaled as in the projection above, the full library now comes to about 9,750 CPU-s on two cores, some 90 minutes at the use of these runs. The largest part is the characterisation of 3,450 transients at 1.17 CPU-s each and 1.3 times that for the wider cells, about 5,250 CPU-s. The arcs check grows to about 820 CPU-s and the logic check to about 500. This is over the 45 minutes of the budget and over the 60-minute CI limit, so the budget row stays open. Characterising on a plain reference would save about 4,000 CPU-s but gave arcs errors of up to 24% against the extracted bias cell (the characterisation note, section The bias cell as the fixture). A smaller grid is no way out either, because dropping any one slew or load from the 5 by 5 grid left interpolation errors of 2 to 8 times the arcs check's allowance at the dropped points, measured on the characterisation at commit a618c17. Bringing the library back inside the budget needs a decision on a characterisation fixture that is cheaper and still within the arcs check's allowance of the extracted bias cell, or on the budget itself.
+Scaled as in the projection above, the full library now comes to about 9,750 CPU-s on two cores, some 90 minutes at the use of these runs. The largest part is the characterisation of 3,450 transients at 1.17 CPU-s each and 1.3 times that for the wider cells, about 5,250 CPU-s. The arcs check grows to about 820 CPU-s and the logic check to about 500. This is over the 45 minutes of the budget and over the 60-minute CI limit, so the budget row stays open. Characterising on a plain reference would save about 4,000 CPU-s but gave arcs errors of up to 24% against the extracted bias cell (the characterisation note, section The bias cell as the fixture). A smaller grid is no way out either, because dropping any one slew or load from the 5 by 5 grid left interpolation errors of 2 to 8 times the arcs check's allowance at the dropped points, measured on the characterisation at commit a618c17. The next section answers the cost of the characterisation with a linear model of the extracted bias cell.
+
+The linear bias model
+---------------------
+
+The characteriser now feeds VBN from a linear model of the extracted csw_bias (the characterisation note, section Linear model of the bias cell), while signoff's logic and arcs checks keep the extracted cell. csw_bias also gained its compensation capacitor, the ringing row and the compensation_removed fault, and csw_mux4 came back into the library. We ran ``.ci/run`` at commit f8553c3 on a clean clone under ``taskset -c 0,1`` with a read-only copy of the shared folder, an empty HOME and no standard input, while other work used cores 2 to 7. It ended SIGNOFF OPEN with exit status 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 2 cores, wall
+     - 2 cores, CPU-s
+     - at commit 32c6e87, CPU-s
+   * - venv, devices, views, extract
+     - 43 s
+     - 45
+     - 43 (at ee0529a)
+   * - characterise, 2,400 transients
+     - 430 s
+     - 835
+     - 4,449
+   * - sharing
+     - 133 s
+     - 258
+     - 228 (at ee0529a)
+   * - test
+     - 2,213 s
+     - 4,039
+     - 3,952
+   * - whole run
+     - 2,819 s
+     - 5,177
+     - 8,685
+
+- A characterisation transient took 0.341 s of ngspice time, against 1.91 s at commit 32c6e87 with the extracted csw_bias in every transient.
+- Inside the whole run the logic check took 944 s of wall time, the spec check 1,664 s and the arcs check 1,968 s, side by side on the two cores. The arcs check simulates 1,554 items, each on the extracted csw_bias, and the three checks now hold most of the run.
+- The unit tests took 142 s of wall time.
+
+The run used 47 minutes of the 60 of CI, at 92% of two cores. The 45 minutes of the budget for the full library are still out of reach. The characterisation of the full library now projects to about 1,200 CPU-s, but signoff's logic, arcs and spec checks grew by about 3,000 CPU-s with csw_mux4 alone, and each of the 22 cells still to come adds its own share on the extracted csw_bias. That cost is set by signoff's fixture, which the specification fixes, so the budget row stays open.
+
