@@ -132,6 +132,7 @@ def realise(name, ports, output, reference, open_volts, model, capacitance=1e-12
         if b[k]:
             lines.append(f"FSTATE{k} {reference} x{k} VSENSE {b[k] * state_scale * capacitance:.9g}")
     terms = "".join(f" {'-' if weight > 0 else '+'} {abs(weight) / state_scale:.9g}*V(x{k})" for k, weight in enumerate(c))
+    # The constant term is a resistor of at least 1 mOhm, because ngspice refuses one of zero.
     lines += [f"BOPEN open {reference} V = {open_volts:.9g}{terms}",
               f"RHIGH open sense {max(model.constant, 1e-3):.9g}",
               f"VSENSE sense {output} 0",
