@@ -12,7 +12,7 @@ import numpy as np
 from clearswing import cells, template
 from clearswing.bias_model import ModelError, linear_model
 from clearswing.logic import LogicError, states_reaching
-from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, level, load_config, printed, run, workers
+from clearswing.spice import NUMBER, SpiceError, cell_settings, fixture_lines, instance_model, level, load_config, printed, run, workers
 from clearswing.views.lef import AbstractError, ports
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 20, "slew_upper_pct": 80}
@@ -537,30 +537,21 @@ def bias_entry(name, corner, netlist, folder, root=Path(".")):
 
 def fixture_bias_cells(fixture):
     """The cells without logic that a fixture instantiates."""
-    found = []
-    for line in (fixture or "").strip().splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if words and words[0][:1].upper() == "X" and words[-1] in cells.names() and cells.benched(words[-1]) and words[-1] not in found:
-            found.append(words[-1])
-    return found
+    models = [instance_model(line) for line in (fixture or "").splitlines()]
+    return list(dict.fromkeys(model for model in models if model in cells.names() and cells.benched(model)))
 
 
 def linear_fixture(fixture, models):
     """The fixture's SPICE lines with every bias cell swapped for its linear model at one corner."""
-    kept, swapped, used = [], [], []
-    for line in (fixture or "").strip().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        model = [word for word in words if "=" not in word][-1]
-        if words[0][:1].upper() == "X" and model in fixture_bias_cells(line):
-            if model not in models:
-                raise CharacteriseError(f"the fixture instantiates {model}, and it has no linear model")
-            swapped.append(" ".join(f"{word}_linear" if word == model else word for word in words))
-            used += [model] if model not in used else []
-        else:
-            kept.append(line)
-    return [line for model in used for line in models[model]] + fixture_lines("\n".join(kept)) + swapped
+    lines = [line for line in (fixture or "").strip().splitlines() if line.strip()]
+    bias = fixture_bias_cells(fixture)
+    missing = [name for name in bias if name not in models]
+    if missing:
+        raise CharacteriseError(f"the fixture instantiates {' '.join(missing)}, and it has no linear model")
+    kept = [line for line in lines if instance_model(line) not in bias]
+    swapped = [" ".join(f"{word}_linear" if word == instance_model(line) else word for word in line.split())
+               for line in lines if instance_model(line) in bias]
+    return [line for name in bias for line in models[name]] + fixture_lines("\n".join(kept)) + swapped
 
 
 def bias_models(names, corners, out, root=Path(".")):

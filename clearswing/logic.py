@@ -120,8 +120,8 @@ def pair_values(pairs, state):
 
 def states_reaching(functions, pairs, pair):
     """The first state of the other pairs under which an output follows the pair's true input in the same sense,
-    and the first under which one follows it inverted, each None where there is none. The characteriser runs the
-    first, or the second where there is no first.
+    and the first under which one follows it inverted, each None where there is none, and refused where there is
+    neither. The characteriser runs the first, or the second where there is no first.
 
     States with the fewest true pins come first, and among those the earliest in port order. Each state maps the
     other pairs' true pins to their values.

@@ -287,17 +287,23 @@ def marked(output, marker, labels, names, what):
 OWN_PREFIX = "csw_"
 
 
+def instance_model(line):
+    """The subcircuit that a SPICE instance line names, or None for any other line."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1] if words and words[0][:1].upper() == "X" else None
+
+
 def fixture_lines(fixture, root=Path(".")):
     """The fixture's SPICE lines, after an include of the extracted netlist of every own cell it instantiates."""
     lines = [line for line in (fixture or "").strip().splitlines() if line.strip()]
     includes = []
     for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        if words[0][:1].upper() != "X" or not words[-1].lower().startswith(OWN_PREFIX):
+        model = instance_model(line)
+        if model is None or not model.lower().startswith(OWN_PREFIX):
             continue
-        netlist = Path(root) / "build" / "extracted" / f"{words[-1]}.spice"
+        netlist = Path(root) / "build" / "extracted" / f"{model}.spice"
         if not netlist.is_file():
-            raise SpiceError(f"the fixture instantiates {words[-1]}, and {netlist} is missing; run 'make extract' first")
+            raise SpiceError(f"the fixture instantiates {model}, and {netlist} is missing; run 'make extract' first")
         include = f".include {netlist.resolve()}"
         if include not in includes:
             includes.append(include)
