@@ -38,7 +38,7 @@ Every npn13G2 must keep Vce between 0.3 V and 1.5 V while it carries current, an
 Start-up
 --------
 
-Every npn13G2 sink in the cell, the band-gap feed included, hangs from LOC, so a state with LOC low and the core starved has to be ruled out. The start-up branch acts on the core and the loop together. XRSU, fed from VCC through the fill diode XQSF, holds node K at two diode drops (XQK1, XQK2). The band-gap feed resistor is split into XRN1 and XRN2, and the start-up transistor XQSU has its base on K, its collector on the tap NM between them and its emitter on LOC. While the cell is starved, XQSU draws its current from VCC through the core and XRN1 and delivers it into LOC. The core then holds VCC - N near 1 V, the target T sits about 0.5 V under the sense node S, the error pair leaves its output G high and XQS drives the reference stack up, while the same current lifts LOC and turns XQN and XQR on. Once the loop runs, XQKILL on LOC pulls K down and XQSU carries under 0.5 uA. The headroom bench judges XQSU and every other device in this settled state, and no fill stack sits above XQSU.
+Every npn13G2 sink in the cell, the band-gap feed included, hangs from LOC, so a state with LOC low and the core starved has to be ruled out. The start-up branch acts on the core and the loop together. XRSU, fed from VCC through the fill diode XQSF, holds node K at two diode drops (XQK1, XQK2). The band-gap feed resistor is split into XRN1 and XRN2, and the start-up transistor XQSU has its base on K, its collector on the tap NM between them and its emitter on LOC. While the cell is starved, XQSU draws its current from VCC through the core and XRN1 and delivers it into LOC. The core then holds VCC - N near 1 V, the target T sits about 0.5 V under the sense node S, the error pair leaves its output G high and XQS drives the reference stack up, while the same current lifts LOC and turns XQN and XQR on. Once the loop runs, XQKILL on LOC pulls K down and XQSU carries under 0.5 uA. The headroom bench judges XQSU and every other device in this settled state, and no fill stack sits above XQSU. While VCC comes up, before the loop runs, the band-gap feed XQN carries current with more than the kit's vce_max of 1.6 V across it, its base held by LOC, and no bench judges this.
 
 The first start-up fed LOC alone. With the core starved, T sits within a few tens of mV of VCC, the loop asks for no reference current and the follower XQF backs LOC off by whatever the branch adds, so its current ended in XRFS. A fast supply edge kicked the loop out of that state, but on a 1 ms ramp at 0 C the cell stayed starved until VCC reached about 3.10 V at typ and 3.12 V at slow, under the bottom of the range (the design review note, section Third review of the plan, R16).
 

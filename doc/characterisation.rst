@@ -6,7 +6,7 @@ Every cell is characterised on the netlist that ``signoff extract`` writes (buil
 Method
 ------
 
-Each input pair is driven as it is in a block. A and A_N get straight ramps of opposite sense between the levels of the configuration, so the input crossover and both inputs' 50% points fall at the same time. Both outputs carry the same load capacitor to VEE. The cell's VCC and VBN pins are fed through zero-volt sources, so the cell's own supply current is told apart from the fixture's.
+Each input pair, such as A and A_N, is driven by straight ramps of opposite sense between the levels of the configuration, so the input crossover and both inputs' 50% points fall at the same time. Both outputs carry the same load capacitor to VEE. The cell's VCC and VBN pins are fed through zero-volt sources, so the cell's own supply current is told apart from the fixture's.
 
 A cell with more than one input pair, such as csw_mux4, is characterised one pair at a time while the other pairs stay at a side state. ``clearswing.logic`` reads the output functions and takes the state of the other pairs with the fewest true pins under which the switching pair reaches an output in the same sense, and the first such state in port order. The Liberty arcs of that pair carry the state as their ``when`` condition, with both pins of every other pair, and so do the leakage states of its runs. signoff's arcs check then simulates exactly that state.
 

@@ -237,4 +237,9 @@ Found on the drawn cells
      - A compensation capacitor XCC (cap_cmim, about 0.30 pF) from the error loop's output G to VCC, drawn over the resistor strip of the cell. 0.1 pF was the least value that settled every case.
      - The vbn_ringing row, with its bench on a 2 uA step and 1 fF or 300 fF on VBN at both corners, 0 C and 125 C and both ends of VCC, and the fault compensation_removed.
      - Met on the extracted cell in the ``make test`` run at commit 219b089 on 8 cores, at most 0.00011 mV against 0.1 mV (the bias cell note, section Loop stability).
-
+   * - R35
+     - low
+     - The headroom note stated its limits for power-up too, where XQN exceeds vce_max, and two delay statements held only for straight input ramps.
+     - The notes state both conditions.
+     - Documents only, no bench.
+     - Closed.

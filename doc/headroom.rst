@@ -1,7 +1,7 @@
 Headroom
 ========
 
-Every npn13G2 of the library must keep its collector-emitter voltage at or under 1.5 V, and its base-collector forward bias at or under 0.4 V. A device carrying at least 1% of its cell's tail current must also keep 0.3 V of Vce, so that it stays out of saturation. The three rows are locked in the specification as headroom.vce_max_v, headroom.vce_min_v and headroom.vbc_max_v.
+Every npn13G2 of the library must keep its collector-emitter voltage at or under 1.5 V, and its base-collector forward bias at or under 0.4 V, in every settled state with VCC in its range. A device carrying at least 1% of its cell's tail current must also keep 0.3 V of Vce, so that it stays out of saturation. The three rows are locked in the specification as headroom.vce_max_v, headroom.vce_min_v and headroom.vbc_max_v.
 
 The bench
 ---------
@@ -178,4 +178,4 @@ Limits of the bench
 
 - A sequential cell has states that the inputs alone do not set. The bench solves one operating point per input state and does not yet hold a latch in its storing state.
 - A cell with inputs that are neither in a legal pair nor VBN is refused, so such a cell needs the bench extended before it can join.
-- A bias cell is judged at its settled operating point only. Its start-up is judged by the startup bench through the rows vbn_settle and vbn_startup (the bias cell note, section Start-up).
+- A bias cell is judged at its settled operating point only. Its start-up is judged on the tail current by the startup bench through the rows vbn_settle and vbn_startup (the bias cell note, section Start-up).

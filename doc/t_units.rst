@@ -60,7 +60,7 @@ The rising and falling crossovers differ by less than 0.8 ps in every case. Our 
 Crossover and single-ended delays
 ---------------------------------
 
-The Liberty tables carry single-ended delays, from the input's 50% point to the output's own 50% point, because a timing tool times X and X_N as two nets. The crossover lies between the two single-ended figures of the same input edge. The rising output has the longer transition, since it charges through R_L while the falling output is pulled down by the switch, and at 100 and 200 uA it also crosses its 50% point first. At the reference point the two single-ended figures differ by up to a factor of 1.6 at 200 uA.
+The Liberty tables carry single-ended delays, from the input's 50% point to the output's own 50% point, because a timing tool times X and X_N as two nets. With straight input ramps the crossover lies between the two single-ended figures of the same input edge. The rising output has the longer transition, since it charges through R_L while the falling output is pulled down by the switch, and at 100 and 200 uA it also crosses its 50% point first. At the reference point the two single-ended figures differ by up to a factor of 1.6 at 200 uA.
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +83,8 @@ The Liberty tables carry single-ended delays, from the input's 50% point to the 
      - 12.23 ps
 
 A T-unit ratio of two arcs therefore uses crossover delays on both sides, never a Liberty entry over a crossover.
+
+A cell driven by another cell's output sees two exponential rails of unequal shape instead of straight ramps, and it can switch later than both single-ended figures, so a path summed from the tables can read early (a chain of csw_buf_100 at typ was seen doing so).
 
 Level shifter
 -------------
@@ -217,7 +219,7 @@ Checks
 ``tests/test_crosscheck.py`` holds these figures to a second simulation and to the hand figures. It runs its own ngspice deck at the reference point with a fixed 0.2 ps step and finds every time with ngspice's own ``meas`` statements.
 
 - The crossover of each edge agrees with the characteriser's within 2% or 0.3 ps, and so does the single-ended delay from A to X. The second simulation feeds VBN from the extracted csw_bias, where the characteriser uses its linear model.
-- The crossover lies between the single-ended 50% points of X and X_N, which at this point lie 4.4 ps to 5.7 ps apart at typ in the run at commit 4e27366 (the table under Crossover and single-ended delays).
+- In the second simulation the crossover lies between the single-ended 50% points of X and X_N, which at this point lie 4.4 ps to 5.7 ps apart at typ in the run at commit 4e27366 (the table under Crossover and single-ended delays).
 - I times R_L agrees with the output levels within 1% and with 250 mV within 2% at typ, and the extracted R_L with its nominal value within 1%.
 
 A factor of two in T or in the swing fails these checks. The rising and falling crossovers differ by less than 2%, so an edge swapped between them would not show, and it would not change T by more than that either. signoff's arcs check also simulates the single-ended delays again.
